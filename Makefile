@@ -1,0 +1,31 @@
+# tristage_rx: the main job, the tests, the tables.
+#   make retime   PRBS7 retiming of the whole chain at typical, 100 uApp: errors and eye figures
+#   make test     the sign-off run (every row, every corner), the open list, the own tests
+#   make tables   regenerate the npn13G2 fT and gm/IC tables (needs matplotlib)
+#   make stim     regenerate the PRBS7 stimulus
+
+PYTHON ?= python3
+CONFIG := signoff/tristage_rx.toml
+
+.PHONY: retime test signoff pending pytest tables stim
+
+retime:
+	signoff sim $(CONFIG) prbs --corner tt --at ipp=100e-6
+
+test: signoff pending pytest
+
+signoff:
+	@start=$$(date +%s); signoff run $(CONFIG); echo "signoff run took $$(( $$(date +%s) - start )) s"
+
+pending:
+	@echo "---- signoff/pending: what is not met or not built yet ----"
+	@cat signoff/pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+tables:
+	$(PYTHON) tables/npn_tables.py
+
+stim:
+	$(PYTHON) benches/rxbench.py stim

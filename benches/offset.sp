@@ -1,0 +1,33 @@
+* offset: input-referred offset with the loop closed, no trim, one mismatch sample a run
+* ioff_ua (signed): the differential DC at the latch data input d at the 40 uApp mean (20 uA
+* photocurrent) over the midband (1 GHz) transimpedance to d. drive_mv: the differential drive at
+* the injection pair's bases (design-review DR2). Clock held.
+.param ckph=0
+.include ../cells/rx_channel.sp
+.include photodiode.inc
+Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
+Vctl ctl 0 dc 20e-6 ac 1                           ; 40 uApp mean photocurrent
+Xpd vdd pd ctl photodiode                          ; the specification's photodiode
+Vckp ckin_p 0 {vdd-0.8+0.075}                      ; clock held
+Vckn ckin_n 0 {vdd-0.8-0.075}
+Xdut pd ckin_p ckin_n doutp doutn vref vdd 0 rx_channel
+Clp doutp 0 40f                                    ; deserializer load
+Cln doutn 0 40f
+.control
+op
+let vd = v(xdut.xopen.dp) - v(xdut.xopen.dn)
+let vdrive = v(xdut.lpp) - v(xdut.lpn)
+let vlim = v(xdut.xopen.limp) - v(xdut.xopen.limn)
+set vds = "$&vd"
+set drs = "$&vdrive"
+set lms = "$&vlim"
+ac lin 1 1e9 1e9
+let ztd = abs(v(xdut.xopen.dp) - v(xdut.xopen.dn))
+let ioff_ua = $vds / ztd * 1e6
+let drive_mv = $drs * 1e3
+let lim_mv = $lms * 1e3
+let ztd_dbohm = db(ztd)
+print ioff_ua drive_mv lim_mv ztd_dbohm
+.endc
+.end

@@ -1,0 +1,55 @@
+* tia: shunt-feedback transimpedance amplifier of tristage_rx, with its quarter-scale dummy making `ref`.
+* Ports: pd (photodiode anode, photocurrent flows in), out (to gain cell 1), ref (dummy level for gain
+* cell 1's other input, held by C_ref), vcs (bias_mirror sink bias), vdd, gnd.
+* Main: CE Q1 (base pd) + common-base cascode Q2; out = Q2 collector, loaded by Rc from vdd.
+*   Follower Q3 (cascoded by Q4) from out to fb; Re pull-down; Rf from fb to pd.
+*   Cx from fb to the cascode emitter c1 feeds a current in phase with out through Q2: a negative
+*   capacitance of about -0.9*Cx on out that cancels part of the 30 fF gain-cell load (bandwidth).
+* Levels: pd = Vbe, out = 2 Vbe (dark), c1 = vcas - Vbe ~ 0.5 V, fb = Vbe.
+* Dummy: the same circuit at a quarter of the currents and emitters, four times the resistors, a 37 fF
+*   stand-in for the photodiode, a vcs sink pulling 0.136 mA out of its input (output up by 0.3 V =
+*   I_T R_ref / 2), and R_ref (2 kohm) from its output onto ref, held by C_ref (5 pF).
+* Pull-down of the followers is an rppd to gnd, not a vcs sink: fb falls to Vbe - 0.5 V (0.25 V at 100 C)
+* at the 1 mA peak, where a vcs sink (base at vcs ~0.9..1.1 V) would saturate (Vbc ~0.7 V).
+.subckt tia pd out ref vcs vdd gnd
+* ---------------- main TIA ----------------
+XQ1 c1 pd gnd gnd npn13G2 Nx=8 ; CE input: 4.7 mA, 0.6 mA/emitter: fT ~250 GHz, gm/IC ~28/V (table, 27 C); Nx=8 keeps rb+1/2gm low for noise
+XQ2 out vcas c1 gnd npn13G2 Nx=4 ; cascode: 1.2 mA/emitter, fT ~300 GHz (table); Nx=4 keeps its Vbe low at the 1 mA peak (8 mA) for the Vbc window
+XRc vdd out gnd rppd w=4e-6 l=2.30e-6 ; R_C 165 ohm: (vdd-2Vbe)/R_C = 4.7 mA at tt, open-loop gain (vdd-2Vbe)/VT ~30
+XQ3 c3 out fb gnd npn13G2 Nx=4 ; follower: 4.3 mA, 1.1 mA/emitter, fT ~300 GHz (table); Nx=4 so the dummy copy is Nx=1 at equal density
+XQ4 vdd vb4 c3 gnd npn13G2 Nx=4 ; follower cascode: holds Q3 Vce < 1.5 V at the 1 mA peak, Vbc3 < 0.4 V at dark
+XRe fb gnd gnd rppd w=4e-6 l=2.84e-6 ; R_E 200 ohm: Vbe/R_E = 4.3 mA dark, still ~1.3 mA at fb = 0.25 V (1 mA peak, 100 C)
+XRf fb pd gnd rppd w=4e-6 l=7.98e-6 ; R_f 530 ohm: Z_T ~530 ohm (54.5 dBOhm) at tt; its 0.9 uA noise share at 100 C
+XCf fb pd cap_cmim w=1.32e-6 l=1.32e-6 ; C_f 2.6 fF: damps peaking to ~0.1 dB at tt (0.5 dB at ff_cold)
+XCx fb c1 cap_cmim w=4.16e-6 l=4.16e-6 ; C_x 26 fF: neutralises ~23 fF of the ~42 fF on out; f3 23 -> 31 GHz at tt
+* ---------------- quarter-scale dummy ----------------
+XQ1d c1d pdd gnd gnd npn13G2 Nx=2 ; quarter of Q1: same emitter density, so same Vbe
+XQ2d outd vcas c1d gnd npn13G2 Nx=1 ; smallest cascode (main Nx=2); its Vbe only sets c1d
+XRcd vdd outd gnd rppd w=1e-6 l=2.30e-6 ; 4 x R_C (660 ohm): same length, a quarter width, contacts scale too
+XQ3d c3d outd fbd gnd npn13G2 Nx=1 ; quarter of Q3: same density, so same Vbe
+XRc3d vdd c3d gnd rppd w=1e-6 l=0.88e-6 ; ~300 ohm in place of the follower cascode: outd is 0.3 V above out and never swings,
+*   so a cascode from vb4 would saturate Q3d; 1.1..1.5 mA x 300 ohm keeps Vce3d < 1.5 V and Vbc3d < 0.4 V
+XRed fbd gnd gnd rppd w=1e-6 l=2.84e-6 ; 4 x R_E (800 ohm)
+XRfd fbd pdd gnd rppd w=1e-6 l=7.98e-6 ; 4 x R_f (2.12 kohm)
+XCfd fbd pdd cap_cmim w=0.66e-6 l=0.66e-6 ; C_f / 4 (0.65 fF)
+XCxd fbd c1d cap_cmim w=2.08e-6 l=2.08e-6 ; C_x / 4 (6.5 fF)
+XCind pdd gnd cap_cmim w=4.97e-6 l=4.97e-6 ; 37 fF: quarter of photodiode 100 fF + pad 50 fF
+XCod outd gnd cap_cmim w=2.24e-6 l=2.24e-6 ; 7.5 fF: quarter of the 30 fF gain-cell load, keeps the neutralised dummy stable
+XQoff pdd vcs eoff gnd npn13G2 Nx=1 ; pre-offset sink from vcs, ratio-matched to the injection pair tail
+XRoff eoff gnd gnd rppd w=1e-6 l=4.91e-6 ; ~1.33 kohm: 0.136 mA x 4 R_f lifts the dummy output 0.3 V (trimmed in tia_dc for ref = out)
+XRref outd ref gnd rppd w=1e-6 l=7.51e-6 ; R_ref 2 kohm: 0.15 mA (pair at balance) drops 0.3 V; with C_ref a 16 MHz pole
+XCref ref gnd cap_cmim w=57.7e-6 l=57.7e-6 ; C_ref 5 pF
+* ---------------- bias of the cascode bases (Vbe-tracking, referred to gnd) ----------------
+XRt2 vdd n2 gnd rppd w=1e-6 l=5.57e-6 ; 1.5 kohm: ~0.5 mA into the 2-diode stack and divider
+XRa n2 vcas gnd rppd w=1e-6 l=1.68e-6 ; ~500 ohm over 5 kohm: vcas = 0.91 x 2 Vbe(low density) ~ 2 Vbe(run) - 0.27 V, the middle of
+*   the window where Vbc1 and Vbc2 both stay < 0.4 V at the 1 mA peak; tracks Vbe in temperature
+XRb vcas gnd gnd rppd w=1e-6 l=19.2e-6 ; 5 kohm, lower leg of the divider
+XQa n2 n2 n1 gnd npn13G2 Nx=1 ; diode: stack gives 2 Vbe
+XQb n1 n1 gnd gnd npn13G2 Nx=1 ; diode
+XCcas vcas gnd cap_cmim w=25.8e-6 l=25.8e-6 ; 1 pF: ac ground of the cascode bases
+XRt3 vdd vb4 gnd rppd w=1e-6 l=7.51e-6 ; 2 kohm: feeds the 3-diode stack (starves at 2.375 V / 0 C, then vb4 ~ vdd)
+XQc vb4 vb4 m2 gnd npn13G2 Nx=1 ; diode: 3 Vbe at low density ~ 3 Vbe(run) - 0.3 V
+XQd m2 m2 m1 gnd npn13G2 Nx=1 ; diode
+XQe m1 m1 gnd gnd npn13G2 Nx=1 ; diode
+XCb4 vb4 gnd cap_cmim w=25.8e-6 l=25.8e-6 ; 1 pF: ac ground of the follower cascode bases
+.ends tia
