@@ -3,13 +3,18 @@
 * Output d: rail vdd - 0.1 V (common-mode rppd from vdd), vdd - 0.25 V mid, 0.3 V per side
 * (vdd - 0.1 .. vdd - 0.4): the latch's data level. Non-inverting (ip high -> op high).
 * Tail 3 mA = 6 units of the bias contract; every swing is vref x R_L / R_set.
-* DR4: with ip/in at vdd - 0.75 the off device has Vce ~1.4 V at 2.625 V (checked in data_buf_dc).
+* DR4: the input pair is cascoded, with the cascode bases on the rail (vdd - 0.1 V, a stiff node:
+* 33 ohm to vdd, constant current). Without it the device turning off saw rail - (lim high - Vbe)
+* = 0.57 V + Vbe (0.99 V at 3 mA, 0 C) = 1.58 V at 2.625 V in the chain (vce bench); with it the
+* input pair sits at about 0.6 V and the cascodes at about 0.95 V.
 .subckt data_buf ip in op on vcs vdd gnd
 XRCM vdd rail gnd rppd w=12e-6 l=1.285e-6 ; 33 ohm common-mode resistor: 3 mA x 33 = 0.1 V puts the rail at vdd - 0.1 V
 XRLP rail op gnd rppd w=6e-6 l=2.063e-6 ; 100 ohm load: 3 mA x 100 = 0.3 V per side; tau with the latch input ~4 ps
 XRLN rail on gnd rppd w=6e-6 l=2.063e-6 ; 100 ohm load, matched to XRLP
-XQP on ip tail gnd npn13G2 Nx=4 ; Nx=4 at 3 mA (0.75 mA/emitter): fT 280 GHz from the table, and 40 mV less Vbe than Nx=2 keeps the tail Vbc < 0.4 V at ss_cold
-XQN op in tail gnd npn13G2 Nx=4 ; matched to XQP
+XQP cn ip tail gnd npn13G2 Nx=4 ; Nx=4 at 3 mA (0.75 mA/emitter): fT 280 GHz from the table, and 40 mV less Vbe than Nx=2 keeps the tail Vbc < 0.4 V at ss_cold
+XQN cp in tail gnd npn13G2 Nx=4 ; matched to XQP
+XQCP on rail cn gnd npn13G2 Nx=4 ; cascode, base on the rail: holds XQP's collector at vdd - 0.1 - Vbe, so its Vbc <= lim high - that ~ 0.38 V
+XQCN op rail cp gnd npn13G2 Nx=4 ; cascode, matched to XQCP; Nx=4 like the pair (same density, fT 280 GHz)
 XQS tail vcs se gnd npn13G2 Nx=6 ; 6-unit sink of the bias contract: 3 mA
 XRS se gnd gnd rppd w=12e-6 l=2.06e-6 ; 300/6 = 50 ohm emitter resistor (six unit widths)
 .ends data_buf
