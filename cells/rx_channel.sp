@@ -3,7 +3,8 @@
 * retimed CML data dout_p/n (dout_p high for light, a 1). vref is the bench's reference (1.2 V).
 *
 * The chain: tia (out, ref) -> gain_cell -> g1 -> gain_cell -> lim -> data_buf -> d -> ecl_latch M
-* -> m -> ecl_latch S -> s -> cml_out. Offset loop: lim -> offset_lpf -> inj_pair -> ref.
+* -> m -> ecl_latch S -> s -> cml_out. Offset loop: lim -> offset_lpf -> inj_pair -> ref; inj_pair also
+* takes out (low-passed inside) so ref follows the mean photocurrent without drive from lim.
 * rx_open is the channel with the offset loop open between offset_lpf (lpp, lpn) and inj_pair's
 * inputs (cp, cn): the loop bench breaks it there; rx_channel closes it.
 *
@@ -24,7 +25,7 @@ Xtia pd out ref vcs vdd gnd tia                        ; main TIA and its dummy 
 Xg1 ref out g1p g1n vcs vdd gnd gain_cell              ; first Cherry-Hooper PFT cell
 Xg2 g1p g1n limp limn vcs vdd gnd gain_cell            ; second cell: lim
 Xlpf limp limn lpp lpn vdd gnd offset_lpf              ; loop filter and level shift to the pair
-Xinj cp cn ref vcs vdd gnd inj_pair                    ; injection pair: sinks from ref
+Xinj cp cn ref out vcs vdd gnd inj_pair                ; injection pairs: sink from ref, mean path from out
 Xdb limp limn dp dn vcs vdd gnd data_buf               ; lifts lim to the latch data level
 Xck ckin_p ckin_n ckp ckn vcs vdd gnd clk_buf          ; clock buffer
 Xm dp dn ckp ckn mp mn vcs vdd gnd ecl_latch           ; master latch

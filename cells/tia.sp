@@ -35,9 +35,9 @@ XCfd fbd pdd cap_cmim w=0.66e-6 l=0.66e-6 ; C_f / 4 (0.65 fF)
 XCxd fbd c1d cap_cmim w=2.08e-6 l=2.08e-6 ; C_x / 4 (6.5 fF)
 XCind pdd gnd cap_cmim w=4.97e-6 l=4.97e-6 ; 37 fF: quarter of photodiode 100 fF + pad 50 fF
 XCod outd gnd cap_cmim w=2.24e-6 l=2.24e-6 ; 7.5 fF: quarter of the 30 fF gain-cell load, keeps the neutralised dummy stable
-XQoff pdd vcs eoff gnd npn13G2 Nx=1 ; pre-offset sink from vcs, ratio-matched to the injection pair tail
-XRoff eoff gnd gnd rppd w=1e-6 l=4.91e-6 ; ~1.33 kohm: 0.136 mA x 4 R_f lifts the dummy output 0.3 V (trimmed in tia_dc for ref = out)
-XRref outd ref gnd rppd w=1e-6 l=7.51e-6 ; R_ref 2 kohm: 0.15 mA (pair at balance) drops 0.3 V; with C_ref a 16 MHz pole
+XQoff pdd vcs eoff gnd npn13G2 Nx=1 ; pre-offset sink from vcs (~47 uA): lifts outd by the mean pair's dark drop on R_ref
+XRoff eoff gnd gnd rppd w=1e-6 l=18.65e-6 ; ~4.9 kohm: ~47 uA x 4 R_f lifts the dummy output 0.1 V = R_ref x the mean pair's 50 uA at dark (trimmed for ref = out)
+XRref outd ref gnd rppd w=1e-6 l=7.51e-6 ; R_ref 2 kohm: inj_pair's mean pair sinks 47 uA (dark) .. 0.19 mA (1 mApp mean) through it, 0.1 .. 0.38 V; with C_ref a 16 MHz pole
 XCref ref gnd cap_cmim w=57.7e-6 l=57.7e-6 ; C_ref 5 pF
 * ---------------- bias of the cascode bases (Vbe-tracking, referred to gnd) ----------------
 XRt2 vdd n2 gnd rppd w=1e-6 l=5.57e-6 ; 1.5 kohm: ~0.5 mA into the 2-diode stack and divider
