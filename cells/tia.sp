@@ -7,8 +7,9 @@
 *   capacitance of about -0.9*Cx on out that cancels part of the 30 fF gain-cell load (bandwidth).
 * Levels: pd = Vbe, out = 2 Vbe (dark), c1 = vcas - Vbe ~ 0.5 V, fb = Vbe.
 * Dummy: the same circuit at a quarter of the currents and emitters, four times the resistors, a 37 fF
-*   stand-in for the photodiode, a vcs sink pulling 0.136 mA out of its input (output up by 0.3 V =
-*   I_T R_ref / 2), and R_ref (2 kohm) from its output onto ref, held by C_ref (5 pF).
+*   stand-in for the photodiode, a vcs sink pulling ~47 uA out of its input (output up by 0.1 V,
+*   the drop of inj_pair's mean-pair dark current on R_ref), and R_ref (2 kohm) from its output onto
+*   ref, held by C_ref (5 pF).
 * Pull-down of the followers is an rppd to gnd, not a vcs sink: fb falls to Vbe - 0.5 V (0.25 V at 100 C)
 * at the 1 mA peak, where a vcs sink (base at vcs ~0.9..1.1 V) would saturate (Vbc ~0.7 V).
 .subckt tia pd out ref vcs vdd gnd
@@ -27,7 +28,7 @@ XQ1d c1d pdd gnd gnd npn13G2 Nx=2 ; quarter of Q1: same emitter density, so same
 XQ2d outd vcas c1d gnd npn13G2 Nx=1 ; smallest cascode (main Nx=2); its Vbe only sets c1d
 XRcd vdd outd gnd rppd w=1e-6 l=2.30e-6 ; 4 x R_C (660 ohm): same length, a quarter width, contacts scale too
 XQ3d c3d outd fbd gnd npn13G2 Nx=1 ; quarter of Q3: same density, so same Vbe
-XRc3d vdd c3d gnd rppd w=1e-6 l=0.88e-6 ; ~300 ohm in place of the follower cascode: outd is 0.3 V above out and never swings,
+XRc3d vdd c3d gnd rppd w=1e-6 l=0.88e-6 ; ~300 ohm in place of the follower cascode: outd sits above out (0.3 V in the first cut, 0.1 V now) and never swings,
 *   so a cascode from vb4 would saturate Q3d; 1.1..1.5 mA x 300 ohm keeps Vce3d < 1.5 V and Vbc3d < 0.4 V
 XRed fbd gnd gnd rppd w=1e-6 l=2.84e-6 ; 4 x R_E (800 ohm)
 XRfd fbd pdd gnd rppd w=1e-6 l=7.98e-6 ; 4 x R_f (2.12 kohm)

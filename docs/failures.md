@@ -32,6 +32,37 @@ models) unless said otherwise; the bench and corner that showed each are named.
 - **TIS Vbc 0.413 V at 2.625 V, 100 C** with outputs over 0.3 V per side. Fix: loads 71 -> 64 ohm
   (-0.7 dB, -1.2 GHz).
 
+## gain_cell (second and third cuts)
+- **Chain gain 81.6 dBOhm at tt, 76.4 at ss_hot** (`signoff run`, first whole run). Cause: the
+  TIS pair's emitter resistance (Nx=2) limited each cell to 13.5 dB. Fix: Nx=4 TIS, 22.8 fF
+  neutralisation, loads trimmed to keep TIS Vbc < 0.4 V at 2.625 V, 100 C: +3 dB at every corner.
+- **Tried and dropped: TIA R_f up 3 dB.** The TIA's bandwidth in the chain halved (16 GHz at tt):
+  gain cell 1's input is a heavier load than the block bench's 30 fF. Scaling the dummy's R_f with
+  it also unbalanced the loop (the pre-offset grew 0.3 -> 0.43 V).
+- **Gain and bandwidth fell at ss_hot** (79.1 dBOhm, 12.1 GHz). Cause: resistor tails lose current
+  at low vdd and high R while VT rises. Fix: a Vbe-difference (Widlar) TAS tail whose current is
+  VT/R_E, so gm(TAS) R_F is a resistor ratio; the TIS tail from vcs (vdd-independent, which also
+  freed the TIS Vbc margin that the vdd-tracking resistor tail had used). 85.6 dBOhm, 14.6 GHz at
+  ss_hot (`signoff sim signoff/tristage_rx.toml ac --corner ss_hot`).
+- **More TAS current (2-3 mA)** gave 86 dBOhm at ss_hot but node X swung further in limiting
+  (TIS Vbc 0.45-0.71 V): rejected.
+
+## data_buf
+- **Off device at 1.58-1.59 V** (vce bench, 2.625 V, 0 C, in the chain). Cause: the device turning
+  off sees rail - (lim high - Vbe) = 0.57 V + Vbe, and Vbe is 0.99 V at 3 mA, 0 C; a 150 fF tail
+  capacitor (tried first) changed it by 10 mV only, so the tail dip was not the cause. Fix: a
+  cascode with its bases on the data_buf's rail: 1.42 V.
+
+## Offset loop (second cut)
+- **Loop saturated at the 1 mApp mean** (loop bench: T0 -40.8 dB at tt, printed pm 0 deg). Cause:
+  ref followed the mean photocurrent only through drive from lim, and holding ref 0.28 V low took
+  93 % of the pair's range (the second review's case 1 too). Fix: a linear mean path inside
+  `inj_pair` (a low-passed, lifted copy of `out` drives a degenerated mean pair that sinks from
+  ref with slope about 1); the lim pair only trims mismatch. `inj_pair` gains an `out` port.
+- **Offset 3-sigma 9.7 uA at tt, 25.7 uA at ss_hot** (first whole run, 30 samples). Cause: loop
+  gain 23 dB, loop-filter divider 0.19, a one-unit pair. Fix: filter divider 0.6, a lim pair of
+  4 + 4 unit instances (the kit draws mismatch per instance), more gain in the cells.
+
 ## offset_lpf and inj_pair (first cut)
 - **A divider to gnd cannot place the pair's bases**: lim - 2 Vbe moves from -0.24 to +0.34 V over
   the corners, wider than the pair's 0.35 V Vbc window. Fix: the divider returns to a local
@@ -39,3 +70,16 @@ models) unless said otherwise; the bench and corner that showed each are named.
 - **Pair's second collector straight to vdd** would see 1.8 V (2.625 V, 100 C); a diode instead
   saturates it at 2.375 V. Fix: a Thevenin return (2.31 kohm to vdd, 14.8 kohm to gnd).
 - **Pair bases too high at ff_cold** (Vbc 0.428 V). Fix: divider and diode feed resized.
+
+## bias_mirror, data_buf, latches, clock buffer, output (first cut)
+- **vcs oscillated** at 1.2 GHz (a plain Miller capacitor's right-half-plane zero near 150 MHz),
+  then at 2.5 GHz (a 3 kohm nulling resistor fed forward). Fix: 600 ohm nulling resistors and a
+  Miller capacitor on both sides of the second stage.
+- **Unit-current copy error 7.5 % at 2.625 V, 100 C.** Cause: one pair unbalanced by the spread of
+  vdd. Fix: a second gain stage in the current loop.
+- **The output follower of bias_mirror at Vce 1.64 V.** Fix: 1.5 kohm collector resistor.
+- **A plain operating point put a holding latch on its metastable point.** Fix: the retimer's
+  DC bench steps through the states with a slow transient.
+- **cml_out's tail at about 1.7 V at 2.625 V, 100 C** (DR4). Fix: a 75 ohm resistor in the sink's
+  collector drops 0.3 V (DR4 asks for the drop in the emitter resistor; the collector resistor
+  serves the same end with the swing still set by vref/R_set).
