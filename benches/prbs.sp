@@ -4,7 +4,7 @@
 * dout and the latch data d; benches/rxbench.py (post) counts errors over the 127 judged bits at
 * the output phase and whole-bit latency with the fewest (a pattern checker's alignment), and
 * gives the inner eye at d.
-.param ipp=100e-6 ckph=45
+.param ipp=100e-6 ckph=0
 .include ../cells/rx_channel.sp
 .include photodiode.inc
 .include clock.inc

@@ -7,14 +7,19 @@
 * 33 ohm to vdd, constant current). Without it the device turning off saw rail - (lim high - Vbe)
 * = 0.57 V + Vbe (0.99 V at 3 mA, 0 C) = 1.58 V at 2.625 V in the chain (vce bench); with it the
 * input pair sits at about 0.6 V and the cascodes at about 0.95 V.
+* Vbc window of the cascode base nb (input device: lim high - (nb - Vbe_cas) <= 0.4 V; cascode: nb - d low <= 0.4 V)
+* is only ~50 mV wide at 0 C with Nx=4 cascodes on the rail (input device 0.443 V at ss_cold 2.375 V): nb is tapped
+* from the common-mode resistor at vdd - 0.05 V (the tail current through a split resistor: constant, tracks
+* the swings) and the cascodes are Nx=8 (lower Vbe). vce bench: input device 0.358 V, cascode 0.378 V (tt, 0 C).
 .subckt data_buf ip in op on vcs vdd gnd
-XRCM vdd rail gnd rppd w=12e-6 l=1.285e-6 ; 33 ohm common-mode resistor: 3 mA x 33 = 0.1 V puts the rail at vdd - 0.1 V
+XRCMa vdd nb gnd rppd w=24e-6 l=1.285e-6 ; upper half of the 33 ohm common-mode resistor (16.5 ohm): 3 mA puts the cascode bases at vdd - 0.05 V (0.048..0.052 V measured)
+XRCMb nb rail gnd rppd w=24e-6 l=1.285e-6 ; lower half (16.5 ohm): with XRCMa 33 ohm, 3 mA x 33 = 0.1 V puts the rail at vdd - 0.1 V as before
 XRLP rail op gnd rppd w=6e-6 l=2.063e-6 ; 100 ohm load: 3 mA x 100 = 0.3 V per side; tau with the latch input ~4 ps
 XRLN rail on gnd rppd w=6e-6 l=2.063e-6 ; 100 ohm load, matched to XRLP
 XQP cn ip tail gnd npn13G2 Nx=4 ; Nx=4 at 3 mA (0.75 mA/emitter): fT 280 GHz from the table, and 40 mV less Vbe than Nx=2 keeps the tail Vbc < 0.4 V at ss_cold
 XQN cp in tail gnd npn13G2 Nx=4 ; matched to XQP
-XQCP on rail cn gnd npn13G2 Nx=4 ; cascode, base on the rail: holds XQP's collector at vdd - 0.1 - Vbe, so its Vbc <= lim high - that ~ 0.38 V
-XQCN op rail cp gnd npn13G2 Nx=4 ; cascode, matched to XQCP; Nx=4 like the pair (same density, fT 280 GHz)
+XQCP on nb cn gnd npn13G2 Nx=8 ; cascode, base at vdd - 0.05 V: holds XQP's collector at vdd - 0.05 - Vbe; Nx=8 at 3 mA: 29 mV less Vbe than Nx=4 (table, 0.83 V), fT ~220 GHz
+XQCN op nb cp gnd npn13G2 Nx=8 ; cascode, matched to XQCP
 XQS tail vcs se gnd npn13G2 Nx=6 ; 6-unit sink of the bias contract: 3 mA
 XRS se gnd gnd rppd w=12e-6 l=2.06e-6 ; 300/6 = 50 ohm emitter resistor (six unit widths)
 .ends data_buf

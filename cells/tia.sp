@@ -15,7 +15,8 @@
 .subckt tia pd out ref vcs vdd gnd
 * ---------------- main TIA ----------------
 XQ1 c1 pd gnd gnd npn13G2 Nx=8 ; CE input: 4.7 mA, 0.6 mA/emitter: fT ~250 GHz, gm/IC ~28/V (table, 27 C); Nx=8 keeps rb+1/2gm low for noise
-XQ2 out vcas c1 gnd npn13G2 Nx=4 ; cascode: 1.2 mA/emitter, fT ~300 GHz (table); Nx=4 keeps its Vbe low at the 1 mA peak (8 mA) for the Vbc window
+XQ2 out vcas c1 gnd npn13G2 Nx=6 ; cascode: 0.8 mA/emitter, fT ~280 GHz (table); Nx=6: ~30 mV less Vbe than Nx=4 at the 1 mA peak (8 mA) lifts c1, widening the
+*   Vbc1/Vbc2 window at 100 C (Nx=8 widened it more but raised out's overshoot: Q3 Vbc 0.409 V at 0 C)
 XRc vdd out gnd rppd w=4e-6 l=2.30e-6 ; R_C 165 ohm: (vdd-2Vbe)/R_C = 4.7 mA at tt, open-loop gain (vdd-2Vbe)/VT ~30
 XQ3 c3 out fb gnd npn13G2 Nx=4 ; follower: 4.3 mA, 1.1 mA/emitter, fT ~300 GHz (table); Nx=4 so the dummy copy is Nx=1 at equal density
 XQ4 vdd vb4 c3 gnd npn13G2 Nx=4 ; follower cascode: holds Q3 Vce < 1.5 V at the 1 mA peak, Vbc3 < 0.4 V at dark
@@ -42,8 +43,8 @@ XRref outd ref gnd rppd w=1e-6 l=7.51e-6 ; R_ref 2 kohm: inj_pair's mean pair si
 XCref ref gnd cap_cmim w=57.7e-6 l=57.7e-6 ; C_ref 5 pF
 * ---------------- bias of the cascode bases (Vbe-tracking, referred to gnd) ----------------
 XRt2 vdd n2 gnd rppd w=1e-6 l=5.57e-6 ; 1.5 kohm: ~0.5 mA into the 2-diode stack and divider
-XRa n2 vcas gnd rppd w=1e-6 l=1.68e-6 ; ~500 ohm over 5 kohm: vcas = 0.91 x 2 Vbe(low density) ~ 2 Vbe(run) - 0.27 V, the middle of
-*   the window where Vbc1 and Vbc2 both stay < 0.4 V at the 1 mA peak; tracks Vbe in temperature
+XRa n2 vcas gnd rppd w=1e-6 l=2.47e-6 ; ~700 ohm over 5 kohm: vcas = 0.88 x 2 Vbe(low density), ~50 mV below the first cut (vce bench): the middle of
+*   the window at 100 C (its narrow end) where Vbc1 and Vbc2 both stay < 0.4 V at the 1 mA peak; tracks Vbe in temperature
 XRb vcas gnd gnd rppd w=1e-6 l=19.2e-6 ; 5 kohm, lower leg of the divider
 XQa n2 n2 n1 gnd npn13G2 Nx=1 ; diode: stack gives 2 Vbe
 XQb n1 n1 gnd gnd npn13G2 Nx=1 ; diode
