@@ -32,10 +32,13 @@ XQR nr nr gnd gnd npn13G2 Nx=1 ; reference diode of the PTAT TAS sink: Nx=1 at 0
 XQS t1 nr es gnd npn13G2 Nx=8 ; PTAT TAS tail (Widlar): I = VT ln(8 I_ref / I) / R_E, 1.24 mA at tt and 1.25 at ss_hot (vs 0.98 / 0.84 mA from the 910 ohm tail): gm(TAS) R_F no longer falls with VT and with the rppd corner; base at Vbe(low density), so Vbc stays < 0.3 V when t1 falls to 0.5 V (1 mApp)
 XRE es gnd gnd rppd w=8e-6 l=1.1e-6 ; R_E 44.5 ohm (measured; 48.0 ss_hot, 41.0 ff_cold): sets the PTAT current; the same rppd as R_F, so gm(TAS) x R_F is set by a resistor ratio and VT ln(ratio)/VT
 * --- X nodes: load, bleed, R_F
-XRX1 vdd xa gnd rppd w=2e-6 l=3.16e-6 ; X load 441 ohm: 0.75 V drop at 0.62 (TAS) + 0.7 (R_F) + 0.38 (bleed) mA
-XRX2 vdd xb gnd rppd w=2e-6 l=3.16e-6 ; X load, matched to XRX1
-XRB1 xa gnd gnd rppd w=1e-6 l=17.5e-6 ; X bleed 4.56 kohm (0.38 mA): up from 3.5 kohm to hold X near vdd - 0.75 V with the larger TAS current; X_high (TAS off) sets the TIS Vbc, X_low the cell-2 TAS Vbc (0.387 / 0.382 V at 2.625 V 100 C in the vce bench)
-XRB2 xb gnd gnd rppd w=1e-6 l=17.5e-6 ; X bleed, matched to XRB1
+XRX1 vdd xa gnd rppd w=2e-6 l=2.72e-6 ; X load ~383 ohm (441 at 3.16u): lower X impedance with the larger bleed, so the limiting X swing (TAS fully switched,
+*   TIS feedback spent) is 10 % smaller at the same X level: X_high 2.016 -> 2.000 V at ss_hot 100 C 2.625 V, cell-1 TAS Vce 1.53 -> 1.49 V with the TIA clamp;
+*   costs 1.56 dB of chain gain at ss_hot (85.6 -> 84.0 dBOhm)
+XRX2 vdd xb gnd rppd w=2e-6 l=2.72e-6 ; X load, matched to XRX1
+XRB1 xa gnd gnd rppd w=1e-6 l=10.4e-6 ; X bleed ~2.7 kohm (0.65 mA): with the 383 ohm load keeps X at vdd - 0.8 V (1.827 V at 2.625 V 100 C, as before) while the X node's
+*   conductance rises 3.3 -> 3.8 mS; X_high (TAS off) sets the TAS Vce and TIS Vbc, X_low the TAS Vbc (vce bench: cell-1 TAS Vbc 0.477 -> 0.438 V at 2.375 V 0 C, cell-2 0.417 -> 0.398 V at 2.625 V 100 C)
+XRB2 xb gnd gnd rppd w=1e-6 l=10.4e-6 ; X bleed, matched to XRB1
 XRF1 fa xa gnd rppd w=2e-6 l=9.07e-6 ; R_F 1.2 kohm: transimpedance of the TIS stage; carries 0.7 mA DC (I_F R_F = Vbe, DR1); gain ~ gm(TAS) R_F
 XRF2 fb xb gnd rppd w=2e-6 l=9.07e-6 ; R_F, matched to XRF1
 * --- TIS (transimpedance) pair: bases at X, collectors are the outputs

@@ -22,7 +22,8 @@ XQ3 c3 out fb gnd npn13G2 Nx=4 ; follower: 4.3 mA, 1.1 mA/emitter, fT ~300 GHz (
 XQ4 vdd vb4 c3 gnd npn13G2 Nx=4 ; follower cascode: holds Q3 Vce < 1.5 V at the 1 mA peak, Vbc3 < 0.4 V at dark
 XRe fb gnd gnd rppd w=4e-6 l=2.84e-6 ; R_E 200 ohm: Vbe/R_E = 4.3 mA dark, still ~1.3 mA at fb = 0.25 V (1 mA peak, 100 C)
 XRf fb pd gnd rppd w=4e-6 l=7.98e-6 ; R_f 530 ohm: Z_T ~530 ohm (54.5 dBOhm) at tt; its 0.9 uA noise share at 100 C
-XCf fb pd cap_cmim w=1.32e-6 l=1.32e-6 ; C_f 2.6 fF: damps peaking to ~0.1 dB at tt (0.5 dB at ff_cold)
+XDcl pd fb gnd schottky_nbl1 l=3e-6 w=3e-7 Nx=2 ; overload clamp across R_f (added for vce_max): off at dark (0 V) and below ~0.1 V (100 uA), it takes a growing share of the photocurrent above ~0.25 V at 100 C, so the op at the 1 mApp mean sits 21 mV higher (ref 1.345 -> 1.366 V, gain cell 1 TAS tail t1 up with it) and out's 1 mA low level 0.90 -> 1.00 V (ss_hot, 2.625 V); Nx=2 halves R_s, l=3u for Is; its ~3 fF (stray + junction) replaces C_f
+* (C_f 2.6 fF removed: the clamp's ~3 fF across R_f does its damping; chain ss_hot 14.40 GHz with it vs 14.37 with C_f, 13.47 with both)
 XCx fb c1 cap_cmim w=4.16e-6 l=4.16e-6 ; C_x 26 fF: neutralises ~23 fF of the ~42 fF on out; f3 23 -> 31 GHz at tt
 * ---------------- quarter-scale dummy ----------------
 XQ1d c1d pdd gnd gnd npn13G2 Nx=2 ; quarter of Q1: same emitter density, so same Vbe

@@ -31,35 +31,16 @@ TSTOP = LEAD + len(SEQ) * UI
 
 
 def stim(path):
-    pts, level = [(0.0, 0.5), (LEAD - EDGE, 0.5)], 0.5
-    for n, bit in enumerate(SEQ):
-        t = LEAD + n * UI
-        if bit != level:
-            pts += [(t - EDGE / 2, level), (t + EDGE / 2, bit)]
-            level = bit
-    pts.append((TSTOP + UI, level))
-    body = "\n".join(f"+ {t * 1e12:.2f}p {v:g}" for t, v in pts)
-    Path(path).write_text(f"* {NPAT} PRBS7 patterns after the mean\nVbits bits 0 PWL(\n{body} )\n")
+    rxbench.write_stim(path, SEQ, f"* {NPAT} PRBS7 patterns after the mean\n", by="python3 benches/blocks/loop_data.py")
 
 
 def deck(body, control, stimfile, ckph):
-    env = rxbench.signoff_env()
-    root = rxbench.HERE.parent
-    return "\n".join([
-        "* loop_data: channel with the loop held at the pair's bases",
-        f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-        f".include {root}/cells/rx_channel.sp", f".include {rxbench.HERE}/photodiode.inc",
-        f".include {rxbench.HERE}/clock.inc", f".include {stimfile}",
-        f".param ipp={IPP} ckph={ckph}",
-        "Vdd vdd 0 {vdd}", "Vref vref 0 {vref}",
-        "Bctl ctl 0 V = {ipp} * v(bits)", "Xpd vdd pd ctl photodiode",
-        body, "Clp doutp 0 40f", "Cln doutn 0 40f",
-        ".control", control, ".endc", ".end", ""])
+    return rxbench.chain_deck("", control, IPP, ckph, dut=body, stim=stimfile)
 
 
 def op_point(folder, ckph):
     """Closed loop at the mean (stimulus holds 0.5 at t=0): drive, lim, base common mode, G."""
-    body = "Xdut pd ckin_p ckin_n doutp doutn vref vdd 0 rx_channel"
+    body = rxbench.DUT
     control = "\n".join([
         "op",
         "let dr = v(xdut.lpp) - v(xdut.lpn)", "let lm = v(xdut.xopen.limp) - v(xdut.xopen.limn)",
@@ -91,29 +72,12 @@ def held(folder, name, drive, cm, ckph):
     prev = np.linspace(t0 - 127 * UI, t0, 127 * 40, endpoint=False)
     res = {"lim": avg(w["lim"]), "lim_prev": float(np.mean(np.interp(prev, t, w["lim"]))),
            "ref": avg(w["v(xdut.ref)"]), "out": avg(w["v(xdut.out)"])}
-    # slicing at gain cell 1: signal ref - out (> 0 for a 1); best phase/latency of its eye
-    want = np.array(PAT)
-    best = None
-    for lat in range(0, 4):
-        for k in range(40):
-            ts = [LEAD + (LAST + n + lat) * UI + k * UI / 40 for n in range(127)]
-            s = np.interp(ts, t, w["sl"])
-            top, bot = np.min(s[want == 1]), np.max(s[want == 0])
-            if best is None or top - bot > best[0]:
-                best = (top - bot, top, bot)
-    res["eye_mv"] = best[0] * 1e3
-    res["centre_mv"] = (best[1] + best[2]) / 2 * 1e3   # eye centre above the slice (0)
-    # dout errors over the last 127 bits, best phase and latency (as rxbench.count_errors)
-    errs = None
-    for lat in range(1, 9):
-        for k in range(40):
-            ts = [LEAD + (LAST + n + lat) * UI + k * UI / 40 for n in range(127)]
-            if ts[-1] > t[-1]:
-                continue
-            s = np.interp(ts, t, w["dout"])
-            e = int(np.sum((s > 0) != (want == 1)))
-            errs = e if errs is None else min(errs, e)
-    res["errors"] = errs
+    # slicing at gain cell 1: signal ref - out (> 0 for a 1); its eye over the last pattern
+    height, top, bottom, _ = rxbench.eye_levels(t, w["sl"], SEQ, lat_range=range(0, 4), start=LAST)
+    res["eye_mv"] = height * 1e3
+    res["centre_mv"] = (top + bottom) / 2 * 1e3   # eye centre above the slice (0)
+    # dout errors over the last 127 bits, best phase and latency (the prbs bench's counter)
+    res["errors"] = rxbench.count_errors(t, w["dout"], SEQ, start=LAST)[0]
     return res
 
 
