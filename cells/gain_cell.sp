@@ -20,17 +20,23 @@
 * (cell 1, 1 mApp, 100 C) where a vcs sink saturates. TIS: a vcs sink (t2 = X - Vbe >= 0.74 V at
 * 2.375 V 0 C; vcs - 0.4 V = 0.68 V): vdd-independent, so the limiting swing does not grow at
 * 2.625 V. PFT sinks stay resistors (fa = out - Vbe, 0.55 V low at 2.375 V 0 C).
-* Supply current: ~11.2 mA at tt (chain power 134 -> 148 mW for the two cells).
-* Chain (tristage_rx ac): 88.7 dBOhm / 21.4 GHz tt, 85.6 / 14.6 ss_hot, 88.5 / 18.3 ss_cold,
-* 90.6 / 29.5 GHz ff_cold (3.6 dB peaking there).
+* Supply current: ~11.3 mA at tt (chain power 134 -> 148 mW for the two cells).
+* Chain (tristage_rx ac): 87.8 dBOhm / 21.1 GHz tt, 84.1 / 14.6 ss_hot, 87.4 / 18.0 ss_cold,
+* 90.1 / 28.3 GHz ff_cold (3.1 dB peaking there).
 .subckt gain_cell ip in op on vcs vdd gnd
 * --- TAS (transadmittance) pair: collectors are the X nodes
 XQ1 xa ip t1 gnd npn13G2 Nx=1 ; TAS, 0.62 mA (PTAT tail): Nx=1 has half the Cbc/Ccs of Nx=2 at X and fT 257 GHz at 0.5 mA from the table (Nx=2 at 0.78 mA gave 27 GHz cells)
 XQ2 xb in t1 gnd npn13G2 Nx=1 ; TAS, matched unit instance of XQ1
 XRR vdd nr gnd rppd w=1e-6 l=8.96e-6 ; 2.37 kohm: 0.68 mA (tt) into the reference diode XQR; from vdd, but the Widlar sink takes only its log (+-6 % over 2.375..2.625 V)
-XQR nr nr gnd gnd npn13G2 Nx=1 ; reference diode of the PTAT TAS sink: Nx=1 at 0.68 mA against XQS Nx=8 at 1.24 mA, a 1:4.4 density ratio (VT ln 4.4 ~ 38 mV at 27 C)
-XQS t1 nr es gnd npn13G2 Nx=8 ; PTAT TAS tail (Widlar): I = VT ln(8 I_ref / I) / R_E, 1.24 mA at tt and 1.25 at ss_hot (vs 0.98 / 0.84 mA from the 910 ohm tail): gm(TAS) R_F no longer falls with VT and with the rppd corner; base at Vbe(low density), so Vbc stays < 0.3 V when t1 falls to 0.5 V (1 mApp)
-XRE es gnd gnd rppd w=8e-6 l=1.1e-6 ; R_E 44.5 ohm (measured; 48.0 ss_hot, 41.0 ff_cold): sets the PTAT current; the same rppd as R_F, so gm(TAS) x R_F is set by a resistor ratio and VT ln(ratio)/VT
+XQR nr nr gnd gnd npn13G2 Nx=1 ; reference diode of the PTAT TAS sink: Nx=1 at 0.69 mA against XQS Nx=4 at 1.32 mA (tt), a 1:2.1 density ratio; with the diode's own
+*   series drop the Widlar difference is 31 mV at tt (measured on R_E), 31.4 mV at ss_hot
+XQS t1 nr es gnd npn13G2 Nx=4 ; PTAT TAS tail (Widlar): I = dVbe / R_E, 1.32 mA at tt, 1.27 at ss_hot, 1.13 ss_cold, 1.42 ff_cold (Nx=8: 1.25 / 1.26 / 1.08 / 1.30):
+*   Nx=4 (was 8) halves the Ccs + Cbc at t1 that cell-1's TAS must charge when out rises 0.35 V in ~30 ps (1 mApp); with XCNR the xb dip under the edge
+*   falls 0.115 -> 0.03 V: cell-1 TAS Vbc 0.438 -> 0.360 V at 2.375 V 0 C; base at Vbe(low density), so Vbc <= 0.33 V when t1 falls to 0.49 V (1 mApp, 100 C)
+XRE es gnd gnd rppd w=12e-6 l=0.80e-6 ; R_E 23.2 ohm (measured; 24.8 ss_hot, 21.5 ff_cold): with Nx=4 the ss_hot tail stays at the Nx=8 value (1.27 vs 1.26 mA;
+*   1.23 mA at 24.5 ohm cost 0.18 dB of chain gain at ss_hot); w=12u keeps the contacts a ~25 % share; the same rppd as R_F, so gm(TAS) x R_F is a resistor ratio
+XCNR nr gnd cap_cmim w=25.8e-6 l=25.8e-6 ; 1 pF: holds the Widlar base; without it t1's edge lifted nr 15 mV through XQS Cbc and the tail surged ~0.3 mA under cell-1's
+*   rising out edge, pulling xb down (cell-1 TAS Vbc 0.392 -> 0.355 V at 2.375 V 0 C with it); also filters vdd out of the tail (67 MHz with XRR)
 * --- X nodes: load, bleed, R_F
 XRX1 vdd xa gnd rppd w=2e-6 l=2.72e-6 ; X load ~383 ohm (441 at 3.16u): lower X impedance with the larger bleed, so the limiting X swing (TAS fully switched,
 *   TIS feedback spent) is 10 % smaller at the same X level: X_high 2.016 -> 2.000 V at ss_hot 100 C 2.625 V, cell-1 TAS Vce 1.53 -> 1.49 V with the TIA clamp;

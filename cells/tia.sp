@@ -19,7 +19,8 @@ XQ2 out vcas c1 gnd npn13G2 Nx=6 ; cascode: 0.8 mA/emitter, fT ~280 GHz (table);
 *   Vbc1/Vbc2 window at 100 C (Nx=8 widened it more but raised out's overshoot: Q3 Vbc 0.409 V at 0 C)
 XRc vdd out gnd rppd w=4e-6 l=2.30e-6 ; R_C 165 ohm: (vdd-2Vbe)/R_C = 4.7 mA at tt, open-loop gain (vdd-2Vbe)/VT ~30
 XQ3 c3 out fb gnd npn13G2 Nx=4 ; follower: 4.3 mA, 1.1 mA/emitter, fT ~300 GHz (table); Nx=4 so the dummy copy is Nx=1 at equal density
-XQ4 vdd vb4 c3 gnd npn13G2 Nx=4 ; follower cascode: holds Q3 Vce < 1.5 V at the 1 mA peak, Vbc3 < 0.4 V at dark
+XQ4 vdd vb4 c3 gnd npn13G2 Nx=8 ; follower cascode: holds Q3 Vce < 1.5 V at the 1 mA peak; Nx=8 (0.55 mA/emitter) for ~16 mV less Vbe than Nx=4 (VT ln 2 at 0 C):
+*   at 2.375 V / 0 C vb4 is near vdd, so c3 = vb4 - Vbe4 and Vbc3 = out_high - c3 (0.435 V with Nx=4 and 2 kohm feed, 0.368 V now); costs ~0.05 GHz at ss_hot
 XRe fb gnd gnd rppd w=4e-6 l=2.84e-6 ; R_E 200 ohm: Vbe/R_E = 4.3 mA dark, still ~1.3 mA at fb = 0.25 V (1 mA peak, 100 C)
 XRf fb pd gnd rppd w=4e-6 l=7.98e-6 ; R_f 530 ohm: Z_T ~530 ohm (54.5 dBOhm) at tt; its 0.9 uA noise share at 100 C
 XDcl pd fb gnd schottky_nbl1 l=3e-6 w=3e-7 Nx=2 ; overload clamp across R_f (added for vce_max): off at dark (0 V) and below ~0.1 V (100 uA), it takes a growing share of the photocurrent above ~0.25 V at 100 C, so the op at the 1 mApp mean sits 21 mV higher (ref 1.345 -> 1.366 V, gain cell 1 TAS tail t1 up with it) and out's 1 mA low level 0.90 -> 1.00 V (ss_hot, 2.625 V); Nx=2 halves R_s, l=3u for Is; its ~3 fF (stray + junction) replaces C_f
@@ -50,8 +51,10 @@ XRb vcas gnd gnd rppd w=1e-6 l=19.2e-6 ; 5 kohm, lower leg of the divider
 XQa n2 n2 n1 gnd npn13G2 Nx=1 ; diode: stack gives 2 Vbe
 XQb n1 n1 gnd gnd npn13G2 Nx=1 ; diode
 XCcas vcas gnd cap_cmim w=25.8e-6 l=25.8e-6 ; 1 pF: ac ground of the cascode bases
-XRt3 vdd vb4 gnd rppd w=1e-6 l=7.51e-6 ; 2 kohm: feeds the 3-diode stack (starves at 2.375 V / 0 C, then vb4 ~ vdd)
-XQc vb4 vb4 m2 gnd npn13G2 Nx=1 ; diode: 3 Vbe at low density ~ 3 Vbe(run) - 0.3 V
+XRt3 vdd vb4 gnd rppd w=1e-6 l=2.47e-6 ; ~700 ohm (was 2 kohm): at 2.375 V / 0 C the 3-diode stack is off and vb4 = vdd - 0.7k x (Q4 base current + leak), 2.355 V
+*   (2.331 V with 2 kohm); at 100 C the stack runs at ~0.2 mA (2.375 V) .. 0.4 mA (2.625 V), so vb4 = 2.24 .. 2.34 V (2.165 .. 2.24 V with 2 kohm): Q3 Vbc at 2.375 V
+*   100 C 0.420 -> 0.298 V, Q3 Vce at 2.625 V 100 C 1.24 -> 1.35 V (its limit 1.5 V)
+XQc vb4 vb4 m2 gnd npn13G2 Nx=1 ; diode: 3 Vbe at low density ~ 3 Vbe(run) - 0.3 V; clamps vb4 at the high supply (Q3 Vce), off at 2.375 V / 0 C
 XQd m2 m2 m1 gnd npn13G2 Nx=1 ; diode
 XQe m1 m1 gnd gnd npn13G2 Nx=1 ; diode
 XCb4 vb4 gnd cap_cmim w=25.8e-6 l=25.8e-6 ; 1 pF: ac ground of the follower cascode bases

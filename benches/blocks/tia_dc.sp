@@ -1,4 +1,4 @@
-* tia_dc: operating point of tia at dark and at 1 mA photocurrent, 0.15 mA sunk from ref (injection pair at balance)
+* tia_dc: operating point of tia at dark and at 1 mA photocurrent, with the dark current of inj_pair's mean pair (~47 uA) sunk from ref
 * prints levels, supply current, and Vce / Vbc of every npn13G2 in the cell (and the largest)
 * photodiode model of the specification
 Iph vdd pdj dc 0 ac 0
@@ -11,12 +11,12 @@ Vdd vdd 0 {vdd}
 Iu vdd vcs {vref/2400}
 XQb vcs vcs eb 0 npn13G2 Nx=1
 XRb eb 0 0 rppd w=2e-6 l=2.06e-6
-* the block, its gain-cell loads, the injection pair at balance (its tail is a vcs sink, so it follows vref)
+* the block, its gain-cell loads, and inj_pair's mean pair at dark (47 uA at tt; its tail is a vcs sink, so it follows vref)
 Vamm vdd vddc 0
 X1 pd out ref vcs vddc 0 tia
 Cl out 0 30f
 Clr ref 0 30f
-Isink ref 0 {150e-6*vref/1.2}
+Isink ref 0 {47e-6*vref/1.2}
 * Vamm measures the cell's own supply current (the stand-in's 0.5 mA and the photocurrent excluded)
 .control
 op

@@ -83,3 +83,40 @@ models) unless said otherwise; the bench and corner that showed each are named.
 - **cml_out's tail at about 1.7 V at 2.625 V, 100 C** (DR4). Fix: a 75 ohm resistor in the sink's
   collector drops 0.3 V (DR4 asks for the drop in the emitter resistor; the collector resistor
   serves the same end with the swing still set by vref/R_set).
+
+## Vbc at the low supply (third cut)
+Found with `signoff sim signoff/tristage_rx.toml vce --corner ss_cold --at vdd=2.375` (the row
+itself runs at 2.625 V; Vbc <= 0.4 V is the level plan's rule at every corner).
+- **Master latch clock pair at 0.447 V (0 C).** Cause: Vbc = clock high - (data crossing -
+  Vbe_data), against the tail sink's own limit; the window between them was about 40 mV. Fix:
+  data pair Nx 3 -> 6 and clock pair Nx 4 -> 8 (lower Vbe), clock high 55 mV lower (clk_buf
+  common-mode resistor 90.6 -> 99 ohm). The clock now sits at vdd - 0.84 V (ss) to vdd - 0.885 V
+  (tt) mid, not the plan's vdd - 0.8 V: a departure, stated in clk_buf and ecl_latch.
+- **data_buf input device at 0.443 V (0 C).** Cause: its collector hung at rail - Vbe_cascode with
+  lim high near vdd - 0.6 V. Fix: the cascode bases tapped from the middle of the split
+  common-mode resistor (vdd - 0.05 V), cascodes Nx 8.
+- **TIA cascode at 0.419 V (100 C, 1 mA peak).** Cause: Vbc(Q1) + Vbc(Q2) at the peak summed to
+  0.79 V. Fix: cascode Nx 4 -> 6, vcas 50 mV lower.
+
+## vce_max at 2.625 V, 100 C (third cut)
+- **Gain cell 1's TAS device at 1.53 V** (`signoff run`, ss_hot and ss_cold at 2.625 V, 100 C).
+  Cause: with the linear mean path, ref sits at the mean of out at 1 mApp (0.28 V below dark),
+  so the TAS tail is low, while node X swings high in full limiting. Fix: a kit Schottky clamp
+  across the TIA's R_f (off at dark and at 100 uApp; it lifts the 1 mApp mean) in place of C_f,
+  and node X at a lower impedance (383 ohm load, 2.7 kohm bleed) at the same DC level: 1.49 V.
+  Cost: 1.6 dB of gain at ss_hot (84.0 dBOhm left against 83).
+
+## Departures from the architecture's plan (each stated beside its devices too)
+- Gain cell node X at vdd - 0.8 V, not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C).
+- Gain cell tails: a Vbe-difference TAS tail and a vcs TIS tail; the PFT sinks are resistors
+  (a vcs sink has no headroom there at 2.375 V, 0 C).
+- TIA follower pull-down is a resistor, not a vcs sink (it must sink the 1 mA peak with its
+  emitter at 0.25 V); the dummy's follower has a collector resistor in place of a cascode.
+- `inj_pair` has a seventh port, `out`, for its linear mean path (second review, case 1); the
+  dummy's pre-offset is 0.1 V (the mean pair's dark current on R_ref), not I_T R_f / 2 = 0.3 V;
+  the lim pair's own transconductance is 0.27 mS against the plan's >= 1 mS, its transconductance
+  to the ref current through the mean pair about 5 mS.
+- The clock sits at vdd - 0.84 V (ss) to vdd - 0.885 V (tt) mid, not vdd - 0.8 V (latch clock
+  pair Vbc at 2.375 V, 0 C); the bench's clock into clk_buf stays at vdd - 0.8 V.
+- `cml_out` drops 0.3 V in a collector resistor of its tail sink, not in the emitter resistor.
+- The TIA carries a kit Schottky clamp across R_f (the plan's DR3 fallback), which replaced C_f.

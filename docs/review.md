@@ -1,20 +1,20 @@
 # Design-review findings: what covers each, and its status
 
-The findings are those of the plan's design review (DR1-DR9, "Design review of the plan", one
-round before any circuit) and of a second review of the plan (R2-1). Status comes from measured
-figures; every figure is schematic (ngspice on the kit's models, chain all transistors,
-estimated wire loads), from the run named beside it. "The whole run" is
-`signoff run signoff/tristage_rx.toml` (all four corners, as in CI).
+The findings are those of the plan's design review ("Design review of the plan", DR1-DR9, one
+round before any circuit) and of a second review of the plan (R2-1, filed as an issue). Status
+comes from measured figures. Every figure is schematic (ngspice on the kit's models, the chain
+all transistors, estimated wire loads) and comes from the run named beside it; "the whole run"
+is `signoff run signoff/tristage_rx.toml` (all four corners, as CI runs it).
 
 | ID | finding (short) | covered by | status |
 |---|---|---|---|
-| DR1 | gain cell could not be biased: no DC in R_F left the TIS tail near 0 V | `vce_max` row; `benches/blocks/gain_cell_dc.sp` (every device's Vce and Vbc, both input common modes, +-0.3 V overdrive, four corners and 2.625 V at 0/100 C); `gain`, `bandwidth` rows | biasing fixed: R_F carries DC (I_F R_F = Vbe, node X at vdd - 0.75 V, see the failures list); `vce_max` met at every corner (worst 1.44 V, whole run). `gain` and `bandwidth` still missed at ss_hot: see RESULTS below and `signoff/pending` |
-| DR2 | offset loop settles with its own offset | `offset` row (30 samples, four corners); the `offset` bench prints the pair's drive (`drive_mv`); planted fault unbalancing the pair | pair centred at dark (balance drive 0.04 mV, blk_inj_pair_dc, tt). `offset` missed at every corner (loop gain too low): open, in `signoff/pending`. The planted fault is not built yet: it needs a passing `offset` row to turn into a failing one (pending) |
-| DR3 | TIA at 1 mApp: cascode window, starved follower, Vce 2.4 V | `prbs_1m`, `vce_max` rows at every corner; `benches/blocks/tia_dc.sp` and `tia_step.sp` (1 mA step, every device's Vce and Vbc) | `prbs_1m` met at every corner and `vce_max` met (whole run); cascode base and follower cascode bias track Vbe inside `tia`. In `tia_step` (block bench, ss_hot) the cascode's Vbc reaches 0.418 V for a moment on the 1 mA step (rule 0.4 V): open |
-| DR4 | collectors returned to vdd; loop across two level domains | `vce_max` row (its log lists every device's largest Vce and Vbc) | met at every corner, worst 1.44 V (whole run). Pair's second collector returns through a Thevenin rppd; pair bases translated from lim by `offset_lpf`; `data_buf` rail vdd - 0.1 V and now cascoded (without it: 1.58 V, see the failures list); `cml_out`'s tail drop is a collector resistor, not an emitter resistor (its Vce stays below 1.5 V) |
-| DR5 | loop gain spread against the filter pole | `loop_pm` row: `benches/loop.sp` prints pm_deg, t0_db, fc_mhz at dark, 40 uApp and 1 mApp mean | dark and 40 uApp: 90-103 deg at every corner; at the 1 mApp mean the pair saturates at tt, ss_hot and ss_cold (no crossover, printed as 0 deg): open, in `signoff/pending` |
-| DR6 | noise split incomplete (photodiode 20 ohm, follower) | `noise` row; `benches/blocks/tia_noise.sp` lists each device's share | met at every corner at 100 C, worst 1.79 uA (whole run); tia_noise shares at tt, 100 C: R_f 0.80, CE device 1.18, photodiode 20 ohm 0.56, follower 0.25 uA |
-| DR7 | stretch sensitivity did not add up | `sensitivity` stretch row from the model | the model is not built yet (pending) |
-| DR8 | bandwidth thin at ss_hot | `bandwidth` row | missed at ss_hot (whole run): open, in `signoff/pending` |
-| DR9 | simulation budget | `.ci/run` prints its own time and the sign-off run's | benches save only their nodes; the phase span is a 16-point scan then 4 halvings an edge; runs go in parallel |
-| R2-1 | with 1 mApp data the loop settles far from mid-eye; the bench can't see it | a settled-under-data search of the loop state; `prbs_1m` from that state | see below |
+| DR1 | the gain cell could not be biased: with no DC in R_F the TIS tail sat near 0 V and the next TAS saturated | `vce_max` row; `benches/blocks/gain_cell_dc.sp` (every device's Vce and Vbc at both input common modes with +-0.3 V overdrive; run by hand at the four corners and at 2.625 V, 0 and 100 C); `gain` and `bandwidth` rows | held: R_F carries DC (I_F R_F = Vbe; node X at vdd - 0.8 V rather than the plan's vdd - 0.9 V, which left the first TAS at Vbc 0.385 V with no signal). Whole run: `vce_max` 1.490 V worst (ss_hot, 2.625 V, 100 C), `gain` 84.0 dBOhm and `bandwidth` 14.8 GHz worst (ss_hot): met |
+| DR2 | the offset loop settled with its own offset | `offset` row (30 samples, four corners); the `offset` bench prints the drive at the pair's bases (`drive_mv`); the planted fault `unbalanced_pair` (a 4:1 pair) | held: pairs of equal unit instances, centred at dark. Whole run: offset mean +- 3 sigma within -1.8 .. +2.2 uA (ss_hot worst): met; the planted fault fails the row (faults check passed) |
+| DR3 | TIA at 1 mApp: cascode window, starved follower, follower Vce 2.4 V | `prbs_1m` and `vce_max` rows at every corner; `benches/blocks/tia_dc.sp` and `tia_step.sp` (1 mA step, every device's Vce and Vbc) | held: cascode base and follower-cascode base track Vbe inside `tia`; a kit Schottky clamp across R_f (the plan's fallback) lifts the 1 mApp mean. Whole run: `prbs_1m` zero errors at every corner, `vce_max` met. Vbc at 2.375 V: see `vbc_rule` in `signoff/pending` |
+| DR4 | collectors returned to vdd; the loop across two level domains | `vce_max` row (its log lists every device's largest Vce and Vbc) | held: whole run, worst 1.490 V. The pair's return collector hangs from a Thevenin rppd; its bases are translated from lim by `offset_lpf` (a divider onto a two-diode reference); `data_buf` has its rail at vdd - 0.1 V and is cascoded (1.58 V without, see the failures list); `cml_out`'s 0.3 V tail drop is a collector resistor, not the emitter resistor DR4 names (its device stays below 1.5 V) |
+| DR5 | loop gain spread against the filter pole | `loop_pm` row: `benches/loop.sp` (Middlebrook, broken at the pair's input) prints pm_deg, t0_db and fc_mhz at dark, 40 uApp and 1 mApp mean | held: whole run, phase margin 73.6 deg worst (ff_cold, 1 mApp mean), 86 deg at ss_hot. The first cut's pair saturated at the 1 mApp mean (T0 -40.8 dB); the linear mean path (R2-1) removed that |
+| DR6 | noise split incomplete (photodiode 20 ohm, follower) | `noise` row; `benches/blocks/tia_noise.sp` lists each device's share | held: whole run, 1.94 uA worst at 100 C (ff_cold process). First-cut TIA shares at tt, 100 C (tia_noise): R_f 0.80, CE device 1.18, photodiode 20 ohm 0.56, follower 0.25 uA |
+| DR7 | the stretch sensitivity did not add up | `sensitivity` stretch row, from the model | not built yet: the model is stage 3 (`signoff/pending`, key `model`) |
+| DR8 | bandwidth thin at ss_hot | `bandwidth` row | held for the binding row: 14.8 GHz at ss_hot (whole run) against 14; the plan's 15.5 GHz target at ss_hot and the 17 GHz stretch are not reached (`signoff/pending`, key `stretch_bandwidth_17`) |
+| DR9 | simulation budget | `.ci/run` prints the time of its set-up, of the sign-off run and in all | benches save only their nodes; the phase span is a 16-point scan then 4 halvings an edge; signoff runs the benches in parallel. The whole run took about 7 minutes on 8 cores (CI log) |
+| R2-1 | with 1 mApp data the offset loop settles far from mid-eye (lim averages near zero when sliced mid-eye, while holding ref 0.28 V low took most of the pair's range), and the prbs bench, starting from the DC operating point, can't see it | `benches/blocks/loop_data.py` (`signoff sim signoff/tristage_rx.toml blk_loop_data --corner tt`): holds the loop filter's drive, runs three PRBS7 patterns at 1 mApp, and bisects to the drive that the filter would settle to; reports the slice against the eye centre at gain cell 1 and the errors over the last pattern from that state | held for the first cut (its pair saturated at the 1 mApp mean, T0 -40.8 dB). Fixed at the cause: `inj_pair` now has a linear mean path from a low-passed `out`, so ref follows the mean with no drive from lim, and the lim pair only trims mismatch. Settled state (blk_loop_data): slice 5.7 % of the eye off centre at tt, 0 errors; 11.3 % at ss_hot, 0 errors (run before the last two cell changes). The `prbs_1m` row bench itself still starts from the DC operating point (`signoff/pending`, key `prbs_1m_settled`) |
