@@ -15,7 +15,7 @@ X1 pd out ref vcs vdd 0 tia
 Cl out 0 30f
 Clr ref 0 30f
 * injection pair at balance (tail from vcs, follows vref)
-Isink ref 0 {150e-6*vref/1.2}
+Isink ref 0 {47e-6*vref/1.2}   ; inj_pair's mean pair at dark (47 uA at tt, a vcs tail: follows vref)
 .control
 op
 ac dec 100 1e8 1e11

@@ -14,7 +14,7 @@ X1 pd out ref vcs vdd 0 tia
 Cl out 0 30f
 Clr ref 0 30f
 * injection pair at balance (tail from vcs, follows vref)
-Isink ref 0 {150e-6*vref/1.2}
+Isink ref 0 {47e-6*vref/1.2}   ; inj_pair's mean pair at dark (47 uA at tt, a vcs tail: follows vref)
 * poly-resistor noise check: a 2 kohm rppd alone, driven by a test current
 Itst 0 rn dc 0 ac 1
 XRt rn 0 0 rppd w=1e-6 l=7.51e-6

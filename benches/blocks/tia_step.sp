@@ -14,7 +14,7 @@ X1 pd out ref vcs vdd 0 tia
 Cl out 0 30f
 Clr ref 0 30f
 * injection pair at balance (tail from vcs, follows vref)
-Isink ref 0 {150e-6*vref/1.2}
+Isink ref 0 {47e-6*vref/1.2}   ; inj_pair's mean pair at dark (47 uA at tt, a vcs tail: follows vref)
 * first pulse: 0.5 -> 1 mA at 50 ps, back to 0.5 mA; the source's pulse low is 0.5 mA (the mean), so the
 * second half-period drives 0 mA via Iph2 below: total 0.5 +- 0.5 mA
 Iph2 pdj vdd pulse(0 0.5m 330p 40p 40p 200p 560p)

@@ -8,13 +8,13 @@ is `signoff run signoff/tristage_rx.toml` (all four corners, as CI runs it).
 
 | ID | finding (short) | covered by | status |
 |---|---|---|---|
-| DR1 | the gain cell could not be biased: with no DC in R_F the TIS tail sat near 0 V and the next TAS saturated | `vce_max` row; `benches/blocks/gain_cell_dc.sp` (every device's Vce and Vbc at both input common modes with +-0.3 V overdrive; run by hand at the four corners and at 2.625 V, 0 and 100 C); `gain` and `bandwidth` rows | held: R_F carries DC (I_F R_F = Vbe; node X at vdd - 0.8 V rather than the plan's vdd - 0.9 V, which left the first TAS at Vbc 0.385 V with no signal). Whole run: `vce_max` 1.490 V worst (ss_hot, 2.625 V, 100 C), `gain` 84.0 dBOhm and `bandwidth` 14.8 GHz worst (ss_hot): met |
-| DR2 | the offset loop settled with its own offset | `offset` row (30 samples, four corners); the `offset` bench prints the drive at the pair's bases (`drive_mv`); the planted fault `unbalanced_pair` (a 4:1 pair) | held: pairs of equal unit instances, centred at dark. Whole run: offset mean +- 3 sigma within -1.8 .. +2.2 uA (ss_hot worst): met; the planted fault fails the row (faults check passed) |
-| DR3 | TIA at 1 mApp: cascode window, starved follower, follower Vce 2.4 V | `prbs_1m` and `vce_max` rows at every corner; `benches/blocks/tia_dc.sp` and `tia_step.sp` (1 mA step, every device's Vce and Vbc) | held: cascode base and follower-cascode base track Vbe inside `tia`; a kit Schottky clamp across R_f (the plan's fallback) lifts the 1 mApp mean. Whole run: `prbs_1m` zero errors at every corner, `vce_max` met. Vbc at 2.375 V: see `vbc_rule` in `signoff/pending` |
-| DR4 | collectors returned to vdd; the loop across two level domains | `vce_max` row (its log lists every device's largest Vce and Vbc) | held: whole run, worst 1.490 V. The pair's return collector hangs from a Thevenin rppd; its bases are translated from lim by `offset_lpf` (a divider onto a two-diode reference); `data_buf` has its rail at vdd - 0.1 V and is cascoded (1.58 V without, see the failures list); `cml_out`'s 0.3 V tail drop is a collector resistor, not the emitter resistor DR4 names (its device stays below 1.5 V) |
-| DR5 | loop gain spread against the filter pole | `loop_pm` row: `benches/loop.sp` (Middlebrook, broken at the pair's input) prints pm_deg, t0_db and fc_mhz at dark, 40 uApp and 1 mApp mean | held: whole run, phase margin 73.6 deg worst (ff_cold, 1 mApp mean), 86 deg at ss_hot. The first cut's pair saturated at the 1 mApp mean (T0 -40.8 dB); the linear mean path (R2-1) removed that |
-| DR6 | noise split incomplete (photodiode 20 ohm, follower) | `noise` row; `benches/blocks/tia_noise.sp` lists each device's share | held: whole run, 1.94 uA worst at 100 C (ff_cold process). First-cut TIA shares at tt, 100 C (tia_noise): R_f 0.80, CE device 1.18, photodiode 20 ohm 0.56, follower 0.25 uA |
+| DR1 | the gain cell could not be biased: with no DC in R_F the TIS tail sat near 0 V and the next TAS saturated | `vce_max` row; `benches/blocks/gain_cell_dc.sp` (every device's Vce and Vbc at both input common modes with +-0.3 V overdrive; run by hand at the four corners and at 2.625 V, 0 and 100 C); `gain` and `bandwidth` rows | held: R_F carries DC (I_F R_F = Vbe; node X at vdd - 0.8 V rather than the plan's vdd - 0.9 V, which left the first TAS at Vbc 0.385 V with no signal). Whole run: `vce_max` 1.487 V worst (ss_hot, 2.625 V, 100 C), `gain` 84.1 dBOhm and `bandwidth` 14.6 GHz worst (ss_hot): met |
+| DR2 | the offset loop settled with its own offset | `offset` row (30 samples, four corners); the `offset` bench prints the drive at the pair's bases (`drive_mv`); the planted fault `unbalanced_pair` (a 4:1 pair) | held: pairs of equal unit instances, centred at dark. Whole run: offset mean +- 3 sigma within -1.43 .. +1.80 uA (ss_hot worst): met; the planted fault fails the row (faults check passed) |
+| DR3 | TIA at 1 mApp: cascode window, starved follower, follower Vce 2.4 V | `prbs_1m` and `vce_max` rows at every corner; `benches/blocks/tia_dc.sp` and `tia_step.sp` (1 mA step, every device's Vce and Vbc) | held: cascode base and follower-cascode base track Vbe inside `tia`; a kit Schottky clamp across R_f (the plan's fallback) lifts the 1 mApp mean. Whole run: `prbs_1m` zero errors at every corner, `vce_max` met. `blk_tia_step` (1 mA step): largest Vbc 0.366 V at ss_hot (0.418 V in the first cut); the chain's vce bench at 2.375 V and at 2.625 V, 0 and 100 C, every process corner: largest Vbc 0.391 V |
+| DR4 | collectors returned to vdd; the loop across two level domains | `vce_max` row (its log lists every device's largest Vce and Vbc) | held: whole run, worst 1.487 V. The pair's return collector hangs from a Thevenin rppd; its bases are translated from lim by `offset_lpf` (a divider onto a two-diode reference); `data_buf` has its rail at vdd - 0.1 V and is cascoded (1.58 V without, see the failures list); `cml_out`'s 0.3 V tail drop is a collector resistor, not the emitter resistor DR4 names (its device stays below 1.5 V) |
+| DR5 | loop gain spread against the filter pole | `loop_pm` row: `benches/loop.sp` (Middlebrook, broken at the pair's input) prints pm_deg, t0_db and fc_mhz at dark, 40 uApp and 1 mApp mean | held: whole run, phase margin 72.3 deg worst (ff_cold), 86 deg at ss_hot. The first cut's pair saturated at the 1 mApp mean (T0 -40.8 dB); the linear mean path (R2-1) removed that |
+| DR6 | noise split incomplete (photodiode 20 ohm, follower) | `noise` row; `benches/blocks/tia_noise.sp` lists each device's share | held: whole run, 1.93 uA worst at 100 C (ff_cold process). First-cut TIA shares at tt, 100 C (tia_noise): R_f 0.80, CE device 1.18, photodiode 20 ohm 0.56, follower 0.25 uA |
 | DR7 | the stretch sensitivity did not add up | `sensitivity` stretch row, from the model | not built yet: the model is stage 3 (`signoff/pending`, key `model`) |
-| DR8 | bandwidth thin at ss_hot | `bandwidth` row | held for the binding row: 14.8 GHz at ss_hot (whole run) against 14; the plan's 15.5 GHz target at ss_hot and the 17 GHz stretch are not reached (`signoff/pending`, key `stretch_bandwidth_17`) |
+| DR8 | bandwidth thin at ss_hot | `bandwidth` row | held for the binding row: 14.6 GHz at ss_hot (whole run) against 14; the plan's 15.5 GHz target at ss_hot and the 17 GHz stretch are not reached (`signoff/pending`, key `stretch_bandwidth_17`) |
 | DR9 | simulation budget | `.ci/run` prints the time of its set-up, of the sign-off run and in all | benches save only their nodes; the phase span is a 16-point scan then 4 halvings an edge; signoff runs the benches in parallel. The whole run took about 7 minutes on 8 cores (CI log) |
 | R2-1 | with 1 mApp data the offset loop settles far from mid-eye (lim averages near zero when sliced mid-eye, while holding ref 0.28 V low took most of the pair's range), and the prbs bench, starting from the DC operating point, can't see it | `benches/blocks/loop_data.py` (`signoff sim signoff/tristage_rx.toml blk_loop_data --corner tt`): holds the loop filter's drive, runs three PRBS7 patterns at 1 mApp, and bisects to the drive that the filter would settle to; reports the slice against the eye centre at gain cell 1 and the errors over the last pattern from that state | held for the first cut (its pair saturated at the 1 mApp mean, T0 -40.8 dB). Fixed at the cause: `inj_pair` now has a linear mean path from a low-passed `out`, so ref follows the mean with no drive from lim, and the lim pair only trims mismatch. Settled state (blk_loop_data): slice 5.7 % of the eye off centre at tt, 0 errors; 11.3 % at ss_hot, 0 errors (run before the last two cell changes). The `prbs_1m` row bench itself still starts from the DC operating point (`signoff/pending`, key `prbs_1m_settled`) |
