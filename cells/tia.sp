@@ -28,7 +28,7 @@ XDcl pd fb gnd schottky_nbl1 l=3e-6 w=3e-7 Nx=2 ; overload clamp across R_f (add
 XCx fb c1 cap_cmim w=4.16e-6 l=4.16e-6 ; C_x 26 fF: neutralises ~23 fF of the ~42 fF on out; f3 23 -> 31 GHz at tt
 * ---------------- quarter-scale dummy ----------------
 XQ1d c1d pdd gnd gnd npn13G2 Nx=2 ; quarter of Q1: same emitter density, so same Vbe
-XQ2d outd vcas c1d gnd npn13G2 Nx=1 ; smallest cascode (main Nx=2); its Vbe only sets c1d
+XQ2d outd vcas c1d gnd npn13G2 Nx=1 ; smallest cascode (a quarter of the main Nx=6 would be 1.5): at 1.2 mA its Vbe only sets c1d
 XRcd vdd outd gnd rppd w=1e-6 l=2.30e-6 ; 4 x R_C (660 ohm): same length, a quarter width, contacts scale too
 XQ3d c3d outd fbd gnd npn13G2 Nx=1 ; quarter of Q3: same density, so same Vbe
 XRc3d vdd c3d gnd rppd w=1e-6 l=0.88e-6 ; ~300 ohm in place of the follower cascode: outd sits above out (0.3 V in the first cut, 0.1 V now) and never swings,
