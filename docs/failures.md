@@ -107,7 +107,7 @@ itself runs at 2.625 V; Vbc <= 0.4 V is the level plan's rule at every corner).
   Cost: 1.6 dB of gain at ss_hot (84.0 dBOhm left against 83).
 
 ## Departures from the architecture's plan (each stated beside its devices too)
-- Gain cell node X at vdd - 0.8 V, not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C).
+- Gain cell node X at vdd - 0.75 to 0.8 V, not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C).
 - Gain cell tails: a Vbe-difference TAS tail and a vcs TIS tail; the PFT sinks are resistors
   (a vcs sink has no headroom there at 2.375 V, 0 C).
 - TIA follower pull-down is a resistor, not a vcs sink (it must sink the 1 mA peak with its
