@@ -3,7 +3,7 @@
 tristage_rx is transistor-level IP: one 25 Gb/s NRZ optical receiver channel for an
 accelerator's optical chip-to-chip I/O, on the IHP SG13G2 process (npn13G2 HBTs, rppd
 resistors, MIM capacitors). Photodiode current in; retimed CML data out into an on-chip
-deserializer (40 fF per side). One supply, 2.375 to 2.625 V; 0 to 100 C; about 54 mA.
+deserializer (40 fF per side). One supply, 2.375 to 2.625 V; 0 to 100 C; 61 mA (151.5 mW) at typical (schematic, `signoff run`, tt).
 
 It ports the architecture of a 10 Gb/s AlGaAs/GaAs HBT receiver chipset (a Korean journal
 paper of 1999, "AlGaAs/GaAs HBT IC Chipset for 10 Gbit/s Optical Receiver"): a common-emitter
