@@ -5,18 +5,11 @@
 * At dark, at the 40 uApp mean (20 uA) and at the 1 mApp mean (0.5 mA): pm_deg (phase margin at
 * |T| = 1), t0_db (DC loop gain), fc_mhz (crossover). Clock held. Where |T| < 1 at every
 * frequency the loop is saturated and holds nothing: pm_deg is printed as 0 (no margin).
-.param ckph=0
 .include ../cells/rx_channel.sp
 .include photodiode.inc
-Vdd vdd 0 {vdd}
-Vref vref 0 {vref}
+.include chain_held.inc
 Vctl ctl 0 dc 0                                    ; mean photocurrent, stepped below
-Xpd vdd pd ctl photodiode                          ; the specification's photodiode
-Vckp ckin_p 0 {vdd-0.8+0.075}                      ; clock held
-Vckn ckin_n 0 {vdd-0.8-0.075}
 Xdut pd ckin_p ckin_n doutp doutn vref lpp lpn cp cn vdd 0 rx_open
-Clp doutp 0 40f                                    ; deserializer load
-Cln doutn 0 40f
 Vtp xp lpp dc 0 ac 0.5                             ; voltage injection, true side
 Vtn xn lpn dc 0 ac -0.5                            ; voltage injection, complement
 Vap xp cp dc 0                                     ; ammeter into the pair, true side

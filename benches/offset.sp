@@ -2,18 +2,11 @@
 * ioff_ua (signed): the differential DC at the latch data input d at the 40 uApp mean (20 uA
 * photocurrent) over the midband (1 GHz) transimpedance to d. drive_mv: the differential drive at
 * the injection pair's bases (design-review DR2). Clock held.
-.param ckph=0
 .include ../cells/rx_channel.sp
 .include photodiode.inc
-Vdd vdd 0 {vdd}
-Vref vref 0 {vref}
+.include chain_held.inc
 Vctl ctl 0 dc 20e-6 ac 1                           ; 40 uApp mean photocurrent
-Xpd vdd pd ctl photodiode                          ; the specification's photodiode
-Vckp ckin_p 0 {vdd-0.8+0.075}                      ; clock held
-Vckn ckin_n 0 {vdd-0.8-0.075}
 Xdut pd ckin_p ckin_n doutp doutn vref vdd 0 rx_channel
-Clp doutp 0 40f                                    ; deserializer load
-Cln doutn 0 40f
 .control
 op
 let vd = v(xdut.xopen.dp) - v(xdut.xopen.dn)

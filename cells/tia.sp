@@ -35,7 +35,7 @@ XRc3d vdd c3d gnd rppd w=1e-6 l=0.88e-6 ; ~300 ohm in place of the follower casc
 *   so a cascode from vb4 would saturate Q3d; 1.1..1.5 mA x 300 ohm keeps Vce3d < 1.5 V and Vbc3d < 0.4 V
 XRed fbd gnd gnd rppd w=1e-6 l=2.84e-6 ; 4 x R_E (800 ohm)
 XRfd fbd pdd gnd rppd w=1e-6 l=7.98e-6 ; 4 x R_f (2.12 kohm)
-XCfd fbd pdd cap_cmim w=0.66e-6 l=0.66e-6 ; C_f / 4 (0.65 fF)
+XCfd fbd pdd cap_cmim w=0.66e-6 l=0.66e-6 ; 0.65 fF across R_fd: a quarter of the ~3 fF that the main's Schottky clamp puts across R_f (its C_f before the clamp); the dummy never sees light, so it needs no clamp
 XCxd fbd c1d cap_cmim w=2.08e-6 l=2.08e-6 ; C_x / 4 (6.5 fF)
 XCind pdd gnd cap_cmim w=4.97e-6 l=4.97e-6 ; 37 fF: quarter of photodiode 100 fF + pad 50 fF
 XCod outd gnd cap_cmim w=2.24e-6 l=2.24e-6 ; 7.5 fF: quarter of the 30 fF gain-cell load, keeps the neutralised dummy stable

@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
 """loop_data: the offset loop's state settled under 1 mApp PRBS7 data (design review, issue 4).
 
-The loop filter (60 pF across ~340 kohm, tau ~20 us) holds the lim pair's drive D = lpp - lpn
-for microseconds, so over a few patterns it is a held voltage. For a held D (ideal sources on
+The loop filter (68 pF floating across ~430 kohm, a pole near 5.5 kHz) holds the lim pair's
+drive D = lpp - lpn for tens of microseconds, so over a few patterns it is a held voltage. For a held D (ideal sources on
 the pair's bases cp, cn of rx_open, at the common mode of the DC operating point), a transient
 of NPAT PRBS7 patterns at 1 mApp (from the operating point at the mean) gives the average of
 lim = limp - limn over the last pattern; the filter settles to D = G x mean(lim), G the loaded
 divider gain (drive / lim of the closed-loop DC operating point at the mean). Bisection on
 D - G mean(lim(D)) finds the self-consistent D. At that D: the slicing offset at gain cell 1
 (centre of the ref - out eye against 0, mV and % of the eye height), and errors of dout over
-the last 127 bits. Command bench, one corner:  signoff sim <toml> loop_data --corner tt
+the last 127 bits. Command bench, one corner:
+    signoff sim signoff/tristage_rx.toml blk_loop_data --corner tt
+It exits non-zero when the bisection finds no self-consistent drive (an undecided search).
 """
 import os
 import sys
@@ -113,9 +115,7 @@ def main():
         rhi = f(hi, f"d_b{n}")
         n += 1
     if np.sign(rhi["F"]) == np.sign(rlo["F"]):
-        print("no sign change of G mean(lim) - D within the bracket")
-        print("settled = 0")
-        return
+        sys.exit("no sign change of G mean(lim) - D within the bracket: no settled state found")
     for k in range(STEPS):
         mid = (lo + hi) / 2
         rm = f(mid, f"d_s{k}")

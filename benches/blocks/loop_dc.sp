@@ -2,18 +2,11 @@
 * mean: out, ref, ref - out (slicing offset at gain cell 1), the lim differential, the drive at the
 * lim pair's bases (lpp - lpn), the mean pair's nodes and sink current, and the Vce/Vbc of the
 * inj_pair devices. Clock held.
-.param ckph=0
 .include ../../cells/rx_channel.sp
 .include ../photodiode.inc
-Vdd vdd 0 {vdd}
-Vref vref 0 {vref}
+.include ../chain_held.inc
 Vctl ctl 0 dc 0
-Xpd vdd pd ctl photodiode
-Vckp ckin_p 0 {vdd-0.8+0.075}
-Vckn ckin_n 0 {vdd-0.8-0.075}
 Xdut pd ckin_p ckin_n doutp doutn vref vdd 0 rx_channel
-Clp doutp 0 40f
-Cln doutn 0 40f
 .control
 foreach imean 0 20e-6 0.5e-3
   alter Vctl dc = $imean
@@ -31,6 +24,7 @@ foreach imean 0 20e-6 0.5e-3
   let tm = v(xdut.xopen.xinj.tm)
   let tl = v(xdut.xopen.xinj.tl)
   let crm = v(xdut.xopen.xinj.crm)
+* the mean pair's currents from its emitter resistors, 350 ohm as drawn in inj_pair (XR4, XR5)
   let i4_ua = (v(xdut.xopen.xinj.e4) - tm) / 350 * 1e6
   let i5_ua = (v(xdut.xopen.xinj.e5) - tm) / 350 * 1e6
   let outd = v(xdut.xopen.xtia.outd)

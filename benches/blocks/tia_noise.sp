@@ -13,7 +13,7 @@ XRb eb 0 0 rppd w=2e-6 l=2.06e-6
 X1 pd out ref vcs vdd 0 tia
 Cl out 0 30f
 Clr ref 0 30f
-* injection pair at balance (tail from vcs, follows vref)
+* inj_pair's mean pair at dark sinks from ref (its tail is a vcs sink, so it follows vref)
 Isink ref 0 {47e-6*vref/1.2}   ; inj_pair's mean pair at dark (47 uA at tt, a vcs tail: follows vref)
 * poly-resistor noise check: a 2 kohm rppd alone, driven by a test current
 Itst 0 rn dc 0 ac 1

@@ -1,60 +1,69 @@
 # Design failures met, with cause and fix
 
 Each entry: what failed, why, what was changed. Figures are schematic (ngspice on the kit's
-models) unless said otherwise; the bench and corner that showed each are named.
+models) unless said otherwise; the bench and corner that showed each are named, and "corner not
+recorded" where the run that met it did not keep its corner. Block benches run as
+`signoff sim signoff/tristage_rx.toml blk_NAME --corner CORNER`; the first cuts' figures come
+from versions of the cells that were changed afterwards.
 
 ## tia (first cut)
-- **Bandwidth stuck near 23 GHz with 1.4 dB peaking** (benches/blocks/tia_ac.sp, tt). Cause: the
+- **Bandwidth stuck near 23 GHz with 1.4 dB peaking** (blk_tia_ac, tt). Cause: the
   output pole R_C x ~42 fF on `out` (gain-cell load included) and the CE device's gm degraded by
   its series resistance. Fix: C_x (26 fF cmim) from the follower emitter to the cascode emitter,
   a negative capacitance of about -23 fF on `out`, and a 2.6 fF C_f across R_f: 29.7 GHz, 0.1 dB.
   Caution: it needs at least about 25 fF on `out`.
-- **A vcs sink as the follower pull-down saturates at the 1 mA peak** (tia_dc, 1 mA). Cause: the
+- **A vcs sink as the follower pull-down saturates at the 1 mA peak** (blk_tia_dc at 1 mA, corner not recorded). Cause: the
   follower emitter falls to Vbe - 0.5 V (0.25 V at 100 C), below vcs - 0.4 V. Fix: rppd pull-down.
-- **The dummy's follower cascode saturated** (Vbc 0.64 V, Vce2d 1.52 V; tia_dc, ff_cold). Cause:
+- **The dummy's follower cascode saturated** (Vbc 0.64 V, Vce2d 1.52 V; blk_tia_dc, ff_cold). Cause:
   the dummy output sits 0.3 V above `out`. Fix: a 300 ohm collector resistor in place of the
   dummy's follower cascode; a higher shared cascode base.
-- **CE device Vbc 0.49 V at the 1 mA peak** (tia_dc). Cause: cascode base too low in its window.
+- **CE device Vbc 0.49 V at the 1 mA peak** (blk_tia_dc, corner not recorded). Cause: cascode base too low in its window.
   Fix: cascode base at the middle of the window (0.91 x a 2-diode stack), cascode Nx=4.
 
 ## gain_cell (first cut)
-- **TAS Vbc 0.385 V at balance with node X at vdd - 0.9 V** (gain_cell_dc, 2.375 V, 0 C, cell 1
-  input at 1.86 V). Cause: no room for the X swing when limiting. Fix: X at vdd - 0.75 V, so
+- **TAS Vbc 0.385 V at balance with node X at vdd - 0.9 V** (blk_gain_cell_dc, ss_cold: 2.375 V,
+  0 C, cell 1 input at 1.86 V). Cause: no room for the X swing when limiting. Fix: X at vdd - 0.75 V, so
   I_F R_F = Vbe and Vce(TIS) = Vbe (a departure from the level plan, stated in the cell).
-- **vcs sinks under the TIS pair and PFT followers saturate** (tail at 0.55 V at 2.375 V, 0 C,
-  below vcs - 0.4 V). Fix: every gain-cell tail is an rppd resistor; gain now falls at ss_hot
+- **vcs sinks under the TIS pair and PFT followers saturate** (blk_gain_cell_dc, ss_cold: tail at
+  0.55 V, below vcs - 0.4 V). Fix: every gain-cell tail is an rppd resistor; gain now falls at ss_hot
   (resistor tails do not follow VT), see the pending list.
-- **Node X swinging in limiting** (TAS Vbc 0.44 V, TIS Vbc 0.56 V). Cause: X load too large.
+- **Node X swinging in limiting** (TAS Vbc 0.44 V, TIS Vbc 0.56 V; blk_gain_cell_dc with +-0.3 V
+  overdrive, corner not recorded). Cause: X load too large.
   Fix: less TAS current and a bleed resistor from X to gnd.
-- **Bleed as a vcs sink had Vce 1.71 V.** Fix: a resistor (also 38 -> 43 GHz).
-- **Cell bandwidth 27 GHz** with Nx=2 TAS devices: node-X pole. Fix: Nx=1 TAS units and 18 fF
+- **Bleed as a vcs sink had Vce 1.71 V** (blk_gain_cell_dc, corner not recorded). Fix: a resistor
+  (also 38 -> 43 GHz, blk_gain_cell_ac, tt).
+- **Cell bandwidth 27 GHz** with Nx=2 TAS devices (blk_gain_cell_ac, tt): node-X pole. Fix: Nx=1 TAS units and 18 fF
   cross-coupled neutralisation from X to the opposite output: 42 GHz at tt.
-- **TIS Vbc 0.413 V at 2.625 V, 100 C** with outputs over 0.3 V per side. Fix: loads 71 -> 64 ohm
+- **TIS Vbc 0.413 V at 2.625 V, 100 C** (blk_gain_cell_dc, tt with --at vdd=2.625 --at temp=100)
+  with outputs over 0.3 V per side. Fix: loads 71 -> 64 ohm
   (-0.7 dB, -1.2 GHz).
 
 ## gain_cell (second and third cuts)
 - **Chain gain 81.6 dBOhm at tt, 76.4 at ss_hot** (`signoff run`, first whole run). Cause: the
   TIS pair's emitter resistance (Nx=2) limited each cell to 13.5 dB. Fix: Nx=4 TIS, 22.8 fF
   neutralisation, loads trimmed to keep TIS Vbc < 0.4 V at 2.625 V, 100 C: +3 dB at every corner.
-- **Tried and dropped: TIA R_f up 3 dB.** The TIA's bandwidth in the chain halved (16 GHz at tt):
+- **Tried and dropped: TIA R_f up 3 dB.** The TIA's bandwidth in the chain halved (16 GHz at tt, `ac`
+  bench):
   gain cell 1's input is a heavier load than the block bench's 30 fF. Scaling the dummy's R_f with
   it also unbalanced the loop (the pre-offset grew 0.3 -> 0.43 V).
-- **Gain and bandwidth fell at ss_hot** (79.1 dBOhm, 12.1 GHz). Cause: resistor tails lose current
+- **Gain and bandwidth fell at ss_hot** (79.1 dBOhm, 12.1 GHz; `signoff sim signoff/tristage_rx.toml
+  ac --corner ss_hot`). Cause: resistor tails lose current
   at low vdd and high R while VT rises. Fix: a Vbe-difference (Widlar) TAS tail whose current is
   VT/R_E, so gm(TAS) R_F is a resistor ratio; the TIS tail from vcs (vdd-independent, which also
   freed the TIS Vbc margin that the vdd-tracking resistor tail had used). 85.6 dBOhm, 14.6 GHz at
   ss_hot (`signoff sim signoff/tristage_rx.toml ac --corner ss_hot`).
-- **More TAS current (2-3 mA)** gave 86 dBOhm at ss_hot but node X swung further in limiting
-  (TIS Vbc 0.45-0.71 V): rejected.
+- **More TAS current (2-3 mA)** gave 86 dBOhm at ss_hot (`ac`) but node X swung further in
+  limiting (TIS Vbc 0.45-0.71 V, blk_gain_cell_dc, corner not recorded): rejected.
 
 ## data_buf
-- **Off device at 1.58-1.59 V** (vce bench, 2.625 V, 0 C, in the chain). Cause: the device turning
+- **Off device at 1.58-1.59 V** (`signoff sim signoff/tristage_rx.toml vce --corner tt`, 2.625 V, 0 C). Cause: the device turning
   off sees rail - (lim high - Vbe) = 0.57 V + Vbe, and Vbe is 0.99 V at 3 mA, 0 C; a 150 fF tail
   capacitor (tried first) changed it by 10 mV only, so the tail dip was not the cause. Fix: a
-  cascode with its bases on the data_buf's rail: 1.42 V.
+  cascode with its bases on the data_buf's rail: 1.42 V (same run).
 
 ## Offset loop (second cut)
-- **Loop saturated at the 1 mApp mean** (loop bench: T0 -40.8 dB at tt, printed pm 0 deg). Cause:
+- **Loop saturated at the 1 mApp mean** (`signoff sim signoff/tristage_rx.toml loop --corner tt`: T0 -40.8 dB,
+  printed pm 0 deg). Cause:
   ref followed the mean photocurrent only through drive from lim, and holding ref 0.28 V low took
   93 % of the pair's range (the second review's case 1 too). Fix: a linear mean path inside
   `inj_pair` (a low-passed, lifted copy of `out` drives a degenerated mean pair that sinks from
@@ -65,22 +74,24 @@ models) unless said otherwise; the bench and corner that showed each are named.
 
 ## offset_lpf and inj_pair (first cut)
 - **A divider to gnd cannot place the pair's bases**: lim - 2 Vbe moves from -0.24 to +0.34 V over
-  the corners, wider than the pair's 0.35 V Vbc window. Fix: the divider returns to a local
+  the four corners (blk_offset_lpf_ac), wider than the pair's 0.35 V Vbc window. Fix: the divider returns to a local
   two-diode stack, so the bases track 2 Vbe.
 - **Pair's second collector straight to vdd** would see 1.8 V (2.625 V, 100 C); a diode instead
-  saturates it at 2.375 V. Fix: a Thevenin return (2.31 kohm to vdd, 14.8 kohm to gnd).
-- **Pair bases too high at ff_cold** (Vbc 0.428 V). Fix: divider and diode feed resized.
+  saturates it at 2.375 V (the first cut's inj_pair_dc bench, since replaced by blk_loop_dc). Fix: a Thevenin return (2.31 kohm to vdd, 14.8 kohm to gnd).
+- **Pair bases too high at ff_cold** (Vbc 0.428 V, the first cut's inj_pair_dc). Fix: divider and diode feed resized.
 
 ## bias_mirror, data_buf, latches, clock buffer, output (first cut)
-- **vcs oscillated** at 1.2 GHz (a plain Miller capacitor's right-half-plane zero near 150 MHz),
+- **vcs oscillated** (the helper's load-step and broken-loop decks, not kept; corner not recorded) at 1.2 GHz (a plain Miller capacitor's right-half-plane zero near 150 MHz),
   then at 2.5 GHz (a 3 kohm nulling resistor fed forward). Fix: 600 ohm nulling resistors and a
   Miller capacitor on both sides of the second stage.
-- **Unit-current copy error 7.5 % at 2.625 V, 100 C.** Cause: one pair unbalanced by the spread of
+- **Unit-current copy error 7.5 % at 2.625 V, 100 C** (blk_bias_mirror_dc, tt with --at vdd=2.625
+  --at temp=100). Cause: one pair unbalanced by the spread of
   vdd. Fix: a second gain stage in the current loop.
-- **The output follower of bias_mirror at Vce 1.64 V.** Fix: 1.5 kohm collector resistor.
+- **The output follower of bias_mirror at Vce 1.64 V** (blk_bias_mirror_dc, corner not recorded). Fix: 1.5 kohm collector resistor.
 - **A plain operating point put a holding latch on its metastable point.** Fix: the retimer's
   DC bench steps through the states with a slow transient.
-- **cml_out's tail at about 1.7 V at 2.625 V, 100 C** (DR4). Fix: a 75 ohm resistor in the sink's
+- **cml_out's tail at about 1.7 V at 2.625 V, 100 C** (DR4; the review's estimate, which the
+  design followed without a run of the plain tail). Fix: a 75 ohm resistor in the sink's
   collector drops 0.3 V (DR4 asks for the drop in the emitter resistor; the collector resistor
   serves the same end with the swing still set by vref/R_set).
 
