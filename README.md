@@ -52,8 +52,8 @@ the kit's models, the chain all transistors, estimated wire loads); none is extr
 |---|---|---|---|---|---|---|---|
 | TIA plus limiter transimpedance at 1 GHz, loop closed | at least 83 | 84.078 | dBOhm | ss_hot | 84.078 | 90.053 | met on the schematic |
 | TIA plus limiter 3-dB bandwidth | at least 14 | 14.639 | GHz | ss_hot | 14.639 | 28.278 | met on the schematic |
-| output noise 0 to 18.75 GHz over midband transimpedance, at 100 C | at most 2.8 | 1.9307 | uA | ff_cold temp=100 | 1.6719 | 1.9307 | met on the schematic |
-| input-referred offset, loop closed, no trim: mean plus and minus 3 sigma | at least -3, at most 3 | 1.7953 | uA | ss_hot, 3sigma of 30 samples | -1.4349 | 1.7953 | met on the schematic |
+| output noise 0 to 18.75 GHz over midband transimpedance, at 100 C | at most 2.8 | 1.9318 | uA | ff_cold temp=100 | 1.6747 | 1.9318 | met on the schematic |
+| input-referred offset, loop closed, no trim: mean plus and minus 3 sigma | at least -3, at most 3 | 1.7954 | uA | ss_hot, 3sigma of 30 samples | -1.4349 | 1.7954 | met on the schematic |
 | errors in 127 PRBS7 bits at 40 uApp | at most 0 | 0 | errors | tt ipp=4e-05 | 0 | 0 | met on the schematic |
 | errors in 127 PRBS7 bits at 1 mApp | at most 0 | 0 | errors | tt ipp=0.001 | 0 | 0 | met on the schematic |
 | first retiming: errors in 127 PRBS7 bits at 100 uApp, typical | at most 0 | 0 | errors | tt ipp=0.0001 | 0 | 0 | met on the schematic |
