@@ -81,7 +81,7 @@ from versions of the cells that were changed afterwards.
 - **Pair bases too high at ff_cold** (Vbc 0.428 V, the first cut's inj_pair_dc). Fix: divider and diode feed resized.
 
 ## bias_mirror, data_buf, latches, clock buffer, output (first cut)
-- **vcs oscillated** (the helper's load-step and broken-loop decks, not kept; corner not recorded) at 1.2 GHz (a plain Miller capacitor's right-half-plane zero near 150 MHz),
+- **vcs oscillated** (load-step and broken-loop decks written while sizing the mirror, not kept; corner not recorded) at 1.2 GHz (a plain Miller capacitor's right-half-plane zero near 150 MHz),
   then at 2.5 GHz (a 3 kohm nulling resistor fed forward). Fix: 600 ohm nulling resistors and a
   Miller capacitor on both sides of the second stage.
 - **Unit-current copy error 7.5 % at 2.625 V, 100 C** (blk_bias_mirror_dc, tt with --at vdd=2.625

@@ -1,7 +1,7 @@
 # Design-review findings: what covers each, and its status
 
 The findings are those of the plan's design review ("Design review of the plan", DR1-DR9, one
-round before any circuit) and of a second review of the plan (R2-1, filed as an issue). Status
+round before any circuit) and of a second review of the plan (R2-1). Status
 comes from measured figures. Every figure is schematic (ngspice on the kit's models, the chain
 all transistors, estimated wire loads) and comes from the run named beside it; "the whole run"
 is `signoff run signoff/tristage_rx.toml` (all four corners, as CI runs it).
