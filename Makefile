@@ -1,21 +1,26 @@
 # tristage_rx: the main job, the tests, the tables.
 #   make retime   PRBS7 retiming of the whole chain at typical, 100 uApp: errors and eye figures
-#   make test     the sign-off run (every row, every corner), the open list, the own tests
+#   make layout   draw the limiter's core (gain_cell, inj_pair) into build/gds (layout/core.py)
+#   make test     the layout, the sign-off run (every row, every corner), the open list, the own tests
 #   make tables   regenerate the npn13G2 fT and gm/IC tables (needs matplotlib)
 #   make stim     regenerate the PRBS7 stimulus
 
 PYTHON ?= python3
 CONFIG := signoff/tristage_rx.toml
 
-.PHONY: retime test signoff pending pytest tables stim
+.PHONY: retime layout test signoff pending pytest tables stim
 
 retime:
 	signoff sim $(CONFIG) prbs --corner tt --at ipp=100e-6
 
-test: signoff pending pytest
+layout:
+	$(PYTHON) layout/core.py
 
-signoff:
-	@start=$$(date +%s); signoff run $(CONFIG); echo "signoff run took $$(( $$(date +%s) - start )) s"
+test: layout signoff pending pytest
+
+signoff: layout
+	@start=$$(date +%s); for c in $(CONFIG) signoff/gain_cell.toml signoff/inj_pair.toml; do signoff run $$c || fail=1; done; \
+	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $${fail:-0}
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"

@@ -1,0 +1,390 @@
+"""core: draws the limiter's drawn core (gain_cell, inj_pair) from the kit's devices.
+
+Writes build/gds/gain_cell.gds and build/gds/inj_pair.gds, one top cell each. Every device is
+a KLayout PCell of the kit (library SG13_dev, drawn by layout/kit_pcells.py), sized from the
+cell's schematic (cells/CELL.sp) by instance name at build time; the instance list there must
+equal the one placed here.
+
+Style: devices in rows; each row has a wiring channel below (bases, resistor bottoms) and one
+above (collectors, emitters, resistor tops). A terminal drops a straight Metal2 stub to its net's
+Metal3 track in that channel; a net that reaches more than one channel gets a Metal4 spine at
+the right-hand edge. Every port and every probed inner net is labelled on its Metal3 track.
+
+    python3 layout/core.py [CELL ...]
+"""
+import hashlib
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+KLAYOUT_PATH = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "klayout")
+
+# kit layers (libs.tech/klayout/tech/sg13g2.map)
+M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+V1, V2, V3, V4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
+M3PIN, M3TXT = (30, 2), (30, 25)
+
+VIA = 0.19       # Via1..Via4 size
+WIRE = 0.29      # Metal2 stubs, Metal3 tracks, Metal4 spines: the via with 0.05 on each side
+PITCH = 0.7      # track and spine pitch (0.21 space rule, with room)
+GAP = 1.0        # space between neighbouring devices in a row
+ROWGAP = 1.0     # space between a channel and the next one
+PADLEN = 0.6     # a lone pad or short wire of width WIRE is made this long (0.144 um2 area rule)
+
+MODELS = ("npn13G2", "rppd", "cap_cmim")
+
+
+# ---------------------------------------------------------------- the schematic
+def read_schematic(cell, path=None):
+    """Instances of subcircuit `cell` in cells/CELL.sp: name -> (nodes, model, params in um)."""
+    path = path or os.path.join(ROOT, "cells", cell + ".sp")
+    insts, ports, inside = {}, None, False
+    for raw in open(path):
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        tok = line.split()
+        if tok[0].lower() == ".subckt" and tok[1] == cell:
+            ports, inside = tok[2:], True
+        elif tok[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            model = next((t for t in tok if t in MODELS), None)
+            if model is None:
+                sys.exit("core: %s: %s is not a kit device this script draws" % (cell, tok[0]))
+            k = tok.index(model)
+            params = {}
+            for t in tok[k + 1:]:
+                key, val = t.split("=")
+                v = float(val)
+                params[key] = v if key == "Nx" else v * 1e6
+            insts[tok[0]] = (tok[1:k], model, params)
+    if ports is None:
+        sys.exit("core: no subcircuit %s in %s" % (cell, path))
+    return ports, insts
+
+
+# ---------------------------------------------------------------- kit devices
+def um(v):
+    return "%.4gu" % v
+
+
+def pcell_key(model, p):
+    if model == "npn13G2":
+        return "npn_x%d" % int(p["Nx"]), ["npn13G2", {"Nx": int(p["Nx"]), "le": "0.9u", "we": "0.07u"}]
+    if model == "rppd":
+        # drawn straight (b = 0): the extracted l is the schematic's, whatever the length
+        name = "rppd_w%g_l%g" % (p["w"], p["l"])
+        return name.replace(".", "p"), ["rppd", {"w": um(p["w"]), "l": um(p["l"]), "b": 0}]
+    if model == "cap_cmim":
+        name = "cmim_w%g_l%g" % (p["w"], p["l"])
+        return name.replace(".", "p"), ["cmim", {"w": um(p["w"]), "l": um(p["l"])}]
+    if model == "ptap1":
+        return "ptap_1x1", ["ptap1", {"w": "1u", "l": "1u"}]
+    sys.exit("core: no PCell for %s" % model)
+
+
+def draw_pcells(specs):
+    """All PCells in one KLayout run, cached in build/devices by the hash of what is asked."""
+    blob = json.dumps(specs, sort_keys=True)
+    tag = hashlib.sha1(blob.encode()).hexdigest()[:12]
+    folder = os.path.join(ROOT, "build", "devices")
+    os.makedirs(folder, exist_ok=True)
+    gds, spec = os.path.join(folder, tag + ".gds"), os.path.join(folder, tag + ".json")
+    if not os.path.exists(gds):
+        open(spec, "w").write(blob)
+        env = dict(os.environ, KLAYOUT_PATH=KLAYOUT_PATH)
+        subprocess.run(["klayout", "-zz", "-rd", "spec=" + spec, "-rd", "out=" + gds[:-4] + ".part.gds",
+                        "-r", os.path.join(ROOT, "layout", "kit_pcells.py")], check=True, env=env)
+        os.replace(gds[:-4] + ".part.gds", gds)
+    lib = gdstk.read_gds(gds)
+    cells = {c.name: c for c in lib.cells}
+    missing = [n for n in specs if n not in cells]
+    if missing:
+        sys.exit("core: KLayout drew no %s" % missing)
+    return cells
+
+
+def rects(cell, layer):
+    out = []
+    for p in cell.polygons:
+        if (p.layer, p.datatype) == layer:
+            (x0, y0), (x1, y1) = p.bounding_box()
+            out.append((x0, y0, x1, y1))
+    return out
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def via_at(cell, layer, x, y, size=VIA):
+    h = size / 2
+    box(cell, layer, x - h, y - h, x + h, y + h)
+
+
+def pad_at(cell, layer, x, y, size=WIRE, tall=0.0):
+    """A square pad, or one of width `size` and height `tall` (the 0.144 um2 area rule)."""
+    h, v = size / 2, max(size, tall) / 2
+    box(cell, layer, x - h, y - v, x + h, y + v)
+
+
+class Device:
+    """One placed kit device: its cell, outline, and terminals (stub x, start y, layer, direction)."""
+
+    def __init__(self, name, model, nodes, pcell, mirror=False):
+        self.name, self.model, self.nodes, self.mirror = name, model, nodes, mirror
+        self.cell = pcell
+        self.extra = gdstk.Cell(name + "_wiring")   # tabs and via stacks of this device
+        self.terms = self._terminals()
+        self.extra.add(gdstk.Reference(pcell))
+        (x0, y0), (x1, y1) = self.extra.bounding_box()
+        self.bbox = (x0, y0, x1, y1)
+
+    def _terminals(self):
+        """[(net, x, y, dir)]: a Metal2 stub starts at (x, y) on Metal2 and runs dir (+1 up)."""
+        c, t, e = self.cell, [], self.extra
+        if self.model == "npn13G2":
+            pins = sorted(rects(c, (8, 2)), key=lambda r: r[1])
+            base, coll = pins[0], pins[-1]
+            emit = rects(c, (10, 2))[0]
+            xc = coll[0] + 0.45
+            yc = (coll[1] + coll[3]) / 2
+            xb = (base[0] + base[2]) / 2
+            yb = (base[1] + base[3]) / 2
+            xe = emit[2] - 0.3
+            for x, y in ((xc, yc), (xb, yb)):
+                via_at(e, V1, x, y)
+                box(e, M2, x - WIRE / 2, y - 0.1, x + WIRE / 2, y + 0.1)
+            t = [(self.nodes[0], xc, yc, +1), (self.nodes[1], xb, yb, -1),
+                 (self.nodes[2], xe, emit[3] - 0.1, +1)]
+        elif self.model == "rppd":
+            pins = sorted(rects(c, (8, 2)), key=lambda r: r[1])
+            for node, r, d in ((self.nodes[0], pins[0], -1), (self.nodes[1], pins[-1], +1)):
+                x, y = (r[0] + r[2]) / 2, (r[1] + r[3]) / 2
+                via_at(e, V1, x, y)
+                box(e, M2, x - WIRE / 2, y - 0.1, x + WIRE / 2, y + 0.1)
+                t.append((node, x, y, d))
+        elif self.model == "cap_cmim":
+            (mx0, my0, mx1, my1) = rects(c, (36, 0))[0]        # MIM
+            (bx0, by0, bx1, by1) = rects(c, M5)[0]             # bottom plate
+            cx = (mx0 + mx1) / 2
+            # top plate: a TopMetal1 strap out past the bottom plate, TopVia1 to a Metal5 pad
+            yv = by1 + 0.3 + 0.31
+            box(e, TM1, cx - 0.82, my1 - 0.06 - 0.5, cx + 0.82, yv + 0.82)
+            via_at(e, TV1, cx, yv, 0.42)
+            pad_at(e, M5, cx, yv, 0.62)
+            # bottom plate: a Metal5 tab below
+            yb = by0 - 0.5
+            box(e, M5, cx - 0.31, yb - 0.31, cx + 0.31, by0 + 0.01)
+            for y in (yv, yb):
+                for via, metal in ((V4, M4), (V3, M3), (V2, M2)):
+                    via_at(e, via, cx, y)
+                    pad_at(e, metal, cx, y, tall=PADLEN)
+            t = [(self.nodes[0], cx, yv, +1), (self.nodes[1], cx, yb, -1)]
+        elif self.model == "ptap1":
+            r = rects(c, (8, 2))[0]
+            x, y = (r[0] + r[2]) / 2, (r[1] + r[3]) / 2
+            via_at(e, V1, x, y)
+            box(e, M2, x - WIRE / 2, y - 0.1, x + WIRE / 2, y + 0.1)
+            t = [(self.nodes[0], x, y, +1)]
+        return t
+
+
+# ---------------------------------------------------------------- the block
+class Block:
+    """Rows of devices with a channel below and above each; straight stubs, tracks and spines."""
+
+    def __init__(self, cell, rows, labels, schematic=None):
+        self.name = cell
+        ports, insts = read_schematic(cell, schematic)
+        names = [n.lstrip("~") for row in rows for n in row]
+        names = [n for n in names if n != "T" and not n.startswith("D:")]
+        if sorted(names) != sorted(insts) or len(set(names)) != len(names):
+            sys.exit("core: %s: schematic instances %s differ from the placed ones %s"
+                     % (cell, sorted(insts), sorted(names)))
+        self.ports, self.labels = ports, labels
+        # "D:REF" is a dummy sized as instance REF with every terminal on gnd, "T" a substrate
+        # tie (ptap1) on gnd, and a leading "~" mirrors the device about its own vertical axis
+        items, self._rows = [], []
+        for row in rows:
+            line = []
+            for n in row:
+                mirror = n.startswith("~")
+                n = n.lstrip("~")
+                if n.startswith("D:"):
+                    nodes, model, p = insts[n[2:]]
+                    nodes = ["gnd"] * len(nodes)
+                    name = "dummy_%d" % len(items)
+                elif n == "T":
+                    model, p, nodes, name = "ptap1", {}, ["gnd"], "tap_%d" % len(items)
+                else:
+                    nodes, model, p = insts[n]
+                    name = n
+                line.append((name, model, nodes, p, mirror))
+                items.append(name)
+            self._rows.append(line)
+        specs = dict(pcell_key(m, p) for row in self._rows for (_, m, _, p, _) in row)
+        self.pcells = draw_pcells(specs)
+
+    def build(self):
+        top = gdstk.Cell(self.name)
+        lib = gdstk.Library(self.name)
+        rows = [[Device(name, model, nodes, self.pcells[pcell_key(model, p)[0]], mirror)
+                 for (name, model, nodes, p, mirror) in row] for row in self._rows]
+        # horizontal placement: each row centred on x = 0, so mirrored rows are symmetric
+        place = []              # (row, device, x of its origin)
+        for r, devs in enumerate(rows):
+            x = -(sum(d.bbox[2] - d.bbox[0] for d in devs) + GAP * (len(devs) - 1)) / 2
+            for d in devs:
+                place.append((r, d, x + d.bbox[2] if d.mirror else x - d.bbox[0]))
+                x += d.bbox[2] - d.bbox[0] + GAP
+        # stubs: channel 2r lies below row r, 2r + 1 above it
+        stubs = []              # (net, x, y in the row, channel)
+        for (r, d, ox) in place:
+            for (net, tx, ty, di) in d.terms:
+                stubs.append((net, ox - tx if d.mirror else ox + tx, ty, 2 * r + (di > 0), (r, d, ox)))
+        chans = {}
+        for (net, x, _, ch, _) in stubs:
+            chans.setdefault(net, {}).setdefault(ch, []).append(x)
+        # spines (Metal4) for nets in more than one channel, near the net's own stubs; a spine
+        # keeps PITCH from another spine over the channels both span, and from a capacitor's via
+        # stack (Metal4 pads) in a row it crosses
+        obstacles = [(x, 2 * r, 2 * r + 1) for (net, x, _, ch, (r, d, ox)) in stubs
+                     if d.model == "cap_cmim"]
+        spine_x = {}
+        for net in sorted(chans, key=lambda n: (n not in self.labels + self.ports, n)):
+            if len(chans[net]) < 2:
+                continue
+            lo, hi = min(chans[net]), max(chans[net])
+            xs = sorted(x for ch in chans[net].values() for x in ch)
+            want = round(xs[len(xs) // 2] / 0.05) * 0.05
+            taken = [(x, a, b) for (x, a, b) in obstacles if a <= hi and b >= lo]
+            taken += [(x, a, b) for (n, (x, a, b)) in spine_x.items() if a <= hi and b >= lo]
+            for k in range(400):
+                cand = want + (k + 1) // 2 * PITCH * (1 if k % 2 else -1)
+                if all(abs(cand - x) >= PITCH for (x, a, b) in taken):
+                    break
+            spine_x[net] = (cand, lo, hi)
+        # tracks: per channel, each net's interval packed onto the fewest tracks (left edge first)
+        track_of = {}
+        ntracks = {}
+        for ch in sorted({c for n in chans for c in chans[n]}):
+            spans = []
+            for net in chans:
+                if ch in chans[net]:
+                    xs = list(chans[net][ch]) + ([spine_x[net][0]] if net in spine_x else [])
+                    x0, x1 = min(xs), max(xs)
+                    if x1 - x0 < PADLEN:
+                        x1 = x0 + PADLEN
+                    spans.append((x0, x1, net))
+            ends = []
+            for (x0, x1, net) in sorted(spans):
+                for i, e in enumerate(ends):
+                    if x0 > e + 1.0:
+                        ends[i] = x1
+                        break
+                else:
+                    i = len(ends)
+                    ends.append(x1)
+                track_of[(ch, net)] = (i, x0, x1)
+            ntracks[ch] = len(ends)
+        # vertical placement: channel, row, channel, gap, ...
+        y, row_oy, chan_y = 0.0, [], {}
+        for r, devs in enumerate(rows):
+            chan_y[2 * r] = y
+            y += ntracks.get(2 * r, 0) * PITCH + 0.5
+            oy = y - min(d.bbox[1] for d in devs)
+            row_oy.append(oy)
+            y = oy + max(d.bbox[3] for d in devs) + 0.5
+            chan_y[2 * r + 1] = y
+            y += ntracks.get(2 * r + 1, 0) * PITCH + ROWGAP
+        ty = lambda ch, net: chan_y[ch] + WIRE / 2 + track_of[(ch, net)][0] * PITCH
+        # devices, stubs, tracks, spines
+        for (r, d, ox) in place:
+            if d.cell.name not in {c.name for c in lib.cells}:
+                lib.add(d.cell)
+            d.extra.name = "%s_%s" % (self.name, d.name)
+            lib.add(d.extra)
+            oy = row_oy[r]
+            if d.mirror:
+                top.add(gdstk.Reference(d.extra, (ox, oy), rotation=math.pi, x_reflection=True))
+            else:
+                top.add(gdstk.Reference(d.extra, (ox, oy)))
+        for (net, x, yl, ch, (r, d, ox)) in stubs:
+            gy, yt = row_oy[r] + yl, ty(ch, net)
+            box(top, M2, x - WIRE / 2, min(gy, yt - WIRE / 2), x + WIRE / 2, max(gy, yt + WIRE / 2))
+            via_at(top, V2, x, yt)
+        self.label_at = {}
+        for (ch, net), (i, x0, x1) in sorted(track_of.items()):
+            yt = ty(ch, net)
+            box(top, M3, x0 - WIRE / 2, yt - WIRE / 2, x1 + WIRE / 2, yt + WIRE / 2)
+            self.label_at.setdefault(net, (x0, yt))
+            if net in spine_x:
+                via_at(top, V3, spine_x[net][0], yt)
+        for net, (sx, lo, hi) in spine_x.items():
+            y0, y1 = ty(lo, net), ty(hi, net)
+            box(top, M4, sx - WIRE / 2, y0 - WIRE / 2, sx + WIRE / 2, max(y1, y0 + PADLEN) + WIRE / 2)
+        # labels: ports as Metal3 pins, probed inner nets as Metal3 text
+        for net in self.ports + self.labels:
+            if net not in self.label_at:
+                sys.exit("core: %s: net %s to be labelled is not drawn" % (self.name, net))
+            x, yt = self.label_at[net]
+            if net in self.ports:
+                pad_at(top, M3PIN, x, yt)
+                top.add(gdstk.Label(net, (x, yt), layer=M3PIN[0], texttype=M3PIN[1]))
+            else:
+                top.add(gdstk.Label(net, (x, yt), layer=M3TXT[0], texttype=M3TXT[1]))
+        lib.add(top)
+        return lib, top
+
+
+def write(block, path):
+    lib, top = block.build()
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    lib.write_gds(path)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print("%s: %.1f x %.1f um = %.0f um2 -> %s" % (block.name, x1 - x0, y1 - y0,
+                                                   (x1 - x0) * (y1 - y0), os.path.relpath(path, ROOT)))
+
+
+# ---------------------------------------------------------------- the two cells
+# Rows from the bottom. Pairs sit mirrored about their axis between dummies (DR13); the lim
+# pair's 4 + 4 units are common-centroid over two rows (ABBA over BAAB); T is a substrate tie.
+CELLS = {
+    "gain_cell": dict(
+        rows=[
+            ["T", "XQS", "XRE", "XQR", "XRR", "T", "XQT", "XRET", "T", "XCNR", "T"],
+            ["T", "XRP1", "XRF1", "XRB1", "D:XQ1", "XQ1", "~XQ2", "~D:XQ1", "~XRB2", "~XRF2", "~XRP2", "T"],
+            ["T", "XCN1", "~XCN2", "T"],
+            ["T", "D:XQ5", "XQ5", "D:XQ3", "XQ3", "~XQ4", "~D:XQ3", "~XQ6", "~D:XQ5", "T"],
+            ["T", "D:XRX1", "XRX1", "XRL1", "XRCM", "~XRL2", "~XRX2", "~D:XRX1", "T"],
+        ],
+        labels=["fa", "fb", "xa", "xb"]),
+    "inj_pair": dict(
+        rows=[
+            ["T", "XQ3", "XR3", "T", "XQ6", "XR6", "T", "XQs1", "XQs2", "XRs", "T"],
+            ["T", "D:XQ1a", "XQ1a", "XQ2a", "XQ2b", "XQ1b", "~D:XQ1a", "T"],
+            ["T", "D:XQ1a", "XQ2c", "XQ1c", "XQ1d", "XQ2d", "~D:XQ1a", "T"],
+            ["T", "D:XQ4", "XQ4", "~XQ5", "~D:XQ4", "T", "D:XR4", "XR4", "~XR5", "~D:XR4", "XRc", "T"],
+            ["T", "D:XRa1", "XRa1", "~XRa2", "XRb2", "~XRb1", "~D:XRb1", "T", "XCo", "~XCx", "T"],
+        ],
+        labels=["om", "vx", "stk", "tm", "tl", "crm", "e4", "e5"]),
+}
+
+
+def main(argv):
+    for cell in argv or sorted(CELLS):
+        block = Block(cell, CELLS[cell]["rows"], CELLS[cell]["labels"])
+        write(block, os.path.join(ROOT, "build", "gds", cell + ".gds"))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
