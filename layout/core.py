@@ -32,11 +32,13 @@ V1, V2, V3, V4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
 M3PIN, M3TXT = (30, 2), (30, 25)
 
 VIA = 0.19       # Via1..Via4 size
-WIRE = 0.29      # Metal2 stubs, Metal3 tracks, Metal4 spines: the via with 0.05 on each side
-PITCH = 0.7      # track and spine pitch (0.21 space rule, with room)
-GAP = 1.0        # space between neighbouring devices in a row
+WIRE = 0.2       # Metal2 stubs, Metal3 tracks, Metal4 spines (the width rule)
+PADW = 0.29      # Metal2 pad on a Via1: the via with 0.05 on each side
+END = VIA / 2 + 0.05   # a wire runs this far past its last via (the 0.05 end rule)
+PITCH = 1.5      # track and spine pitch
+GAP = 0.6        # space between neighbouring devices in a row
 ROWGAP = 1.0     # space between a channel and the next one
-PADLEN = 0.6     # a lone pad or short wire of width WIRE is made this long (0.144 um2 area rule)
+PADLEN = 0.75    # a lone pad or short wire of width WIRE is made this long (0.144 um2 area rule)
 
 MODELS = ("npn13G2", "rppd", "cap_cmim")
 
@@ -139,14 +141,23 @@ def pad_at(cell, layer, x, y, size=WIRE, tall=0.0):
 class Device:
     """One placed kit device: its cell, outline, and terminals (stub x, start y, layer, direction)."""
 
-    def __init__(self, name, model, nodes, pcell, mirror=False):
-        self.name, self.model, self.nodes, self.mirror = name, model, nodes, mirror
+    def __init__(self, name, model, nodes, pcell, mirror=False, flip=False):
+        self.name, self.model, self.nodes = name, model, nodes
         self.cell = pcell
         self.extra = gdstk.Cell(name + "_wiring")   # tabs and via stacks of this device
-        self.terms = self._terminals()
+        terms = self._terminals()
         self.extra.add(gdstk.Reference(pcell))
         (x0, y0), (x1, y1) = self.extra.bounding_box()
-        self.bbox = (x0, y0, x1, y1)
+        # mirror: about the device's vertical axis (x -> -x); flip: about its horizontal one
+        self.sx, self.sy = (-1 if mirror else 1), (-1 if flip else 1)
+        self.terms = [(net, self.sx * x, self.sy * y, self.sy * d) for (net, x, y, d) in terms]
+        self.bbox = (min(self.sx * x0, self.sx * x1), min(self.sy * y0, self.sy * y1),
+                     max(self.sx * x0, self.sx * x1), max(self.sy * y0, self.sy * y1))
+
+    def reference(self, origin):
+        rot = {(1, 1): (0, False), (-1, 1): (math.pi, True), (1, -1): (0, True), (-1, -1): (math.pi, False)}
+        r, refl = rot[(self.sx, self.sy)]
+        return gdstk.Reference(self.extra, origin, rotation=r, x_reflection=refl)
 
     def _terminals(self):
         """[(net, x, y, dir)]: a Metal2 stub starts at (x, y) on Metal2 and runs dir (+1 up)."""
@@ -162,7 +173,7 @@ class Device:
             xe = emit[2] - 0.3
             for x, y in ((xc, yc), (xb, yb)):
                 via_at(e, V1, x, y)
-                box(e, M2, x - WIRE / 2, y - 0.1, x + WIRE / 2, y + 0.1)
+                box(e, M2, x - PADW / 2, y - 0.1, x + PADW / 2, y + 0.1)
             t = [(self.nodes[0], xc, yc, +1), (self.nodes[1], xb, yb, -1),
                  (self.nodes[2], xe, emit[3] - 0.1, +1)]
         elif self.model == "rppd":
@@ -170,7 +181,7 @@ class Device:
             for node, r, d in ((self.nodes[0], pins[0], -1), (self.nodes[1], pins[-1], +1)):
                 x, y = (r[0] + r[2]) / 2, (r[1] + r[3]) / 2
                 via_at(e, V1, x, y)
-                box(e, M2, x - WIRE / 2, y - 0.1, x + WIRE / 2, y + 0.1)
+                box(e, M2, x - PADW / 2, y - 0.1, x + PADW / 2, y + 0.1)
                 t.append((node, x, y, d))
         elif self.model == "cap_cmim":
             (mx0, my0, mx1, my1) = rects(c, (36, 0))[0]        # MIM
@@ -193,7 +204,7 @@ class Device:
             r = rects(c, (8, 2))[0]
             x, y = (r[0] + r[2]) / 2, (r[1] + r[3]) / 2
             via_at(e, V1, x, y)
-            box(e, M2, x - WIRE / 2, y - 0.1, x + WIRE / 2, y + 0.1)
+            box(e, M2, x - PADW / 2, y - 0.1, x + PADW / 2, y + 0.1)
             t = [(self.nodes[0], x, y, +1)]
         return t
 
@@ -202,23 +213,24 @@ class Device:
 class Block:
     """Rows of devices with a channel below and above each; straight stubs, tracks and spines."""
 
-    def __init__(self, cell, rows, labels, schematic=None):
-        self.name = cell
+    def __init__(self, cell, rows, labels, critical=(), schematic=None):
+        self.name, self.critical = cell, list(critical)
         ports, insts = read_schematic(cell, schematic)
-        names = [n.lstrip("~") for row in rows for n in row]
+        names = [n.lstrip("~^") for row in rows for n in row]
         names = [n for n in names if n != "T" and not n.startswith("D:")]
         if sorted(names) != sorted(insts) or len(set(names)) != len(names):
             sys.exit("core: %s: schematic instances %s differ from the placed ones %s"
                      % (cell, sorted(insts), sorted(names)))
         self.ports, self.labels = ports, labels
         # "D:REF" is a dummy sized as instance REF with every terminal on gnd, "T" a substrate
-        # tie (ptap1) on gnd, and a leading "~" mirrors the device about its own vertical axis
+        # tie (ptap1) on gnd; a leading "~" mirrors the device about its own vertical axis and a
+        # "^" flips it about its horizontal one (a two-terminal device's ends change channel)
         items, self._rows = [], []
         for row in rows:
             line = []
             for n in row:
-                mirror = n.startswith("~")
-                n = n.lstrip("~")
+                mirror, flip = "~" in n[:2], "^" in n[:2]
+                n = n.lstrip("~^")
                 if n.startswith("D:"):
                     nodes, model, p = insts[n[2:]]
                     nodes = ["gnd"] * len(nodes)
@@ -228,29 +240,29 @@ class Block:
                 else:
                     nodes, model, p = insts[n]
                     name = n
-                line.append((name, model, nodes, p, mirror))
+                line.append((name, model, nodes, p, mirror, flip))
                 items.append(name)
             self._rows.append(line)
-        specs = dict(pcell_key(m, p) for row in self._rows for (_, m, _, p, _) in row)
+        specs = dict(pcell_key(m, p) for row in self._rows for (_, m, _, p, _, _) in row)
         self.pcells = draw_pcells(specs)
 
     def build(self):
         top = gdstk.Cell(self.name)
         lib = gdstk.Library(self.name)
-        rows = [[Device(name, model, nodes, self.pcells[pcell_key(model, p)[0]], mirror)
-                 for (name, model, nodes, p, mirror) in row] for row in self._rows]
+        rows = [[Device(name, model, nodes, self.pcells[pcell_key(model, p)[0]], mirror, flip)
+                 for (name, model, nodes, p, mirror, flip) in row] for row in self._rows]
         # horizontal placement: each row centred on x = 0, so mirrored rows are symmetric
         place = []              # (row, device, x of its origin)
         for r, devs in enumerate(rows):
             x = -(sum(d.bbox[2] - d.bbox[0] for d in devs) + GAP * (len(devs) - 1)) / 2
             for d in devs:
-                place.append((r, d, x + d.bbox[2] if d.mirror else x - d.bbox[0]))
+                place.append((r, d, x - d.bbox[0]))
                 x += d.bbox[2] - d.bbox[0] + GAP
         # stubs: channel 2r lies below row r, 2r + 1 above it
         stubs = []              # (net, x, y in the row, channel)
         for (r, d, ox) in place:
             for (net, tx, ty, di) in d.terms:
-                stubs.append((net, ox - tx if d.mirror else ox + tx, ty, 2 * r + (di > 0), (r, d, ox)))
+                stubs.append((net, ox + tx, ty, 2 * r + (di > 0), (r, d, ox)))
         chans = {}
         for (net, x, _, ch, _) in stubs:
             chans.setdefault(net, {}).setdefault(ch, []).append(x)
@@ -285,17 +297,18 @@ class Block:
                     if x1 - x0 < PADLEN:
                         x1 = x0 + PADLEN
                     spans.append((x0, x1, net))
-            ends = []
-            for (x0, x1, net) in sorted(spans):
-                for i, e in enumerate(ends):
-                    if x0 > e + 1.0:
-                        ends[i] = x1
+            # the block's critical nets first, so they take the tracks next to the row
+            used = []
+            for (x0, x1, net) in sorted(spans, key=lambda t: (t[2] not in self.critical, t[0])):
+                for i, segs in enumerate(used):
+                    if all(x0 > b + 1.0 or x1 < a - 1.0 for (a, b) in segs):
+                        segs.append((x0, x1))
                         break
                 else:
-                    i = len(ends)
-                    ends.append(x1)
+                    i = len(used)
+                    used.append([(x0, x1)])
                 track_of[(ch, net)] = (i, x0, x1)
-            ntracks[ch] = len(ends)
+            ntracks[ch] = len(used)
         # vertical placement: channel, row, channel, gap, ...
         y, row_oy, chan_y = 0.0, [], {}
         for r, devs in enumerate(rows):
@@ -306,7 +319,9 @@ class Block:
             y = oy + max(d.bbox[3] for d in devs) + 0.5
             chan_y[2 * r + 1] = y
             y += ntracks.get(2 * r + 1, 0) * PITCH + ROWGAP
-        ty = lambda ch, net: chan_y[ch] + WIRE / 2 + track_of[(ch, net)][0] * PITCH
+        def ty(ch, net):        # track 0 lies next to the channel's own row
+            i = track_of[(ch, net)][0]
+            return chan_y[ch] + END + (i if ch % 2 else ntracks[ch] - 1 - i) * PITCH
         # devices, stubs, tracks, spines
         for (r, d, ox) in place:
             if d.cell.name not in {c.name for c in lib.cells}:
@@ -314,24 +329,26 @@ class Block:
             d.extra.name = "%s_%s" % (self.name, d.name)
             lib.add(d.extra)
             oy = row_oy[r]
-            if d.mirror:
-                top.add(gdstk.Reference(d.extra, (ox, oy), rotation=math.pi, x_reflection=True))
-            else:
-                top.add(gdstk.Reference(d.extra, (ox, oy)))
+            top.add(d.reference((ox, oy)))
+        self.wire_um = {}        # net -> [Metal2, Metal3, Metal4] length drawn
+        add = lambda net, k, v: self.wire_um.setdefault(net, [0.0, 0.0, 0.0]).__setitem__(k, self.wire_um[net][k] + v)
         for (net, x, yl, ch, (r, d, ox)) in stubs:
             gy, yt = row_oy[r] + yl, ty(ch, net)
-            box(top, M2, x - WIRE / 2, min(gy, yt - WIRE / 2), x + WIRE / 2, max(gy, yt + WIRE / 2))
+            add(net, 0, abs(yt - gy))
+            box(top, M2, x - WIRE / 2, min(gy, yt - END), x + WIRE / 2, max(gy, yt + END))
             via_at(top, V2, x, yt)
         self.label_at = {}
         for (ch, net), (i, x0, x1) in sorted(track_of.items()):
             yt = ty(ch, net)
-            box(top, M3, x0 - WIRE / 2, yt - WIRE / 2, x1 + WIRE / 2, yt + WIRE / 2)
+            box(top, M3, x0 - END, yt - WIRE / 2, x1 + END, yt + WIRE / 2)
+            add(net, 1, x1 - x0)
             self.label_at.setdefault(net, (x0, yt))
             if net in spine_x:
                 via_at(top, V3, spine_x[net][0], yt)
         for net, (sx, lo, hi) in spine_x.items():
             y0, y1 = ty(lo, net), ty(hi, net)
-            box(top, M4, sx - WIRE / 2, y0 - WIRE / 2, sx + WIRE / 2, max(y1, y0 + PADLEN) + WIRE / 2)
+            add(net, 2, y1 - y0)
+            box(top, M4, sx - WIRE / 2, y0 - END, sx + WIRE / 2, max(y1, y0 + PADLEN) + END)
         # labels: ports as Metal3 pins, probed inner nets as Metal3 text
         for net in self.ports + self.labels:
             if net not in self.label_at:
@@ -360,29 +377,32 @@ def write(block, path):
 # pair's 4 + 4 units are common-centroid over two rows (ABBA over BAAB); T is a substrate tie.
 CELLS = {
     "gain_cell": dict(
+        # X nodes (xa, xb) between the TAS row and the TIS row, the outputs between the TIS row
+        # and the PFT row: each critical net lies in two facing channels
         rows=[
             ["T", "XQS", "XRE", "XQR", "XRR", "T", "XQT", "XRET", "T", "XCNR", "T"],
-            ["T", "XRP1", "XRF1", "XRB1", "D:XQ1", "XQ1", "~XQ2", "~D:XQ1", "~XRB2", "~XRF2", "~XRP2", "T"],
-            ["T", "XCN1", "~XCN2", "T"],
-            ["T", "D:XQ5", "XQ5", "D:XQ3", "XQ3", "~XQ4", "~D:XQ3", "~XQ6", "~D:XQ5", "T"],
-            ["T", "D:XRX1", "XRX1", "XRL1", "XRCM", "~XRL2", "~XRX2", "~D:XRX1", "T"],
+            ["T", "XRX1", "D:XQ1", "XQ1", "~XQ2", "~D:XQ1", "~XRX2", "T"],
+            ["T", "XRB1", "^XRF1", "D:XQ5", "XQ3", "^XCN1", "~^XCN2", "~XQ4", "~D:XQ5", "~^XRF2", "~XRB2", "T"],
+            ["T", "XRCM", "XRP1", "^XRL1", "D:XQ5", "XQ5", "~XQ6", "~D:XQ5", "~^XRL2", "~XRP2", "T"],
         ],
-        labels=["fa", "fb", "xa", "xb"]),
+        labels=["fa", "fb", "xa", "xb"],
+        critical=["ip", "in", "xa", "xb", "op", "on", "fa", "fb"]),
     "inj_pair": dict(
         rows=[
-            ["T", "XQ3", "XR3", "T", "XQ6", "XR6", "T", "XQs1", "XQs2", "XRs", "T"],
+            ["T", "XQ3", "T", "XQ6", "XR6", "T", "XQs1", "XQs2", "T"],
             ["T", "D:XQ1a", "XQ1a", "XQ2a", "XQ2b", "XQ1b", "~D:XQ1a", "T"],
             ["T", "D:XQ1a", "XQ2c", "XQ1c", "XQ1d", "XQ2d", "~D:XQ1a", "T"],
             ["T", "D:XQ4", "XQ4", "~XQ5", "~D:XQ4", "T", "D:XR4", "XR4", "~XR5", "~D:XR4", "XRc", "T"],
-            ["T", "D:XRa1", "XRa1", "~XRa2", "XRb2", "~XRb1", "~D:XRb1", "T", "XCo", "~XCx", "T"],
+            ["T", "D:XRa1", "XRa1", "~XRa2", "XRb2", "~XRb1", "~D:XRb1", "XRs", "XR3", "T", "XCo", "~XCx", "T"],
         ],
-        labels=["om", "vx", "stk", "tm", "tl", "crm", "e4", "e5"]),
+        labels=["om", "vx", "stk", "tm", "tl", "crm", "e4", "e5"],
+        critical=["cp", "cn", "om", "vx", "sink"]),
 }
 
 
 def main(argv):
     for cell in argv or sorted(CELLS):
-        block = Block(cell, CELLS[cell]["rows"], CELLS[cell]["labels"])
+        block = Block(cell, **CELLS[cell])
         write(block, os.path.join(ROOT, "build", "gds", cell + ".gds"))
 
 
