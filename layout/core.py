@@ -276,8 +276,10 @@ class Block:
             if len(chans[net]) < 2:
                 continue
             lo, hi = min(chans[net]), max(chans[net])
+            # where the tracks of its channels grow least
             xs = sorted(x for ch in chans[net].values() for x in ch)
-            want = round(xs[len(xs) // 2] / 0.05) * 0.05
+            grow = lambda x: sum(max(max(c), x) - min(min(c), x) for c in chans[net].values())
+            want = round(min(xs, key=lambda x: (grow(x), abs(x - xs[len(xs) // 2]))) / 0.05) * 0.05
             taken = [(x, a, b) for (x, a, b) in obstacles if a <= hi and b >= lo]
             taken += [(x, a, b) for (n, (x, a, b)) in spine_x.items() if a <= hi and b >= lo]
             for k in range(400):
@@ -310,13 +312,14 @@ class Block:
                 track_of[(ch, net)] = (i, x0, x1)
             ntracks[ch] = len(used)
         # vertical placement: channel, row, channel, gap, ...
-        y, row_oy, chan_y = 0.0, [], {}
+        # devices stand on the row's bottom edge
+        y, chan_y = 0.0, {}
         for r, devs in enumerate(rows):
             chan_y[2 * r] = y
             y += ntracks.get(2 * r, 0) * PITCH + 0.5
-            oy = y - min(d.bbox[1] for d in devs)
-            row_oy.append(oy)
-            y = oy + max(d.bbox[3] for d in devs) + 0.5
+            for d in devs:
+                d.oy = y - d.bbox[1]
+            y += max(d.bbox[3] - d.bbox[1] for d in devs) + 0.5
             chan_y[2 * r + 1] = y
             y += ntracks.get(2 * r + 1, 0) * PITCH + ROWGAP
         def ty(ch, net):        # track 0 lies next to the channel's own row
@@ -328,12 +331,11 @@ class Block:
                 lib.add(d.cell)
             d.extra.name = "%s_%s" % (self.name, d.name)
             lib.add(d.extra)
-            oy = row_oy[r]
-            top.add(d.reference((ox, oy)))
+            top.add(d.reference((ox, d.oy)))
         self.wire_um = {}        # net -> [Metal2, Metal3, Metal4] length drawn
         add = lambda net, k, v: self.wire_um.setdefault(net, [0.0, 0.0, 0.0]).__setitem__(k, self.wire_um[net][k] + v)
         for (net, x, yl, ch, (r, d, ox)) in stubs:
-            gy, yt = row_oy[r] + yl, ty(ch, net)
+            gy, yt = d.oy + yl, ty(ch, net)
             add(net, 0, abs(yt - gy))
             box(top, M2, x - WIRE / 2, min(gy, yt - END), x + WIRE / 2, max(gy, yt + END))
             via_at(top, V2, x, yt)
@@ -381,9 +383,9 @@ CELLS = {
         # and the PFT row: each critical net lies in two facing channels
         rows=[
             ["T", "XQS", "XRE", "XQR", "XRR", "T", "XQT", "XRET", "T", "XCNR", "T"],
-            ["T", "XRX1", "D:XQ1", "XQ1", "~XQ2", "~D:XQ1", "~XRX2", "T"],
-            ["T", "XRB1", "^XRF1", "D:XQ5", "XQ3", "^XCN1", "~^XCN2", "~XQ4", "~D:XQ5", "~^XRF2", "~XRB2", "T"],
-            ["T", "XRCM", "XRP1", "^XRL1", "D:XQ5", "XQ5", "~XQ6", "~D:XQ5", "~^XRL2", "~XRP2", "T"],
+            ["T", "D:XQ1", "XQ1", "~XQ2", "~D:XQ1", "T"],
+            ["T", "D:XQ5", "XRB1", "^XRX1", "^XRF1", "XQ3", "^XCN1", "~^XCN2", "~XQ4", "~^XRF2", "~^XRX2", "~XRB2", "~D:XQ5", "T"],
+            ["T", "XRCM", "D:XQ5", "XQ5", "^XRL1", "XRP1", "~XRP2", "~^XRL2", "~XQ6", "~D:XQ5", "T"],
         ],
         labels=["fa", "fb", "xa", "xb"],
         critical=["ip", "in", "xa", "xb", "op", "on", "fa", "fb"]),
