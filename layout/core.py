@@ -384,7 +384,7 @@ CELLS = {
         rows=[
             ["T", "XQS", "XRE", "XQR", "XRR", "T", "XQT", "XRET", "T", "XCNR", "T"],
             ["T", "D:XQ1", "XQ1", "~XQ2", "~D:XQ1", "T"],
-            ["T", "D:XQ5", "XRB1", "^XRX1", "^XRF1", "XQ3", "^XCN1", "~^XCN2", "~XQ4", "~^XRF2", "~^XRX2", "~XRB2", "~D:XQ5", "T"],
+            ["T", "XRB1", "^XRX1", "^XRF1", "^XCN1", "D:XQ5", "XQ3", "~XQ4", "~D:XQ5", "~^XCN2", "~^XRF2", "~^XRX2", "~XRB2", "T"],
             ["T", "XRCM", "D:XQ5", "XQ5", "^XRL1", "XRP1", "~XRP2", "~^XRL2", "~XQ6", "~D:XQ5", "T"],
         ],
         labels=["fa", "fb", "xa", "xb"],
