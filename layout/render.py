@@ -27,8 +27,9 @@ for cell in ("gain_cell", "inj_pair"):
         lp.dither_pattern = 5
         view.insert_layer(view.end_layers(), lp)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    h = 700
-    w = max(200, int(h * box.width() / box.height()))
+    box = view.cellview(0).layout().top_cell().dbbox()
+    h = 800
+    w = max(240, int(h * box.width() / box.height()))
+    view.resize(w, h)
+    view.zoom_box(box.enlarged(2, 2))
     view.save_image(os.path.join(root, "docs", "img", cell + ".png"), w, h)

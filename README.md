@@ -69,6 +69,26 @@ the kit's models, the chain all transistors, estimated wire loads); none is extr
 Rows that are not met, and every part of the specification not built yet, are listed in
 `signoff/pending` with their figures and reasons; CI prints that list.
 
+## Drawn core
+
+`layout/core.py` draws `gain_cell` and `inj_pair` from the kit's PCells (npn13G2, rppd, cmim,
+ptap1) in rows with a wiring channel below and above each; sizes come from `cells/*.sp` by
+instance name. Pairs are mirrored about their axis between dummies; the lim pair's 4 + 4 units
+are common-centroid over two rows. `make layout` writes `build/gds/`; `layout/render.py` draws
+the pictures below. Figures from `signoff run signoff/gain_cell.toml` and
+`signoff run signoff/inj_pair.toml` (tt, ss_hot, ff_cold), extracted:
+
+| block | area | DRC | LVS | wiring | its row |
+|---|---|---|---|---|---|
+| gain_cell | 9,891 um2 | 0 errors | XRET differs (rppd l=0.39u under the 0.5u minimum; pending) | 145.9 fF | gain 13.74 dB (at least 13.6), bandwidth 23.0 GHz (at least 25: missed, pending) at ss_hot |
+| inj_pair | 22,087 um2 | 0 errors | match | 499.5 fF | mean-path slope 0.727 to 1.105 V/V (0.7 to 1.15) |
+
+With the core extracted the chain gives 13.09 GHz at ss_hot against 14 (schematic 14.85) and
+18.43 GHz at tt (schematic 21.06): `signoff sim signoff/tristage_rx.toml ac --corner CORNER`,
+with and without `--schematic`. `docs/failures.md` has the causes.
+
+<img src="docs/img/gain_cell.png" height="320"> <img src="docs/img/inj_pair.png" height="320">
+
 ## Commands
 
 The main job, the chain retiming 127 bits of PRBS7 from the photodiode model at 100 uApp at the
@@ -77,8 +97,9 @@ latch input):
 
     make retime
 
-The tests (what `.ci/run` calls): the whole sign-off run over every row and corner, the open
-list, and the project's own pytest cases:
+The tests (what `.ci/run` calls): the drawn core (`make layout`), the whole sign-off run over
+every row and corner and the two drawn blocks' own runs, the open list, and the project's own
+pytest cases:
 
     make test
 
@@ -88,8 +109,9 @@ list, and the project's own pytest cases:
   Its last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
   everything that failed is on the pending list; it is not a sign-off.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`).
-- Python 3 with numpy and pytest (`.ci/run` installs them); matplotlib only to regenerate the
-  tables' plot.
+- Python 3 with numpy, pytest and gdstk (`.ci/run` installs them); matplotlib only to regenerate
+  the tables' plot.
+- KLayout (`klayout -zz`) for the kit's PCells, the DRC deck and the layout pictures.
 
 ## Where things are
 
@@ -98,7 +120,8 @@ list, and the project's own pytest cases:
 | `cells/` | the leaf blocks and `rx_channel.sp` |
 | `benches/` | the row benches (`ac`, `noise`, `offset`, `prbs`, `phase`, `power`, `vce`, `loop`), the photodiode model, the clock, the PRBS7 stimulus and `rxbench.py` |
 | `benches/blocks/` | each block's first-cut bench, the block alone |
-| `signoff/` | the configuration, the locked limits (a copy) and the pending list |
+| `signoff/` | the configuration, the locked limits (a copy), the drawn blocks' own configurations (`gain_cell.toml`, `inj_pair.toml`) and the pending list |
+| `layout/` | `core.py` (the drawn core), `kit_pcells.py` (the kit's PCells through KLayout), `render.py` (the pictures in `docs/img/`) |
 | `tables/` | npn13G2 fT and gm/IC tables and their generator |
 | `docs/` | design-review table (`review.md`), design failures (`failures.md`), this table's generator |
 | `tests/` | pytest cases of the benches' own parts |

@@ -117,6 +117,36 @@ itself runs at 2.625 V; Vbc <= 0.4 V is the level plan's rule at every corner).
   and node X at a lower impedance (383 ohm load, 2.7 kohm bleed) at the same DC level: 1.49 V.
   Cost: 1.6 dB of gain at ss_hot (84.0 dBOhm left against 83).
 
+## Drawn core (layout/core.py: gain_cell, inj_pair)
+Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell bench is
+`signoff run signoff/gain_cell.toml` (benches/blocks/gain_cell_load.sp: cell 1 into cell 2).
+- **Cell bandwidth 5.8 GHz at ss_hot against 27.7 on the schematic** (first drawing, gain_cell_load,
+  ss_hot). Cause: every net that reached two channels ran to a Metal4 spine at the cell's right
+  edge, and tracks were stacked in name order, so xa and xb ran side by side for about 100 um:
+  95 fF on xa, 44 fF from xa to xb. Fix: the two halves of the cell drawn mirrored about its axis,
+  each X node and output in two facing channels, spines where the tracks grow least, the critical
+  nets on the tracks next to their row, 1 um track pitch: 17.6, then 21.4 GHz.
+- **Devices floated up to 9 um above their row's edge** (gain_cell_load, ss_hot). Cause: devices
+  were aligned on their PCell origins, so one flipped resistor set the row's bottom for all. Fix:
+  every device stands on its row's bottom edge (21.9 -> 22.3 GHz); then the X-node resistors and
+  the neutralisation capacitors beside the TIS device: 23.0 GHz (7.5 fF on each X node, 145.9 fF
+  of wiring in the cell). On the schematic (gain_cell_load, ss_hot), 10 fF added on both X nodes
+  costs 4.7 GHz, 10 fF on both outputs 1.5 GHz, on both PFT emitters nothing: node X is where
+  wiring matters.
+- **Not met: the chain's bandwidth with the core extracted** (`signoff sim signoff/tristage_rx.toml
+  ac --corner ss_hot`): 13.09 GHz against 14 (schematic 14.85 GHz), 83.22 dBOhm (schematic 84.53);
+  at tt 18.43 GHz (schematic 21.06), 86.98 dBOhm (schematic 87.75). The schematic's margin at ss_hot
+  is smaller than the 16 GHz asked before drawing (first-cut review, FC2). Pending.
+- **Not met: gain_cell LVS.** XRET is w=8u l=0.39u in the schematic; rppd's shortest length is
+  0.5u and the kit's PCell draws 0.5u whatever it is given. Fix needed in cells/gain_cell.sp:
+  w=10.26u l=0.5u (the same 12.7 ohm body). The chain figures above simulate the drawn 0.5u (28 %
+  more tail resistance); a copy with the schematic at 10.26u / 0.5u gave 13.72 GHz and 84.53 dBOhm
+  at ss_hot, 19.49 GHz and 88.28 dBOhm at tt. Pending.
+- **Bent rppd (checked on a test cell, not used).** The PCell's l is one segment's, and the extracted
+  netlist keeps the PCell's l and b, while the kit's model adds (2 w / 1.85 + ps) a bend: a bend
+  count chosen from the schematic's l simulates 1.7 % low at l = 223 um. The drawing keeps every
+  rppd straight (the 273 um ones too), so the extracted l is the schematic's.
+
 ## Departures from the architecture's plan (each stated beside its devices too)
 - Gain cell node X at vdd - 0.75 to 0.8 V, not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C).
 - Gain cell tails: a Vbe-difference TAS tail and a vcs TIS tail; the PFT sinks are resistors
