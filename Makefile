@@ -1,6 +1,7 @@
 # tristage_rx: the main job, the tests, the tables.
 #   make retime   PRBS7 retiming of the whole chain at typical, 100 uApp: errors and eye figures
 #   make layout   draw the limiter's core (gain_cell, inj_pair) into build/gds (layout/core.py)
+#   make pictures regenerate docs/img/gain_cell.png and inj_pair.png from the drawn core
 #   make test     the layout, the sign-off run (every row, every corner), the open list, the own tests
 #   make tables   regenerate the npn13G2 fT and gm/IC tables (needs matplotlib)
 #   make stim     regenerate the PRBS7 stimulus
@@ -8,13 +9,16 @@
 PYTHON ?= python3
 CONFIG := signoff/tristage_rx.toml
 
-.PHONY: retime layout test signoff pending pytest tables stim
+.PHONY: retime layout pictures test signoff pending pytest tables stim
 
 retime:
 	signoff sim $(CONFIG) prbs --corner tt --at ipp=100e-6
 
 layout:
 	$(PYTHON) layout/core.py
+
+pictures: layout
+	klayout -zz -rd root=. -r layout/render.py
 
 test: layout signoff pending pytest
 
