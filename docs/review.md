@@ -15,6 +15,10 @@ is `signoff run signoff/tristage_rx.toml` (all four corners, as CI runs it).
 | DR5 | loop gain spread against the filter pole | `loop_pm` row: `benches/loop.sp` (Middlebrook, broken at the pair's input) prints pm_deg, t0_db and fc_mhz at dark, 40 uApp and 1 mApp mean | held: whole run, phase margin 72.3 deg worst (ff_cold), 86 deg at ss_hot. The first cut's pair saturated at the 1 mApp mean (T0 -40.8 dB); the linear mean path (R2-1) removed that |
 | DR6 | noise split incomplete (photodiode 20 ohm, follower) | `noise` row; `benches/blocks/tia_noise.sp` lists each device's share | held: whole run, 1.93 uA worst at 100 C (ff_cold process). First-cut TIA shares at tt, 100 C (tia_noise): R_f 0.80, CE device 1.18, photodiode 20 ohm 0.56, follower 0.25 uA |
 | DR7 | the stretch sensitivity did not add up | `sensitivity` stretch row, from the model | not built yet: the model is stage 3 (`signoff/pending`, key `model`) |
-| DR8 | bandwidth thin at ss_hot | `bandwidth` row | held for the binding row: 14.6 GHz at ss_hot (whole run) against 14; the plan's 15.5 GHz target at ss_hot and the 17 GHz stretch are not reached (`signoff/pending`, key `stretch_bandwidth_17`) |
+| DR8 | bandwidth thin at ss_hot | `bandwidth` row | held for the binding row on the schematic: 14.6 GHz at ss_hot (whole run) against 14. With the drawn core extracted: 13.09 GHz at ss_hot, missed (`signoff sim signoff/tristage_rx.toml ac --corner ss_hot`; `signoff/pending`, row `tristage_rx:spec:bandwidth`). The plan's 15.5 GHz target at ss_hot and the 17 GHz stretch are not reached (`signoff/pending`, key `stretch_bandwidth_17`) |
 | DR9 | simulation budget | `.ci/run` prints the time of its set-up, of the sign-off run and in all | benches save only their nodes; the phase span is a 16-point scan then 4 halvings an edge; signoff runs the benches in parallel. The whole run took 311 s on 8 cores in CI's last run on a clean clone (`make test` via `.ci/run`) |
+| DR10 | a schematic patch stops catching its fault once the block is drawn | the fault `drawn_unbalanced_pair`: a patch on `layout/core.py` (three return-side lim-pair units drawn on the sink side), `build = "python3 layout/core.py"`, fails `spec:offset` | held by hand: on a patched copy `signoff sim signoff/tristage_rx.toml offset --corner tt --samples 3` gave -12.1 uA (3 sigma) against +-3, missed; the faults check is not run yet |
+| DR11 | the layout lives in `build/`, which nothing rebuilt | `make test` runs `make layout` before every `signoff run`; the drawn fault carries `build` | held: on a fresh clone `make layout`, then `signoff run signoff/inj_pair.toml` (PASS) and `signoff run signoff/gain_cell.toml` (OPEN, see `signoff/pending`) |
+| DR13 | common centroid asked of single-emitter pairs | `layout/core.py`: the lim pair's 4 + 4 units common-centroid over two rows (ABBA over BAAB); the TAS, PFT and mean pairs (Nx=1) and the TIS pair (Nx=4) mirrored about their axis between dummies with every terminal on gnd | held: LVS drops the dummies (`signoff run signoff/inj_pair.toml`: 26 devices and 7 ports match). The cost is the wiring, not the pairs: DR8 |
+| DR17 | loop benches cannot break a loop inside a cell by deck | fa, fb, xa, xb labelled on Metal3 in gain_cell's top cell; the extracted netlist keeps those names | labels in place; no bench splits the cell's loop yet |
 | R2-1 | with 1 mApp data the offset loop settles far from mid-eye (lim averages near zero when sliced mid-eye, while holding ref 0.28 V low took most of the pair's range), and the prbs bench, starting from the DC operating point, can't see it | `benches/blocks/loop_data.py` (`signoff sim signoff/tristage_rx.toml blk_loop_data --corner tt`): holds the loop filter's drive, runs three PRBS7 patterns at 1 mApp, and bisects to the drive that the filter would settle to; reports the slice against the eye centre at gain cell 1 and the errors over the last pattern from that state | held for the first cut (its pair saturated at the 1 mApp mean, T0 -40.8 dB). Fixed at the cause: `inj_pair` now has a linear mean path from a low-passed `out`, so ref follows the mean with no drive from lim, and the lim pair only trims mismatch. Settled state (`signoff sim signoff/tristage_rx.toml blk_loop_data --corner tt,ss_hot`, final cells): the slice sits 1.6 % of the eye (7.5 mV of 479 mV) off centre at tt and 2.0 % (10.3 mV of 508 mV) at ss_hot, with 0 errors over the last 127 bits at both; the first cut of the mean path, before the Schottky clamp, gave 5.7 % and 11.3 %. The bisection holds the drive over three patterns while the filter's time constant is microseconds, so the settled figure is indicative (mean lim still moved about 0.3 mV a pattern). The `prbs_1m` row bench itself still starts from the DC operating point (`signoff/pending`, key `prbs_1m_settled`) |
