@@ -1,9 +1,11 @@
 # Design-review findings: what covers each, and its status
 
 The findings are those of the plan's design review ("Design review of the plan", DR1-DR9, one
-round before any circuit) and of a second review of the plan (R2-1). Status
-comes from measured figures. Every figure is schematic (ngspice on the kit's models, the chain
-all transistors, estimated wire loads) and comes from the run named beside it; "the whole run"
+round before any circuit), of a second review of the plan (R2-1) and of the review of the first
+cut and of the plan for stages 2 and 3 (DR10 onward). Status comes from measured figures. Every
+figure is schematic (ngspice on the kit's models, the chain all transistors, estimated wire
+loads) unless it says extracted (the drawn core through Magic), and comes from the run named
+beside it; "the whole run"
 is `signoff run signoff/tristage_rx.toml` (all four corners, as CI runs it).
 
 | ID | finding (short) | covered by | status |
