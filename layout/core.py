@@ -7,8 +7,8 @@ equal the one placed here.
 
 Style: devices in rows; each row has a wiring channel below (bases, resistor bottoms) and one
 above (collectors, emitters, resistor tops). A terminal drops a straight Metal2 stub to its net's
-Metal3 track in that channel; a net that reaches more than one channel gets a Metal4 spine at
-the right-hand edge. Every port and every probed inner net is labelled on its Metal3 track.
+Metal3 track in that channel; a net that reaches more than one channel gets a Metal4 spine where
+its tracks grow least. Every port and every probed inner net is labelled on its Metal3 track.
 
     python3 layout/core.py [CELL ...]
 """
@@ -35,7 +35,7 @@ VIA = 0.19       # Via1..Via4 size
 WIRE = 0.2       # Metal2 stubs, Metal3 tracks, Metal4 spines (the width rule)
 PADW = 0.29      # Metal2 pad on a Via1: the via with 0.05 on each side
 END = VIA / 2 + 0.05   # a wire runs this far past its last via (the 0.05 end rule)
-PITCH = 1.5      # track and spine pitch
+PITCH = 1.5      # track and spine pitch: wide, so a track couples little to its neighbours
 GAP = 0.6        # space between neighbouring devices in a row
 ROWGAP = 1.0     # space between a channel and the next one
 PADLEN = 0.75    # a lone pad or short wire of width WIRE is made this long (0.144 um2 area rule)

@@ -125,7 +125,7 @@ Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell be
   edge, and tracks were stacked in name order, so xa and xb ran side by side for about 100 um:
   95 fF on xa, 44 fF from xa to xb. Fix: the two halves of the cell drawn mirrored about its axis,
   each X node and output in two facing channels, spines where the tracks grow least, the critical
-  nets on the tracks next to their row, 1 um track pitch: 17.6, then 21.4 GHz.
+  nets on the tracks next to their row, a 1.5 um track pitch: 17.6, then 21.9 GHz.
 - **Devices floated up to 9 um above their row's edge** (gain_cell_load, ss_hot). Cause: devices
   were aligned on their PCell origins, so one flipped resistor set the row's bottom for all. Fix:
   every device stands on its row's bottom edge (21.9 -> 22.3 GHz); then the X-node resistors and
