@@ -11,7 +11,7 @@ is `signoff run signoff/tristage_rx.toml` (all four corners, as CI runs it).
 | ID | finding (short) | covered by | status |
 |---|---|---|---|
 | DR1 | the gain cell could not be biased: with no DC in R_F the TIS tail sat near 0 V and the next TAS saturated | `vce_max` row; `benches/blocks/gain_cell_dc.sp` (every device's Vce and Vbc at both input common modes with +-0.3 V overdrive; run by hand at the four corners and at 2.625 V, 0 and 100 C); `gain` and `bandwidth` rows | held: R_F carries DC (I_F R_F = Vbe; node X at vdd - 0.75 to 0.8 V rather than the plan's vdd - 0.9 V, which left the first TAS at Vbc 0.385 V with no signal). Whole run: `vce_max` 1.487 V worst (ss_hot, 2.625 V, 100 C), `gain` 84.1 dBOhm and `bandwidth` 14.6 GHz worst (ss_hot): met |
-| DR2 | the offset loop settled with its own offset | `offset` row (30 samples, four corners); the `offset` bench prints the drive at the pair's bases (`drive_mv`); the planted fault `drawn_unbalanced_pair` (since the drawing: three of the four return-side units of the lim pair wired to the sink side in `layout/core.py`, 7:1; first cut: `unbalanced_pair`, a 4:1 pair in the schematic) | held: pairs of equal unit instances, centred at dark. Whole run: offset mean +- 3 sigma within -1.43 .. +1.80 uA (ss_hot worst): met; the schematic fault failed the row (faults check passed). The drawn fault, by hand on a patched copy (`signoff sim signoff/tristage_rx.toml offset --corner tt --samples 3`, extracted core): -12.1 uA, missed; its faults check is not run yet |
+| DR2 | the offset loop settled with its own offset | `offset` row (30 samples, four corners); the `offset` bench prints the drive at the pair's bases (`drive_mv`); the planted fault `drawn_unbalanced_pair` (since the drawing: three of the four return-side units of the lim pair wired to the sink side in `layout/core.py`, 7:1; first cut: `unbalanced_pair`, a 4:1 pair in the schematic) | held: pairs of equal unit instances, centred at dark. Whole run: offset mean +- 3 sigma within -1.43 .. +1.80 uA (ss_hot worst): met; the schematic fault failed the row (faults check passed). The drawn fault, by hand on a patched copy (`signoff sim signoff/tristage_rx.toml offset --corner tt --samples 3`, extracted core): -12.1 uA, missed; tristage_rx's faults check is not run yet (inj_pair's catches it by LVS) |
 | DR3 | TIA at 1 mApp: cascode window, starved follower, follower Vce 2.4 V | `prbs_1m` and `vce_max` rows at every corner; `benches/blocks/tia_dc.sp` and `tia_step.sp` (1 mA step, every device's Vce and Vbc) | held: cascode base and follower-cascode base track Vbe inside `tia`; a kit Schottky clamp across R_f (the plan's fallback) lifts the 1 mApp mean. Whole run: `prbs_1m` zero errors at every corner, `vce_max` met. `blk_tia_step` (1 mA step): largest Vbc 0.366 V at ss_hot (0.418 V in the first cut); the chain's vce bench at 2.375 V and at 2.625 V, 0 and 100 C, every process corner: largest Vbc 0.391 V |
 | DR4 | collectors returned to vdd; the loop across two level domains | `vce_max` row (its log lists every device's largest Vce and Vbc) | held: whole run, worst 1.487 V. The pair's return collector hangs from a Thevenin rppd; its bases are translated from lim by `offset_lpf` (a divider onto a two-diode reference); `data_buf` has its rail at vdd - 0.1 V and is cascoded (1.58 V without, see the failures list); `cml_out`'s 0.3 V tail drop is a collector resistor, not the emitter resistor DR4 names (its device stays below 1.5 V) |
 | DR5 | loop gain spread against the filter pole | `loop_pm` row: `benches/loop.sp` (Middlebrook, broken at the pair's input) prints pm_deg, t0_db and fc_mhz at dark, 40 uApp and 1 mApp mean | held: whole run, phase margin 72.3 deg worst (ff_cold), 86 deg at ss_hot. The first cut's pair saturated at the 1 mApp mean (T0 -40.8 dB); the linear mean path (R2-1) removed that |
@@ -19,7 +19,7 @@ is `signoff run signoff/tristage_rx.toml` (all four corners, as CI runs it).
 | DR7 | the stretch sensitivity did not add up | `sensitivity` stretch row, from the model | not built yet: the model is stage 3 (`signoff/pending`, key `model`) |
 | DR8 | bandwidth thin at ss_hot | `bandwidth` row | held for the binding row on the schematic: 14.6 GHz at ss_hot (whole run) against 14. With the drawn core extracted: 13.09 GHz at ss_hot, missed (`signoff sim signoff/tristage_rx.toml ac --corner ss_hot`; `signoff/pending`, row `tristage_rx:spec:bandwidth`). The plan's 15.5 GHz target at ss_hot and the 17 GHz stretch are not reached (`signoff/pending`, key `stretch_bandwidth_17`) |
 | DR9 | simulation budget | `.ci/run` prints the time of its set-up, of the sign-off run and in all | benches save only their nodes; the phase span is a 16-point scan then 4 halvings an edge; signoff runs the benches in parallel. The whole run took 311 s on 8 cores in CI's last run on a clean clone (`make test` via `.ci/run`) |
-| DR10 | a schematic patch stops catching its fault once the block is drawn | the fault `drawn_unbalanced_pair`: a patch on `layout/core.py` (three return-side lim-pair units drawn on the sink side), `build = "python3 layout/core.py"`, fails `spec:offset` | held by hand: on a patched copy `signoff sim signoff/tristage_rx.toml offset --corner tt --samples 3` gave -12.1 uA (3 sigma) against +-3, missed; the faults check is not run yet |
+| DR10 | a schematic patch stops catching its fault once the block is drawn | the fault `drawn_unbalanced_pair`: a patch on `layout/core.py` (three return-side lim-pair units drawn on the sink side), `build = "python3 layout/core.py"`, fails `spec:offset` | held by hand: on a patched copy `signoff sim signoff/tristage_rx.toml offset --corner tt --samples 3` gave -12.1 uA (3 sigma) against +-3, missed; tristage_rx's faults check is not run yet. The same patch in `signoff/inj_pair.toml` (fails `lvs`): caught, `signoff run signoff/inj_pair.toml` |
 | DR11 | the layout lives in `build/`, which nothing rebuilt | `make test` runs `make layout` before every `signoff run`; the drawn fault carries `build` | held: on a fresh clone `make layout`, then `signoff run signoff/inj_pair.toml` (PASS) and `signoff run signoff/gain_cell.toml` (OPEN, see `signoff/pending`) |
 | DR13 | common centroid asked of single-emitter pairs | `layout/core.py`: the lim pair's 4 + 4 units common-centroid over two rows (ABBA over BAAB); the TAS, PFT and mean pairs (Nx=1) and the TIS pair (Nx=4) mirrored about their axis between dummies with every terminal on gnd | held: LVS drops the dummies (`signoff run signoff/inj_pair.toml`: 26 devices and 7 ports match). The cost is the wiring, not the pairs: DR8 |
 | DR17 | loop benches cannot break a loop inside a cell by deck | fa, fb, xa, xb labelled on Metal3 in gain_cell's top cell; the extracted netlist keeps those names | labels in place; no bench splits the cell's loop yet |
