@@ -2,7 +2,9 @@
 """vce bench: the largest collector-emitter voltage of every npn13G2 in the channel
 (command bench). A transient at 1 mApp PRBS7 with the clock running, from the operating
 point at the mean: the first 60 judged bits (the longest runs of ones and zeros are in them).
-Lists each device's largest Vce and Vbc in the log; prints vce_max_v and vbc_max_v.
+The photocurrent is the parameter ipp (A peak-to-peak; `--at ipp=...` sets SIGNOFF_IPP), 1 mApp
+when unset, as the vce_max row runs it; the overload search raises it.
+Lists each device's largest Vce and Vbc in the log; prints ipp_ua, vce_max_v and vbc_max_v.
 """
 import os
 import sys
@@ -13,11 +15,26 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rxbench  # noqa: E402
 
-IPP = 1e-3
+IPP_DEFAULT = 1e-3
 BITS = 60
 
 
+def photocurrent():
+    """ipp from SIGNOFF_IPP (signoff's --at ipp=...), else the row's 1 mApp; a bad value stops the run."""
+    text = os.environ.get("SIGNOFF_IPP")
+    if text is None:
+        return IPP_DEFAULT
+    try:
+        ipp = float(text)
+    except ValueError:
+        raise SystemExit(f"SIGNOFF_IPP={text!r} is not a number")
+    if not 0 < ipp < 20e-3:
+        raise SystemExit(f"SIGNOFF_IPP={ipp:g} A is outside 0 .. 20 mApp")
+    return ipp
+
+
 def main():
+    ipp = photocurrent()
     env = rxbench.signoff_env()
     text = Path(env["SIGNOFF_NETLIST"]).read_text() + "\n" + (rxbench.HERE.parent / "cells/rx_channel.sp").read_text()
     ports = ["pd", "ckin_p", "ckin_n", "doutp", "doutn", "vref", "vdd", "0"]
@@ -32,7 +49,7 @@ def main():
         "set wr_singlescale", "set wr_vecnames",
         "wrdata vce_wave.txt " + " ".join(f"v({n})" for n in nodes)])
     folder = Path(env["SIGNOFF_DIR"]) / "vce"
-    rxbench.ngspice(rxbench.chain_deck("", control, IPP, rxbench.centre_phase()), folder, "vce")
+    rxbench.ngspice(rxbench.chain_deck("", control, ipp, rxbench.centre_phase()), folder, "vce")
     w = rxbench.read_wave(folder / "vce_wave.txt")
     wave = {k.lower(): v for k, v in w.items()}
 
@@ -47,6 +64,7 @@ def main():
         worst_ce = max(worst_ce, (name, vce), key=lambda x: x[1])
         worst_bc = max(worst_bc, (name, vbc), key=lambda x: x[1])
     print(f"{len(devices)} npn13G2; largest Vce at {worst_ce[0]}, largest Vbc at {worst_bc[0]}")
+    print(f"ipp_ua = {ipp * 1e6:.1f}")
     print(f"vce_max_v = {worst_ce[1]:.4f}")
     print(f"vbc_max_v = {worst_bc[1]:.4f}")
 

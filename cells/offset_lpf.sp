@@ -1,6 +1,8 @@
 * offset_lpf: low-pass filter and DC level translation from `lim` (vdd - 0.75 V) to the
 * inj_pair bases (about 2 Vbe - 0.1 .. 2 Vbe - 0.25 V, <= 3 Vbe - 0.6 V).
-* Each side: series rppd RS (400 k) from the input, and RB (600 k) from the output to a local
+* Each side: series rppd RS (400 k) from the input, its first 10 k a separate short head (the
+* rppd model puts half its body capacitance at each end: 107 fF for the whole 400 k, which the
+* head keeps off lim, the limiter's output), and RB (600 k) from the output to a local
 * two-diode reference (2 Vbe_d, unit npn at ~45 uA). The output is a divider between lim and
 * 2 Vbe_d: op = (lim RB + 2Vbe_d RS)/(RS + RB) -> it tracks 2 Vbe (so the pair's sink-side
 * Vbc and its tail sink's Vbc both hold over 0..100 C and 2.375..2.625 V), while a divider to
@@ -14,8 +16,10 @@
 * Polarity: non-inverting (op follows ip). limp -> ip, limn -> in; rx_channel wires op (lpp) ->
 * inj_pair cp and on (lpn) -> cn, the negative-feedback sense (see inj_pair).
 .subckt offset_lpf ip in op on vdd gnd
-XRS1 ip op gnd rppd w=1e-6 l=1538e-6 ; 400 kohm series: with XRB1 sets the pole and the 0.6 divider (high R keeps C at 68 pF)
-XRS2 in on gnd rppd w=1e-6 l=1538e-6 ; 400 kohm series, matched to XRS1
+XRI1 ip ia gnd rppd w=1e-6 l=40e-6 ; 10.4 kohm head of the series resistor: 2.9 fF at lim (1 GHz, tt); it keeps the body's 107 fF (lumped at its ends) off lim
+XRI2 in ib gnd rppd w=1e-6 l=40e-6 ; head, matched to XRI1
+XRS1 ia op gnd rppd w=1e-6 l=1498e-6 ; body of the 400 kohm series: with XRB1 sets the pole and the 0.6 divider (high R keeps C at 68 pF)
+XRS2 ib on gnd rppd w=1e-6 l=1498e-6 ; body, matched to XRS1
 XRB1 op ref2 gnd rppd w=1e-6 l=2308e-6 ; 600 kohm to the 2 Vbe_d reference: DC translation by divider; 0.6 keeps op <= 3 Vbe - 0.6 V at 2.625 V 100 C
 XRB2 on ref2 gnd rppd w=1e-6 l=2308e-6 ; 600 kohm, matched to XRB1
 XC1 op on cap_cmim w=213e-6 l=213e-6 ; 68 pF floating: differential pole ~5.5 kHz with ~430 k across it (fc <= 2 MHz at ff_cold)

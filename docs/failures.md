@@ -117,6 +117,25 @@ itself runs at 2.625 V; Vbc <= 0.4 V is the level plan's rule at every corner).
   and node X at a lower impedance (383 ohm load, 2.7 kohm bleed) at the same DC level: 1.49 V.
   Cost: 1.6 dB of gain at ss_hot (84.0 dBOhm left against 83).
 
+## Bandwidth before drawing (fourth cut)
+- **Chain 14.64 GHz at ss_hot** (`signoff sim signoff/tristage_rx.toml ac --corner ss_hot`,
+  schematic), with cell 2 alone at 14.8 GHz against 27 GHz for cell 1. Cause: offset_lpf's
+  400 kohm series rppd (1 um x 1538 um) puts 107 fF on each side of `lim` (the rppd model lumps
+  half its body capacitance at each terminal; measured with an ac deck on the resistor alone, tt).
+  Fix: a 10 kohm head (40 um) of its own between `lim` and the long body, 2.9 fF at `lim`: 18.8 GHz
+  at ss_hot, the same gain.
+- **Then 7.5 dB peaking at ff_cold** (`ac --corner ff_cold`, 4.2 dB at tt): the 22.8 fF
+  neutralisation had been sized against the heavy load. Swept (`ac --corner ss_hot,ff_cold`):
+  22.8 fF 18.8 GHz / 7.5 dB; 20.5 fF 17.7 / 4.9; 19.4 fF 17.1 / 3.8; 18.9 fF 16.8 / 3.4;
+  18.4 fF 16.5 / 2.9; 16.3 fF 15.3 / 1.5. Fix: 19.4 fF. Tried and dropped (same sweep): TIS Nx 3
+  (-1.8 dB gain), TIS Nx 5 with a lower X impedance (no better than Nx 4), data_buf input pair
+  Nx 3 (+0.2 GHz, less Vbe margin), a head on inj_pair's 58 kohm from `out` (TIA 20.0 -> 20.4 GHz
+  but the chain 0.2 GHz slower: the TIA's C_x wants the load).
+- **vce_max 1.487 V at ss_hot, 2.625 V, 100 C** (`signoff sim signoff/tristage_rx.toml vce
+  --corner ss_hot --at vdd=2.625 --at temp=100`): 13 mV under the limit, cell 1's TAS on the
+  `out` side. Fix: node X 7 mV lower (X load 383 -> 390 ohm): 1.480 V, +0.12 dB of gain; cell 2's
+  TAS Vbc rises to 0.380 V there, cell 1's to 0.365 V at ss_cold, 2.375 V, 0 C.
+
 ## Departures from the architecture's plan (each stated beside its devices too)
 - Gain cell node X at vdd - 0.75 to 0.8 V, not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C).
 - Gain cell tails: a Vbe-difference TAS tail and a vcs TIS tail; the PFT sinks are resistors
