@@ -228,8 +228,8 @@ if vbc_bm_qo > vbc_max_v
   let vbc_max_v = vbc_bm_qo
   set vbc_worst = "bm_qo"
 end
-let vce_db_qp = vecmax(v(dn) - v(x2.tail))
-let vbc_db_qp = vecmax(v(limp) - v(dn))
+let vce_db_qp = vecmax(v(x2.cn) - v(x2.tail))
+let vbc_db_qp = vecmax(v(limp) - v(x2.cn))
 if vce_db_qp > vce_max_v
   let vce_max_v = vce_db_qp
   set vce_worst = "db_qp"
@@ -238,8 +238,8 @@ if vbc_db_qp > vbc_max_v
   let vbc_max_v = vbc_db_qp
   set vbc_worst = "db_qp"
 end
-let vce_db_qn = vecmax(v(dp) - v(x2.tail))
-let vbc_db_qn = vecmax(v(limn) - v(dp))
+let vce_db_qn = vecmax(v(x2.cp) - v(x2.tail))
+let vbc_db_qn = vecmax(v(limn) - v(x2.cp))
 if vce_db_qn > vce_max_v
   let vce_max_v = vce_db_qn
   set vce_worst = "db_qn"
@@ -247,6 +247,26 @@ end
 if vbc_db_qn > vbc_max_v
   let vbc_max_v = vbc_db_qn
   set vbc_worst = "db_qn"
+end
+let vce_db_qcp = vecmax(v(dn) - v(x2.cn))
+let vbc_db_qcp = vecmax(v(x2.nb) - v(dn))
+if vce_db_qcp > vce_max_v
+  let vce_max_v = vce_db_qcp
+  set vce_worst = "db_qcp"
+end
+if vbc_db_qcp > vbc_max_v
+  let vbc_max_v = vbc_db_qcp
+  set vbc_worst = "db_qcp"
+end
+let vce_db_qcn = vecmax(v(dp) - v(x2.cp))
+let vbc_db_qcn = vecmax(v(x2.nb) - v(dp))
+if vce_db_qcn > vce_max_v
+  let vce_max_v = vce_db_qcn
+  set vce_worst = "db_qcn"
+end
+if vbc_db_qcn > vbc_max_v
+  let vbc_max_v = vbc_db_qcn
+  set vbc_worst = "db_qcn"
 end
 let vce_db_qs = vecmax(v(x2.tail) - v(x2.se))
 let vbc_db_qs = vecmax(v(vcs) - v(x2.tail))
@@ -694,8 +714,8 @@ if vbc_bm_qo > vbc_max_v
   let vbc_max_v = vbc_bm_qo
   set vbc_worst = "bm_qo"
 end
-let vce_db_qp = vecmax(v(dn) - v(x2.tail))
-let vbc_db_qp = vecmax(v(limp) - v(dn))
+let vce_db_qp = vecmax(v(x2.cn) - v(x2.tail))
+let vbc_db_qp = vecmax(v(limp) - v(x2.cn))
 if vce_db_qp > vce_max_v
   let vce_max_v = vce_db_qp
   set vce_worst = "db_qp"
@@ -704,8 +724,8 @@ if vbc_db_qp > vbc_max_v
   let vbc_max_v = vbc_db_qp
   set vbc_worst = "db_qp"
 end
-let vce_db_qn = vecmax(v(dp) - v(x2.tail))
-let vbc_db_qn = vecmax(v(limn) - v(dp))
+let vce_db_qn = vecmax(v(x2.cp) - v(x2.tail))
+let vbc_db_qn = vecmax(v(limn) - v(x2.cp))
 if vce_db_qn > vce_max_v
   let vce_max_v = vce_db_qn
   set vce_worst = "db_qn"
@@ -713,6 +733,26 @@ end
 if vbc_db_qn > vbc_max_v
   let vbc_max_v = vbc_db_qn
   set vbc_worst = "db_qn"
+end
+let vce_db_qcp = vecmax(v(dn) - v(x2.cn))
+let vbc_db_qcp = vecmax(v(x2.nb) - v(dn))
+if vce_db_qcp > vce_max_v
+  let vce_max_v = vce_db_qcp
+  set vce_worst = "db_qcp"
+end
+if vbc_db_qcp > vbc_max_v
+  let vbc_max_v = vbc_db_qcp
+  set vbc_worst = "db_qcp"
+end
+let vce_db_qcn = vecmax(v(dp) - v(x2.cp))
+let vbc_db_qcn = vecmax(v(x2.nb) - v(dp))
+if vce_db_qcn > vce_max_v
+  let vce_max_v = vce_db_qcn
+  set vce_worst = "db_qcn"
+end
+if vbc_db_qcn > vbc_max_v
+  let vbc_max_v = vbc_db_qcn
+  set vbc_worst = "db_qcn"
 end
 let vce_db_qs = vecmax(v(x2.tail) - v(x2.se))
 let vbc_db_qs = vecmax(v(vcs) - v(x2.tail))
