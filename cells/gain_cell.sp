@@ -21,8 +21,8 @@
 * 2.375 V 0 C; vcs - 0.4 V = 0.68 V): vdd-independent, so the limiting swing does not grow at
 * 2.625 V. PFT sinks stay resistors (fa = out - Vbe, 0.55 V low at 2.375 V 0 C).
 * Supply current: ~11.3 mA at tt (chain power 134 -> 148 mW for the two cells).
-* Chain (ac bench, schematic): 87.8 dBOhm / 25.5 GHz tt, 84.2 / 17.1 ss_hot, 87.5 / 21.4 ss_cold,
-* 90.1 / 33.9 GHz ff_cold (3.9 dB peaking there).
+* Chain (ac bench, schematic): 88.0 dBOhm / 25.3 GHz tt, 84.3 / 17.0 ss_hot, 87.6 / 21.3 ss_cold,
+* 90.2 / 34.0 GHz ff_cold (3.7 dB peaking there).
 .subckt gain_cell ip in op on vcs vdd gnd
 * --- TAS (transadmittance) pair: collectors are the X nodes
 XQ1 xa ip t1 gnd npn13G2 Nx=1 ; TAS, 0.62 mA (PTAT tail): Nx=1 has half the Cbc/Ccs of Nx=2 at X and fT 257 GHz at 0.5 mA from the table (Nx=2 at 0.78 mA gave 27 GHz cells)
@@ -38,10 +38,10 @@ XRE es gnd gnd rppd w=12e-6 l=0.80e-6 ; R_E 23.2 ohm (measured; 24.8 ss_hot, 21.
 XCNR nr gnd cap_cmim w=25.8e-6 l=25.8e-6 ; 1 pF: holds the Widlar base; without it t1's edge lifted nr 15 mV through XQS Cbc and the tail surged ~0.3 mA under cell-1's
 *   rising out edge, pulling xb down (cell-1 TAS Vbc 0.392 -> 0.355 V at 2.375 V 0 C with it); also filters vdd out of the tail (67 MHz with XRR)
 * --- X nodes: load, bleed, R_F
-XRX1 vdd xa gnd rppd w=2e-6 l=2.77e-6 ; X load ~390 ohm: with the 2.7 kohm bleed, X at vdd - 0.8 V and a low X impedance, so the limiting X swing (TAS off, TIS feedback spent) stays small:
-*   cell-1 TAS Vce 1.480 V at ss_hot 2.625 V 100 C (vce bench), cell-2 TAS Vbc 0.38 V there
-XRX2 vdd xb gnd rppd w=2e-6 l=2.77e-6 ; X load, matched to XRX1
-XRB1 xa gnd gnd rppd w=1e-6 l=10.4e-6 ; X bleed ~2.7 kohm (0.65 mA): with the 390 ohm load sets X at vdd - 0.8 V and lowers the X impedance; X_high (TAS off) sets the TAS Vce
+XRX1 vdd xa gnd rppd w=2e-6 l=2.83e-6 ; X load ~400 ohm: with the 2.7 kohm bleed, X at vdd - 0.8 V and a low X impedance, so the limiting X swing (TAS off, TIS feedback spent) stays
+*   small; its drop sets X between the TAS Vce (X high) and TAS Vbc (X low): cell-1 TAS Vce 1.471 V, cell-2 TAS Vbc 0.393 V at ss_hot 2.625 V 100 C (vce bench)
+XRX2 vdd xb gnd rppd w=2e-6 l=2.83e-6 ; X load, matched to XRX1
+XRB1 xa gnd gnd rppd w=1e-6 l=10.4e-6 ; X bleed ~2.7 kohm (0.65 mA): with the 400 ohm load sets X at vdd - 0.8 V and lowers the X impedance; X_high (TAS off) sets the TAS Vce
 *   and TIS Vbc, X_low the TAS Vbc
 XRB2 xb gnd gnd rppd w=1e-6 l=10.4e-6 ; X bleed, matched to XRB1
 XRF1 fa xa gnd rppd w=2e-6 l=9.07e-6 ; R_F 1.2 kohm: transimpedance of the TIS stage; carries 0.7 mA DC (I_F R_F = Vbe, DR1); gain ~ gm(TAS) R_F
@@ -51,7 +51,7 @@ XQ3 op xa t2 gnd npn13G2 Nx=4 ; TIS, 3.25 mA (0.81 mA/emitter, fT ~290 GHz from 
 XQ4 on xb t2 gnd npn13G2 Nx=4 ; TIS, matched unit instance of XQ3
 XQT t2 vcs et gnd npn13G2 Nx=10 ; TIS tail sink from vcs (bias contract, 14 units of 0.5 mA): nominally 7 mA, 6.5 mA measured at tt, 5.8 at ss_hot; independent of vdd, so the output swing is no larger at 2.625 V than at 2.375 V (the 208 ohm tail gave +32 % at 2.625 V, which set the TIS Vbc limit). t2 = X - Vbe >= 0.74 V (ss_cold) vs vcs 1.08 V: Vbc <= 0.34 V
 XRET et gnd gnd rppd w=8e-6 l=0.39e-6 ; 21.4 ohm (measured) = 300 ohm x 0.5 mA / 7.0 mA: 7 mA from the vcs contract; wide so contacts stay a small share
-XCN1 xa on cap_cmim w=3.6e-6 l=3.6e-6 ; 19.4 fF neutralisation of the TIS Miller Cbc (xa to the opposite output): sets the ss_hot bandwidth against the ff_cold peaking (chain 17.1 GHz, 3.9 dB)
+XCN1 xa on cap_cmim w=3.6e-6 l=3.6e-6 ; 19.4 fF neutralisation of the TIS Miller Cbc (xa to the opposite output), 2.6 x that Cbc: its negative capacitance at X sets the ss_hot bandwidth against the ff_cold peaking (chain 17.0 GHz, 3.7 dB)
 XCN2 xb op cap_cmim w=3.6e-6 l=3.6e-6 ; 19.4 fF neutralisation, matched to XCN1
 * --- CML loads from the common rail
 XRL1 rail op gnd rppd w=8e-6 l=1.38e-6 ; load 53.5 ohm (measured; 58.1 ss_hot, 49.1 ff_cold): 0.35 V per side at the 6.5 mA (tt) limiting current; 58 ohm at 7 mA gave TIS+TAS Vbc sums over 0.8 V (0.41 V cell-2 TAS at 100 C)

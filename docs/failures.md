@@ -133,8 +133,11 @@ itself runs at 2.625 V; Vbc <= 0.4 V is the level plan's rule at every corner).
   but the chain 0.2 GHz slower: the TIA's C_x wants the load).
 - **vce_max 1.487 V at ss_hot, 2.625 V, 100 C** (`signoff sim signoff/tristage_rx.toml vce
   --corner ss_hot --at vdd=2.625 --at temp=100`): 13 mV under the limit, cell 1's TAS on the
-  `out` side. Fix: node X 7 mV lower (X load 383 -> 390 ohm): 1.480 V, +0.12 dB of gain; cell 2's
-  TAS Vbc rises to 0.380 V there, cell 1's to 0.365 V at ss_cold, 2.375 V, 0 C.
+  `out` side. Fix: node X about 15 mV lower (X load 383 -> 400 ohm, l 2.72 -> 2.83 um): 1.471 V,
+  +0.2 dB of gain; cell 2's TAS Vbc rises to 0.393 V there, cell 1's to 0.376 V at ss_cold,
+  2.375 V, 0 C (`vce --corner ss_cold --at vdd=2.375 --at temp=0`). The first step (2.77 um,
+  1.480 V) left the crossing of fast HBTs with slow resistors at 1.506 V (see the crossings
+  document).
 
 ## Departures from the architecture's plan (each stated beside its devices too)
 - Gain cell node X at vdd - 0.75 to 0.8 V, not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C).
