@@ -5,7 +5,8 @@
 
 Reads run.log of each `signoff sim benches/crossings.toml BENCH --corner ... --out OUT_PREFIX_BENCH`
 (default prefix build/x_) and prints one markdown table a bench. A run that is missing, or a figure
-that a log does not hold, prints 'missing': never a blank or a zero.
+that a log does not hold, prints 'missing', and a crossing with no run 'not run': never a blank or
+a zero.
 """
 import re
 import sys
@@ -37,6 +38,7 @@ PICK = {
                          ("vce_tran_max", r"vce_tran_max_\w+", "max"), ("vbc_tran_max", r"vbc_tran_max_\w+", "max")],
     "ac": [("zt_dbohm", "zt_dbohm", "one"), ("f3db_ghz", "f3db_ghz", "one"), ("peaking_db", "peaking_db", "one")],
     "prbs": [("errors", "errors", "one"), ("eye_d_mv", "eye_d_mv", "one"), ("eye_d_ps", "eye_d_ps", "one")],
+    "vce": [("vce_max_v", "vce_max_v", "one"), ("vbc_max_v", "vbc_max_v", "one")],
 }
 
 
@@ -69,11 +71,15 @@ def main():
         print("| crossing | " + " | ".join(c[0] for c in cols) + " |")
         print("|---" * (len(cols) + 1) + "|")
         for corner in CORNERS:
-            logs = sorted(Path(f"{prefix}{bench}/spec/{bench}").glob(f"{corner}*/run.log"))
+            runs = sorted(Path(f"{prefix}{bench}/spec/{bench}").glob(f"{corner}*"))
+            logs = [r / "run.log" if (r / "run.log").exists() else r / "command.log" for r in runs]
             if not logs:
-                print(f"| {corner} | " + " | ".join("missing" for _ in cols) + " |")
+                print(f"| {corner} | " + " | ".join("not run" for _ in cols) + " |")
                 continue
             for log in logs:
+                if not log.exists():
+                    print(f"| {log.parent.name} | " + " | ".join("missing" for _ in cols) + " |")
+                    continue
                 found = figures(log)
                 post = log.parent / "post.log"
                 if post.exists():
