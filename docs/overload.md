@@ -1,0 +1,24 @@
+# Overload
+
+Overload is the largest photocurrent (peak to peak, PRBS7 from the photodiode model) with zero
+errors in 127 bits at every corner and the largest collector-emitter voltage of any npn13G2 at
+most 1.5 V at 2.625 V, 0 and 100 C (design review DR14). The `vce` bench takes the photocurrent
+as its parameter `ipp` (`--at ipp=...`; 1 mApp when unset, as the `vce_max` row runs it). All
+figures are schematic, from the cells as committed with this page.
+
+**Overload: 1.11 mApp**, set by Vce: gain cell 1's TAS device on the `out` side, at ss_hot
+(the same at ss_cold, whose process is the same), 2.625 V, 100 C.
+
+| run | corner | figure |
+|---|---|---|
+| `signoff sim signoff/tristage_rx.toml vce --corner ss_hot --at vdd=2.625 --at temp=100 --at ipp=1.1e-3,1.15e-3` | ss_hot | vce_max_v 1.4961 (1.10 mApp), 1.5083 (1.15 mApp) |
+| `signoff sim signoff/tristage_rx.toml vce --corner ss_hot --at vdd=2.625 --at temp=100 --at ipp=1.11e-3,1.12e-3` | ss_hot | vce_max_v 1.4986 (1.11 mApp), 1.5010 (1.12 mApp) |
+| `signoff sim signoff/tristage_rx.toml vce --corner tt,ss_hot,ss_cold,ff_cold --at vdd=2.625 --at temp=0,100 --at ipp=1.11e-3` | all four, 0 and 100 C | vce_max_v 1.4986 worst (ss_hot and ss_cold, 100 C); tt 1.4423 / 1.4860, ff_cold 1.3935 / 1.4656 (0 / 100 C) |
+| `signoff sim signoff/tristage_rx.toml prbs --corner tt,ss_hot,ss_cold,ff_cold --at ipp=1.11e-3` | all four | 0 errors at each; eye at `d` 514 mV (ss_hot) to 583 mV (ff_cold) |
+
+The errors are not what limits it: the Vce of that device rises about 25 mV for each 0.1 mApp
+past 1 mApp (the larger mean lowers `ref`, and with it the TAS emitters, while node X swings to
+the same high level). The level plan's Vbc <= 0.4 V, which is not part of the overload figure,
+holds at 1 mApp (0.393 V, `vce --corner ss_hot --at vdd=2.625 --at temp=100`) and not past it:
+the TIA's CE device 0.401 V at 1.10 mApp and its cascode 0.407 V at 1.11 mApp (ss_hot, 2.625 V,
+100 C, the runs above); both are devices of `tia`.
