@@ -5,14 +5,14 @@
 * Polarity: NON-inverting. ip above in -> TAS Q1 takes more -> xa falls -> TIS Q3 takes less
 * -> op rises. So out > ref (DC) gives g1p > g1n and limp > limn.
 *
-* Levels (tt, 2.5 V): X nodes xa/xb at vdd - 0.75 V (vdd - 0.8 V at 2.625 V, 100 C; fed from vdd by RX, DC also out through
+* Levels (tt, 2.5 V): X nodes xa/xb at vdd - 0.78 V (blk_gain_cell_dc, tt; fed from vdd by RX, DC also out through
 * R_F and the bleed RB); rail at vdd - 0.6 V; op/on at vdd - 0.74 V, 0.35 V per side when limiting
 * (6.5 mA vcs tail x 53.5 ohm load: vref / R_set x R_L, so it tracks the rppd corner);
 * TIS tail t2 = X - Vbe (0.75 V at 2.375 V / 0 C); PFT emitters fa/fb = out - Vbe;
 * I_F R_F = X - (out - Vbe) = Vbe (DC in R_F, DR1), Vce(TIS) = Vbe at balance.
-* X sits 0.1 to 0.15 V above the plan's vdd - 0.9 V: with X at vdd - 0.9 V the cell-1 TAS has
+* X sits about 0.12 V above the plan's vdd - 0.9 V: with X at vdd - 0.9 V the cell-1 TAS has
 * Vbc = 2 Vbe(0 C) - (2.375 - 0.9) = 0.385 V at balance (1.86 V base), no room for the X swing
-* in limiting; at vdd - 0.75 .. 0.8 V the worst TAS/TIS Vbc stays below 0.4 V (gain_cell_dc; the chain's vce bench).
+* in limiting; at vdd - 0.78 V the worst TAS/TIS Vbc stays below 0.4 V (gain_cell_dc; the chain's vce bench).
 *
 * Tails. TAS: a Widlar (Vbe-difference) sink, current proportional to VT / R_E, so gm(TAS) x R_F
 * holds over temperature and the rppd corner (resistor tails lost ~3 dB a cell at ss_hot: less

@@ -139,8 +139,27 @@ itself runs at 2.625 V; Vbc <= 0.4 V is the level plan's rule at every corner).
   1.480 V) left the crossing of fast HBTs with slow resistors at 1.506 V (see the crossings
   document).
 
+## Process crossings (fourth cut; the crossings document has the runs)
+- **vce_max 1.506 V with fast HBTs and slow rppd and MIM** (`signoff sim benches/crossings.toml vce
+  --corner xc_hbtb_rcw_2625 --at vdd=2.625 --at temp=100`), gain cell 1's TAS device. Cause: node X
+  high in limiting while the TIA's larger R_f takes `ref` lower at the 1 mApp mean. Fix: node X
+  lower (X load 400 ohm): 1.497 V; the case is kept as the row `vce_max_crossing` of
+  `signoff/crossings.toml`.
+- **Open: chain gain 80.2 dBOhm with slow HBTs and fast rppd and MIM** (`signoff sim
+  benches/crossings.toml ac --corner xb_hbtw_rcb_2375`), against 83. Cause: the gain cell's
+  TIS-PFT loop gain is about 0.7, so its gain follows the rppd corner about squared and the
+  HBTs' emitter resistance, not a resistor ratio. Not mended.
+- **Open: 11.8-13.3 dB of chain peaking with fast HBTs and slow rppd and MIM** (`ac --corner
+  xc_hbtb_rcw_2375,xc_hbtb_rcw_2625`; 0 errors at 40 uApp). Cause: the 19.4 fF cross-coupled MIM
+  capacitor is 2.6 x the TIS Cbc, a negative capacitance at X scaled by the TIS gain, which
+  follows the rppd corner while the MIM does not follow the HBT. Not mended: 13.5 fF gives 2.9 dB
+  there but 13.0 GHz at the opposite crossing.
+- **The retimer block bench read data_buf's input pair from the output to the tail** (1.52 V at
+  ff_cold, `blk_retimer_tran`), a bench fault left from before the cascode. Fix: each device of
+  the cascoded pair judged across its own terminals (1.29 V at ff_cold).
+
 ## Departures from the architecture's plan (each stated beside its devices too)
-- Gain cell node X at vdd - 0.75 to 0.8 V, not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C).
+- Gain cell node X at vdd - 0.78 V (tt), not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C).
 - Gain cell tails: a Vbe-difference TAS tail and a vcs TIS tail; the PFT sinks are resistors
   (a vcs sink has no headroom there at 2.375 V, 0 C).
 - TIA follower pull-down is a resistor, not a vcs sink (it must sink the 1 mA peak with its
