@@ -141,14 +141,57 @@ Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell be
   0.5u and the kit's PCell draws 0.5u whatever it is given. Fix needed in cells/gain_cell.sp:
   w=10.26u l=0.5u (the same 12.7 ohm body). The chain figures above simulate the drawn 0.5u (28 %
   more tail resistance); a copy with the schematic at 10.26u / 0.5u gave 13.72 GHz and 84.53 dBOhm
-  at ss_hot, 19.49 GHz and 88.28 dBOhm at tt. Pending.
+  at ss_hot, 19.49 GHz and 88.28 dBOhm at tt. Fix: XRET at the rppd minimum length, l=0.5u, and
+  w=9.33u, the width that keeps its measured 21.4 ohm (body 260 ohm/sq x l / w plus the contacts,
+  which scale as 1/w).
 - **Bent rppd (checked on a test cell, not used).** The PCell's l is one segment's, and the extracted
   netlist keeps the PCell's l and b, while the kit's model adds (2 w / 1.85 + ps) a bend: a bend
   count chosen from the schematic's l simulates 1.7 % low at l = 223 um. The drawing keeps every
   rppd straight (the 273 um ones too), so the extracted l is the schematic's.
 
+## Bandwidth before drawing (fourth cut)
+- **Chain 14.64 GHz at ss_hot** (`signoff sim signoff/tristage_rx.toml ac --corner ss_hot`,
+  schematic), with cell 2 alone at 14.8 GHz against 27 GHz for cell 1. Cause: offset_lpf's
+  400 kohm series rppd (1 um x 1538 um) puts 107 fF on each side of `lim` (the rppd model lumps
+  half its body capacitance at each terminal; measured with an ac deck on the resistor alone, tt).
+  Fix: a 10 kohm head (40 um) of its own between `lim` and the long body, 2.9 fF at `lim`: 18.8 GHz
+  at ss_hot, the same gain.
+- **Then 7.5 dB peaking at ff_cold** (`ac --corner ff_cold`, 4.2 dB at tt): the 22.8 fF
+  neutralisation had been sized against the heavy load. Swept (`ac --corner ss_hot,ff_cold`):
+  22.8 fF 18.8 GHz / 7.5 dB; 20.5 fF 17.7 / 4.9; 19.4 fF 17.1 / 3.8; 18.9 fF 16.8 / 3.4;
+  18.4 fF 16.5 / 2.9; 16.3 fF 15.3 / 1.5. Fix: 19.4 fF. Tried and dropped (same sweep): TIS Nx 3
+  (-1.8 dB gain), TIS Nx 5 with a lower X impedance (no better than Nx 4), data_buf input pair
+  Nx 3 (+0.2 GHz, less Vbe margin), a head on inj_pair's 58 kohm from `out` (TIA 20.0 -> 20.4 GHz
+  but the chain 0.2 GHz slower: the TIA's C_x wants the load).
+- **vce_max 1.487 V at ss_hot, 2.625 V, 100 C** (`signoff sim signoff/tristage_rx.toml vce
+  --corner ss_hot --at vdd=2.625 --at temp=100`): 13 mV under the limit, cell 1's TAS on the
+  `out` side. Fix: node X about 15 mV lower (X load 383 -> 400 ohm, l 2.72 -> 2.83 um): 1.471 V,
+  +0.2 dB of gain; cell 2's TAS Vbc rises to 0.393 V there, cell 1's to 0.376 V at ss_cold,
+  2.375 V, 0 C (`vce --corner ss_cold --at vdd=2.375 --at temp=0`). The first step (2.77 um,
+  1.480 V) left the crossing of fast HBTs with slow resistors at 1.506 V (see the crossings
+  document).
+
+## Process crossings (fourth cut; the crossings document has the runs)
+- **vce_max 1.506 V with fast HBTs and slow rppd and MIM** (`signoff sim benches/crossings.toml vce
+  --corner xc_hbtb_rcw_2625 --at vdd=2.625 --at temp=100`), gain cell 1's TAS device. Cause: node X
+  high in limiting while the TIA's larger R_f takes `ref` lower at the 1 mApp mean. Fix: node X
+  lower (X load 400 ohm): 1.497 V; the case is kept as the row `vce_max_crossing` of
+  `signoff/crossings.toml`.
+- **Open: chain gain 80.2 dBOhm with slow HBTs and fast rppd and MIM** (`signoff sim
+  benches/crossings.toml ac --corner xb_hbtw_rcb_2375`), against 83. Cause: the gain cell's
+  TIS-PFT loop gain is about 0.7, so its gain follows the rppd corner about squared and the
+  HBTs' emitter resistance, not a resistor ratio. Not mended.
+- **Open: 11.8-13.3 dB of chain peaking with fast HBTs and slow rppd and MIM** (`ac --corner
+  xc_hbtb_rcw_2375,xc_hbtb_rcw_2625`; 0 errors at 40 uApp). Cause: the 19.4 fF cross-coupled MIM
+  capacitor is 2.6 x the TIS Cbc, a negative capacitance at X scaled by the TIS gain, which
+  follows the rppd corner while the MIM does not follow the HBT. Not mended: 13.5 fF gives 2.9 dB
+  there but 13.0 GHz at the opposite crossing.
+- **The retimer block bench read data_buf's input pair from the output to the tail** (1.52 V at
+  ff_cold, `blk_retimer_tran`), a bench fault left from before the cascode. Fix: each device of
+  the cascoded pair judged across its own terminals (1.29 V at ff_cold).
+
 ## Departures from the architecture's plan (each stated beside its devices too)
-- Gain cell node X at vdd - 0.75 to 0.8 V, not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C).
+- Gain cell node X at vdd - 0.78 V (tt), not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C).
 - Gain cell tails: a Vbe-difference TAS tail and a vcs TIS tail; the PFT sinks are resistors
   (a vcs sink has no headroom there at 2.375 V, 0 C).
 - TIA follower pull-down is a resistor, not a vcs sink (it must sink the 1 mA peak with its
