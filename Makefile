@@ -2,7 +2,7 @@
 #   make retime   PRBS7 retiming of the whole chain at typical, 100 uApp: errors and eye figures
 #   make layout   draw the limiter's core (gain_cell, inj_pair) into build/gds (layout/core.py)
 #   make pictures regenerate docs/img/gain_cell.png and inj_pair.png from the drawn core
-#   make test     the layout, the sign-off run (every row, every corner), the open list, the own tests
+#   make test     the layout, the sign-off run of every configuration in signoff/, the open list, the own tests
 #   make tables   regenerate the npn13G2 fT and gm/IC tables (needs matplotlib)
 #   make stim     regenerate the PRBS7 stimulus
 
@@ -22,9 +22,12 @@ pictures: layout
 
 test: layout signoff pending pytest
 
+# every configuration in signoff/ (the locked limits file is included by one, not run alone)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: layout
-	@start=$$(date +%s); for c in $(CONFIG) signoff/gain_cell.toml signoff/inj_pair.toml; do signoff run $$c || fail=1; done; \
-	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $${fail:-0}
+	@fail=0; for c in $(CONFIGS); do start=$$(date +%s); signoff run $$c || fail=1; \
+	echo "signoff run $$c took $$(( $$(date +%s) - start )) s"; done; exit $$fail
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
