@@ -8,7 +8,7 @@
 .include prbs7_stim.inc
 Vdd vdd 0 {vdd}
 Vpdb pdk 0 {vdd}                                   ; photodiode bias, apart from the channel
-Vref vref 0 {vref}
+.include vref.inc
 Bctl ctl 0 V = {ipp} * v(bits)                      ; photocurrent 0 .. ipp
 Xpd pdk pd ctl photodiode                          ; the specification's photodiode
 Xdut pd ckin_p ckin_n doutp doutn vref vdd 0 rx_channel

@@ -10,7 +10,7 @@
 .include clock.inc
 .include prbs7_stim.inc
 Vdd vdd 0 {vdd}
-Vref vref 0 {vref}
+.include vref.inc
 Bctl ctl 0 V = {ipp} * v(bits)                      ; photocurrent 0 .. ipp, 1 A/V
 Xpd vdd pd ctl photodiode                          ; the specification's photodiode
 Xdut pd ckin_p ckin_n doutp doutn vref vdd 0 rx_channel
