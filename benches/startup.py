@@ -8,15 +8,14 @@ transient starts with no operating point (uic: every node at 0 V, as the supplie
 point. settle_mv is the largest distance, at 3 us, of vcs, ref, out, limp, limn, lpp, lpn, dp and
 dn (nets of rx_open) from that operating point; each net's distance is in the log.
 
-Integration: the trapezoidal rule for this transient (METHOD), not the project's gear. With gear
-(also with reltol 1e-4, itl4 = 100, rshunt = 1e12, maxord 2, a 1 ps first step, and a linear or
-raised-cosine ramp), the run stops with 'timestep too small' at 72 ns in cml_out's sink (XQS) as
-vcs reaches ~0.85 V and the sink turns on; in that run, and only after 60 ns, ngspice's VBIC
-temperature limiter reports a NaN thermal node (it replaces it with 0), which the trapezoidal
-runs never report. Self-heating stays on in every device. The step is held to 0.5 ns over the
-whole run (STEP); the supplies rise as a raised cosine over the 100 ns (a supply's soft start,
-with no corner at either end). The figure is read 2.9 us after the ramp, where the method's
-accuracy on fast edges does not enter.
+Step control: the step is held to 30 ps over the whole run (STEP), with the project's gear and
+the kit's self-heating on in every device. With the step held to 0.5 ns or 0.1 ns instead, 150 ns
+runs stopped with 'timestep too small' in cml_out's sink (XQS) near 70 ns, as vcs reaches about
+0.85 V and the sink turns on, at tt, ss_hot and ff_cold, under gear and under the trapezoidal
+rule, with a linear and with a raised-cosine ramp (which of them stopped changed from corner to
+corner; in the stopped runs looked at, ngspice's VBIC temperature limiter reported a NaN thermal
+node once, after 60 ns). With 30 ps none of those twelve stopped. The waveform is written on a
+2 ns grid (linearize).
 """
 import sys
 from pathlib import Path
@@ -31,18 +30,12 @@ TSTOP = 3e-6
 NETS = ["vcs", "ref", "out", "limp", "limn", "lpp", "lpn", "dp", "dn"]
 # where each sits in the deck: rx_channel closes the offset loop on lpp, lpn, its own nets
 PATH = {n: f"xdut.{n}" if n in ("lpp", "lpn") else f"xdut.xopen.{n}" for n in NETS}
-RAMP_POINTS = 20                 # points of the raised-cosine ramp
-STEP = "tran 0.2n 3u 0 0.5n uic"
-METHOD = ".option method=trap"
+STEP = "tran 2n 3u 0 30p uic"   # step held to 30 ps over the whole run (see above); output on a 2 ns grid
 
 
 def ramp(final):
-    """PWL of a raised-cosine rise from 0 to final over TRAMP, in RAMP_POINTS pieces."""
-    pts = []
-    for k in range(RAMP_POINTS + 1):
-        t = TRAMP * k / RAMP_POINTS
-        pts.append(f"{t * 1e9:.3f}n {{({final}) * {0.5 * (1 - np.cos(np.pi * k / RAMP_POINTS)):.6f}}}")
-    return "PWL(" + " ".join(pts) + ")"
+    """PWL of a linear rise from 0 to final over TRAMP."""
+    return f"PWL(0 0 {TRAMP * 1e9:g}n {{{final}}})"
 
 
 def deck(env, transient):
@@ -52,7 +45,8 @@ def deck(env, transient):
     sources = [f"{src} {ramp(v) if transient else '{' + v + '}'}" for src, v in levels.items()]
     nodes = " ".join(f"v({PATH[n]})" for n in NETS)
     if transient:
-        control = [f"save {nodes}", STEP, "set wr_singlescale", "set wr_vecnames", f"wrdata startup.txt {nodes}"]
+        control = [f"save {nodes}", STEP, "linearize", "set wr_singlescale", "set wr_vecnames",
+                   f"wrdata startup.txt {nodes}"]
     else:
         control = ["op", *[f"let op_{n} = v({PATH[n]})" for n in NETS],
                    *[f"echo \"opv {n} $&op_{n}\"" for n in NETS]]
@@ -60,7 +54,6 @@ def deck(env, transient):
         "* tristage_rx start-up (command bench)",
         f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
         f".include {rxbench.HERE.parent}/cells/rx_channel.sp", f".include {rxbench.HERE}/photodiode.inc",
-        *([METHOD] if transient else []),
         *sources,
         "Rbg vbg vref 5k                                    ; bandgap output resistance (vref.inc)",
         "Rckp ckps ckin_p 50                                ; clock buffer back-termination (chain_held.inc)",
