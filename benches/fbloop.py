@@ -161,8 +161,10 @@ def main():
                 # |T| < 1 at every frequency: no point where T can reach -1, the loop is stable at any
                 # phase; the margin is the largest there is
                 fc, pm = 0.0, 180.0
-                print(f"{name}: photocurrent {ipd:g} A, |T| largest {tmax:.2f} dB at {fmax / 1e9:.4g} GHz: "
-                      f"no crossover, stable at any phase (margin printed as 180 deg); gain margin {gtext}")
+                ph = np.unwrap(np.angle(w["tre"] + 1j * w["tim"]))
+                at = np.degrees(np.interp(fmax, w["frequency"], ph - 2 * np.pi * np.round(ph[0] / (2 * np.pi))))
+                print(f"{name}: photocurrent {ipd:g} A, |T| largest {tmax:.2f} dB at {fmax / 1e9:.4g} GHz (phase there "
+                      f"{at:.1f} deg): no crossover, stable at any phase (margin printed as 180 deg); gain margin {gtext}")
             print(f"{name}_pm_deg = {pm:.3f}")
             print(f"{name}_tmax_db = {tmax:.3f}")
             if worst is None or pm < worst[0]:
