@@ -1,7 +1,7 @@
 * The bench's 25 GHz clock into clk_buf, as a CML clock buffer's outputs deliver it: each side a
 * trapezoid of 10 ps edges (0-100 %), vdd - 0.8 V, 0.15 V per side (0.3 Vpp differential), behind
-* 50 ohm (the buffer's back-termination) into the clock wire's 15 fF and clk_buf's input: a pole of
-* about 100 GHz more on each edge. Zero crossings at those of a sine of phase ckph (deg, ckin_p).
+* 50 ohm (the buffer's back-termination) into the clock wire's 15 fF and clk_buf's input (a pole
+* above 100 GHz on each edge). Zero crossings at those of a sine of phase ckph (deg, ckin_p).
 * Each side starts at its crest or trough and holds it until the first edge, so the operating
 * point sees the clock fully high (ckin_p) or low (ckin_n), never mid-swing, and the latches start
 * in a defined state. Phase = 90 - 360 f td (mod 360), td in [0, 40 ps); the first falling

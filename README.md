@@ -27,9 +27,9 @@ DC offset control and a master-slave decision circuit. Here every npn13G2 stays 
             +-----------+      +------------+                         |   +-----------+   +-----------+
             | inj_pair  |<-----| offset_lpf |<------------------------+         ^ ck            ^ ckb
             +-----------+      +------------+   (offset loop, < 2 MHz)      +---------+
-                  ^                                                         | clk_buf |<-- ckin_p/n (bench, 25 GHz)
+                  ^                                                         | clk_buf |<-- ckin_p/n (bench: 25 GHz, 50 ohm a side)
                   +-- out, low-passed (the mean path)                       +---------+
-  vref (bench, 1.2 V) --> bias_mirror --> vcs (every block's current sinks)
+  vref (bench: 1.2 V behind 5 kohm) --> bias_mirror --> vcs (every block's current sinks)
 ```
 
 The offset loop has two paths into `ref`: a linear one from a low-passed copy of `out`, which
@@ -96,7 +96,7 @@ list, and the project's own pytest cases:
 | path | what |
 |---|---|
 | `cells/` | the leaf blocks and `rx_channel.sp` |
-| `benches/` | the row benches (`ac`, `noise`, `offset`, `prbs`, `phase`, `power`, `vce`, `loop`), the photodiode model, the clock, the PRBS7 stimulus and `rxbench.py` |
+| `benches/` | the row benches (`ac`, `noise`, `offset`, `prbs`, `phase`, `power`, `vce`, `loop`; `fbloop.py` for `tia_loop`, `cell_loop` and `bias_loop`, with `loopbreak.py`, which breaks a loop inside a cell by its nets; `startup.py`), the photodiode model, the clock buffer's outputs (`clock.inc`, `chain_held.inc`), the bandgap's vref (`vref.inc`), the PRBS7 stimulus and `rxbench.py` |
 | `benches/blocks/` | each block's first-cut bench, the block alone |
 | `signoff/` | the configuration, the locked limits (a copy) and the pending list |
 | `tables/` | npn13G2 fT and gm/IC tables and their generator |
