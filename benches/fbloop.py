@@ -2,14 +2,18 @@
 """Feedback-loop benches: the phase margin of each feedback amplifier's own loop, broken inside
 its cell with the whole channel around it (command benches, one corner a run).
 
-    python3 benches/fbloop.py tia     tia_loop:  the TIA's shunt feedback, broken between fb and R_f
+    python3 benches/fbloop.py tia     tia_loop:  the TIA's shunt feedback, broken between fb and R_f,
+                                      and the dummy's, between fbd and its R_f
     python3 benches/fbloop.py cell    cell_loop: each gain cell's TIS-PFT loop, fa/fb from R_F
     python3 benches/fbloop.py bias    bias_loop: the bias mirror's two loops
 
 The loops pass through no port, so the bench rewrites the cell it reads from $SIGNOFF_NETLIST
 (loopbreak.py): the devices across the break are found by nets, never by name, and moved onto a
 new net that comes out as a port of the cell and of rx_open. The offset loop stays closed (as in
-rx_channel); the clock is held (chain_held.inc); the photodiode model is the specification's.
+rx_channel); the clock is held (chain_held.inc) and the holding slave latch is set in a state by
+1 mA into one output (its operating point also has a metastable solution, where gmin stepping
+lands without it; there the TIA's T moved 0.1 dB and 0.8 deg near its crossover); the bench
+fails when the latch is not in a state (|sp - sn| < 0.1 V). The photodiode model is the specification's.
 
 Middlebrook's two injections at each break, as the loop bench does them: a series voltage Vt
 between the loop's driving side and the break's far side, and a shunt current It into the far
@@ -38,9 +42,11 @@ SWEEP = "dec 40 1e6 1e12"
 # name: (cell, the cell's loops {loop: [(driving net, far net, {kind: count}), ...] one side or two},
 #        what the break is)
 BENCHES = {
-    "tia": ("tia", {"shunt": [("fb", "pd", {"resistor": 1, "diode": 1})]},
-            "R_f and the Schottky clamp across it (both join fb and pd) moved together off fb: the clamp "
-            "is part of the same feedback, so the break is on the follower's side of both"),
+    "tia": ("tia", {"shunt": [("fb", "pd", {"resistor": 1, "diode": 1})],
+                    "dummy": [("fbd", "pdd", {"resistor": 1})]},
+            "main: R_f and the Schottky clamp across it (both join fb and pd) moved together off fb: the "
+            "clamp is part of the same feedback, so the break is on the follower's side of both; dummy: "
+            "its R_f (and the capacitor across it) moved off fbd"),
     "cell": ("gain_cell", {"tis": [("fa", "xa", {"resistor": 1}), ("fb", "xb", {"resistor": 1})]},
              "R_F of each side (fa-xa, fb-xb) moved off the PFT emitters fa, fb: differential"),
     "bias": ("bias_mirror", {"loop1": [("y", "t1", {"bjt": 1})],
@@ -64,7 +70,12 @@ def deck(bench, env):
              f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
              f".include {rxbench.HERE.parent}/cells/rx_channel.sp",
              f".include {rxbench.HERE}/photodiode.inc", f".include {rxbench.HERE}/chain_held.inc",
-             cell_text, parent_text,
+             cell_text,
+             # the slave latch holds (clock held, ckin_p high): its operating point has a metastable
+             # solution besides its two states, where gmin stepping lands (also with a nodeset, or with
+             # 0.1 or 0.3 mA here, at tt or ss_hot); 1 mA into sn (75 mV on its 75 ohm load, a quarter
+             # of the 0.3 V swing, on a net that feeds only cml_out) sets the state sn high
+             parent_text.replace(".ends rx_open_brk", "Ilatch 0 sn dc 1m\n.ends rx_open_brk"),
              "Vctl ctl 0 dc 0",
              " ".join(["Xdut pd ckin_p ckin_n doutp doutn vref lpp lpn lpp lpn vdd 0", *outs, "rx_open_brk"])]
     # the measured loops: (tag, [(sign, drive net, far net, index)])
@@ -102,7 +113,8 @@ def deck(bench, env):
                 "let tre = real(t)", "let tim = imag(t)",
                 f"wrdata {tag}_{case}.txt tre tim"]
             control += inject("It", False)
-    control = ["set wr_singlescale", "set wr_vecnames"] + control
+    control = ["set wr_singlescale", "set wr_vecnames", "op", "let latch = v(xdut.sp) - v(xdut.sn)",
+               'echo "slave_latch_v $&latch"'] + control
     lines += [".control", *control, ".endc", ".end", ""]
     return "\n".join(lines), [t for t, _ in probes], moved
 
@@ -144,7 +156,11 @@ def main():
         sys.exit(f"{bench}_loop: {err}")
     print(f"break: {BENCHES[bench][2]}")
     print(f"moved onto the break: {moved}")
-    rxbench.ngspice(text, folder, "loop")
+    log = rxbench.ngspice(text, folder, "loop")
+    latch = [float(l.split()[1]) for l in log.splitlines() if l.startswith("slave_latch_v ")]
+    if len(latch) != 1 or abs(latch[0]) < 0.1:
+        sys.exit(f"slave latch not in a state at the operating point (sp - sn: {latch})")
+    print(f"slave latch at the operating point: sp - sn = {latch[0]:.3f} V")
     worst = None
     for case, ipd in CASES:
         for tag in tags:
