@@ -139,10 +139,11 @@ def pad_at(cell, layer, x, y, size=WIRE, tall=0.0):
 
 
 class Device:
-    """One placed kit device: its cell, outline, and terminals (stub x, start y, layer, direction)."""
+    """One placed kit device: its cell, outline, and terminals (net, stub x, start y, direction, and
+    the x range along the terminal's pin where its stub may start)."""
 
-    def __init__(self, name, model, nodes, pcell, mirror=False, flip=False):
-        self.name, self.model, self.nodes = name, model, nodes
+    def __init__(self, name, model, nodes, pcell, mirror=False, flip=False, edown=False):
+        self.name, self.model, self.nodes, self.edown = name, model, nodes, edown
         self.cell = pcell
         self.extra = gdstk.Cell(name + "_wiring")   # tabs and via stacks of this device
         terms = self._terminals()
@@ -150,7 +151,8 @@ class Device:
         (x0, y0), (x1, y1) = self.extra.bounding_box()
         # mirror: about the device's vertical axis (x -> -x); flip: about its horizontal one
         self.sx, self.sy = (-1 if mirror else 1), (-1 if flip else 1)
-        self.terms = [(net, self.sx * x, self.sy * y, self.sy * d) for (net, x, y, d) in terms]
+        self.terms = [(net, self.sx * x, self.sy * y, self.sy * d, min(self.sx * lo, self.sx * hi),
+                       max(self.sx * lo, self.sx * hi), v1) for (net, x, y, d, lo, hi, v1) in terms]
         self.bbox = (min(self.sx * x0, self.sx * x1), min(self.sy * y0, self.sy * y1),
                      max(self.sx * x0, self.sx * x1), max(self.sy * y0, self.sy * y1))
 
@@ -160,7 +162,9 @@ class Device:
         return gdstk.Reference(self.extra, origin, rotation=r, x_reflection=refl)
 
     def _terminals(self):
-        """[(net, x, y, dir)]: a Metal2 stub starts at (x, y) on Metal2 and runs dir (+1 up)."""
+        """[(net, x, y, dir, lo, hi, v1)]: a Metal2 stub starts at (x, y) on Metal2 and runs dir (+1
+        up); it may start anywhere in lo..hi along its pin (a collector's stays clear of the emitter's),
+        on a Via1 and Metal2 pad where v1 (a Metal1 pin)."""
         c, t, e = self.cell, [], self.extra
         if self.model == "npn13G2":
             pins = sorted(rects(c, (8, 2)), key=lambda r: r[1])
@@ -171,18 +175,19 @@ class Device:
             xb = (base[0] + base[2]) / 2
             yb = (base[1] + base[3]) / 2
             xe = emit[2] - 0.3
-            for x, y in ((xc, yc), (xb, yb)):
-                via_at(e, V1, x, y)
-                box(e, M2, x - PADW / 2, y - 0.1, x + PADW / 2, y + 0.1)
-            t = [(self.nodes[0], xc, yc, +1), (self.nodes[1], xb, yb, -1),
-                 (self.nodes[2], xe, emit[3] - 0.1, +1)]
+            if self.edown:      # the emitter's stub runs down, past the base's
+                t = [(self.nodes[0], xc, yc, +1, coll[0] + 0.2, coll[2] - 0.2, True),
+                     (self.nodes[1], xb, yb, -1, base[0] + 0.2, xe - 0.55, True),
+                     (self.nodes[2], xe, emit[1] + 0.1, -1, xe, xe, False)]
+            else:
+                t = [(self.nodes[0], xc, yc, +1, coll[0] + 0.2, xe - 0.55, True),
+                     (self.nodes[1], xb, yb, -1, base[0] + 0.2, base[2] - 0.2, True),
+                     (self.nodes[2], xe, emit[3] - 0.1, +1, xe, xe, False)]
         elif self.model == "rppd":
             pins = sorted(rects(c, (8, 2)), key=lambda r: r[1])
             for node, r, d in ((self.nodes[0], pins[0], -1), (self.nodes[1], pins[-1], +1)):
                 x, y = (r[0] + r[2]) / 2, (r[1] + r[3]) / 2
-                via_at(e, V1, x, y)
-                box(e, M2, x - PADW / 2, y - 0.1, x + PADW / 2, y + 0.1)
-                t.append((node, x, y, d))
+                t.append((node, x, y, d, r[0] + 0.2, r[2] - 0.2, True))
         elif self.model == "cap_cmim":
             (mx0, my0, mx1, my1) = rects(c, (36, 0))[0]        # MIM
             (bx0, by0, bx1, by1) = rects(c, M5)[0]             # bottom plate
@@ -199,13 +204,11 @@ class Device:
                 for via, metal in ((V4, M4), (V3, M3), (V2, M2)):
                     via_at(e, via, cx, y)
                     pad_at(e, metal, cx, y, tall=PADLEN)
-            t = [(self.nodes[0], cx, yv, +1), (self.nodes[1], cx, yb, -1)]
+            t = [(self.nodes[0], cx, yv, +1, cx, cx, False), (self.nodes[1], cx, yb, -1, cx, cx, False)]
         elif self.model == "ptap1":
             r = rects(c, (8, 2))[0]
             x, y = (r[0] + r[2]) / 2, (r[1] + r[3]) / 2
-            via_at(e, V1, x, y)
-            box(e, M2, x - PADW / 2, y - 0.1, x + PADW / 2, y + 0.1)
-            t = [(self.nodes[0], x, y, +1)]
+            t = [(self.nodes[0], x, y, +1, x, x, True)]
         return t
 
 
@@ -213,24 +216,27 @@ class Device:
 class Block:
     """Rows of devices with a channel below and above each; straight stubs, tracks and spines."""
 
-    def __init__(self, cell, rows, labels, critical=(), schematic=None):
-        self.name, self.critical = cell, list(critical)
+    def __init__(self, cell, rows, labels, critical=(), shared=(), top=(), schematic=None):
+        # shared: rows r whose channel above is also the channel below row r + 1 (else one each);
+        # top: rows whose devices hang from the row's top edge (else they stand on its bottom)
+        self.name, self.critical, self.shared, self.top = cell, list(critical), set(shared), set(top)
         ports, insts = read_schematic(cell, schematic)
-        names = [n.lstrip("~^") for row in rows for n in row]
+        names = [n.lstrip("~^_") for row in rows for n in row]
         names = [n for n in names if n != "T" and not n.startswith("D:")]
         if sorted(names) != sorted(insts) or len(set(names)) != len(names):
             sys.exit("core: %s: schematic instances %s differ from the placed ones %s"
                      % (cell, sorted(insts), sorted(names)))
         self.ports, self.labels = ports, labels
         # "D:REF" is a dummy sized as instance REF with every terminal on gnd, "T" a substrate
-        # tie (ptap1) on gnd; a leading "~" mirrors the device about its own vertical axis and a
-        # "^" flips it about its horizontal one (a two-terminal device's ends change channel)
+        # tie (ptap1) on gnd; a leading "~" mirrors the device about its own vertical axis, a
+        # "^" flips it about its horizontal one (a two-terminal device's ends change channel) and
+        # a "_" sends an npn's emitter to the channel below
         items, self._rows = [], []
         for row in rows:
             line = []
             for n in row:
-                mirror, flip = "~" in n[:2], "^" in n[:2]
-                n = n.lstrip("~^")
+                mirror, flip, edown = "~" in n[:3], "^" in n[:3], "_" in n[:3]
+                n = n.lstrip("~^_")
                 if n.startswith("D:"):
                     nodes, model, p = insts[n[2:]]
                     nodes = ["gnd"] * len(nodes)
@@ -240,17 +246,17 @@ class Block:
                 else:
                     nodes, model, p = insts[n]
                     name = n
-                line.append((name, model, nodes, p, mirror, flip))
+                line.append((name, model, nodes, p, mirror, flip, edown))
                 items.append(name)
             self._rows.append(line)
-        specs = dict(pcell_key(m, p) for row in self._rows for (_, m, _, p, _, _) in row)
+        specs = dict(pcell_key(m, p) for row in self._rows for (_, m, _, p, _, _, _) in row)
         self.pcells = draw_pcells(specs)
 
     def build(self):
         top = gdstk.Cell(self.name)
         lib = gdstk.Library(self.name)
-        rows = [[Device(name, model, nodes, self.pcells[pcell_key(model, p)[0]], mirror, flip)
-                 for (name, model, nodes, p, mirror, flip) in row] for row in self._rows]
+        rows = [[Device(name, model, nodes, self.pcells[pcell_key(model, p)[0]], mirror, flip, edown)
+                 for (name, model, nodes, p, mirror, flip, edown) in row] for row in self._rows]
         # horizontal placement: each row centred on x = 0, so mirrored rows are symmetric
         place = []              # (row, device, x of its origin)
         for r, devs in enumerate(rows):
@@ -258,19 +264,47 @@ class Block:
             for d in devs:
                 place.append((r, d, x - d.bbox[0]))
                 x += d.bbox[2] - d.bbox[0] + GAP
-        # stubs: channel 2r lies below row r, 2r + 1 above it
+        # stubs: each row has a channel below and one above, the one above shared with the next
+        # row where asked; the channels are numbered from the bottom
+        chan_of, below = {}, set()
+        for r in range(len(rows)):
+            if r - 1 in self.shared:
+                chan_of[(r, 0)] = chan_of[(r - 1, 1)]
+            else:
+                chan_of[(r, 0)] = len(set(chan_of.values()))
+                below.add(chan_of[(r, 0)])
+            chan_of[(r, 1)] = len(set(chan_of.values()))
+        chan = lambda r, up: chan_of[(r, up)]
         stubs = []              # (net, x, y in the row, channel)
         for (r, d, ox) in place:
-            for (net, tx, ty, di) in d.terms:
-                stubs.append((net, ox + tx, ty, 2 * r + (di > 0), (r, d, ox)))
+            for (net, tx, ty, di, lo, hi, v1) in d.terms:
+                # along its pin, as near as it gets to the mean of the net's other terminals
+                far = [ox2 + t[1] for (_, d2, ox2) in place if d2 is not d for t in d2.terms if t[0] == net]
+                x = min(max(sum(far) / len(far) if far else ox + tx, ox + lo), ox + hi)
+                stubs.append([net, round(x / 0.005) * 0.005, ty, chan(r, di > 0), (r, d, ox), v1, ox + lo, ox + hi])
+        # in a shared channel a stub from the row below and one from the row above may face each
+        # other: the one that can moves along its pin, the other net's first
+        for a in stubs:
+            for b in stubs:
+                if a[3] == b[3] and a[4][0] != b[4][0] and a[0] != b[0] and abs(a[1] - b[1]) < 0.5:
+                    pair = (a, b) if a[0] not in self.critical else (b, a)
+                    moves = [(abs(x - m[1]), i, x) for i, (m, k) in enumerate((pair, pair[::-1]))
+                             for x in (k[1] - 0.5, k[1] + 0.5) if m[6] <= x <= m[7]]
+                    if moves:
+                        _, i, x = min(moves, key=lambda t: (t[1], t[0]))
+                        pair[i][1] = x
+        stubs = [tuple(t[:6]) for t in stubs]
         chans = {}
-        for (net, x, _, ch, _) in stubs:
+        for (net, x, _, ch, _, _) in stubs:
             chans.setdefault(net, {}).setdefault(ch, []).append(x)
         # spines (Metal4) for nets in more than one channel, near the net's own stubs; a spine
         # keeps PITCH from another spine over the channels both span, and from a capacitor's via
         # stack (Metal4 pads) in a row it crosses
-        obstacles = [(x, 2 * r, 2 * r + 1) for (net, x, _, ch, (r, d, ox)) in stubs
+        obstacles = [(x, chan(r, 0), chan(r, 1), None) for (net, x, _, ch, (r, d, ox), _) in stubs
                      if d.model == "cap_cmim"]
+        # and from the critical nets' stubs, which it would otherwise run along
+        obstacles += [(x, chan(r, 0), chan(r, 1), net) for (net, x, _, ch, (r, d, ox), _) in stubs
+                      if net in self.critical]
         spine_x = {}
         for net in sorted(chans, key=lambda n: (n not in self.labels + self.ports, n)):
             if len(chans[net]) < 2:
@@ -280,7 +314,7 @@ class Block:
             xs = sorted(x for ch in chans[net].values() for x in ch)
             grow = lambda x: sum(max(max(c), x) - min(min(c), x) for c in chans[net].values())
             want = round(min(xs, key=lambda x: (grow(x), abs(x - xs[len(xs) // 2]))) / 0.05) * 0.05
-            taken = [(x, a, b) for (x, a, b) in obstacles if a <= hi and b >= lo]
+            taken = [(x, a, b) for (x, a, b, n) in obstacles if a <= hi and b >= lo and n != net]
             taken += [(x, a, b) for (n, (x, a, b)) in spine_x.items() if a <= hi and b >= lo]
             for k in range(400):
                 cand = want + (k + 1) // 2 * PITCH * (1 if k % 2 else -1)
@@ -312,19 +346,21 @@ class Block:
                 track_of[(ch, net)] = (i, x0, x1)
             ntracks[ch] = len(used)
         # vertical placement: channel, row, channel, gap, ...
-        # devices stand on the row's bottom edge
+        # devices stand on the row's bottom edge, or hang from its top
         y, chan_y = 0.0, {}
         for r, devs in enumerate(rows):
-            chan_y[2 * r] = y
-            y += ntracks.get(2 * r, 0) * PITCH + 0.5
+            if chan(r, 0) in below:
+                chan_y[chan(r, 0)] = y
+                y += ntracks.get(chan(r, 0), 0) * PITCH + 0.5
+            height = max(d.bbox[3] - d.bbox[1] for d in devs)
             for d in devs:
-                d.oy = y - d.bbox[1]
-            y += max(d.bbox[3] - d.bbox[1] for d in devs) + 0.5
-            chan_y[2 * r + 1] = y
-            y += ntracks.get(2 * r + 1, 0) * PITCH + ROWGAP
-        def ty(ch, net):        # track 0 lies next to the channel's own row
+                d.oy = y - d.bbox[1] + (height - d.bbox[3] + d.bbox[1] if r in self.top else 0)
+            y += height + 0.5
+            chan_y[chan(r, 1)] = y
+            y += ntracks.get(chan(r, 1), 0) * PITCH + (0.5 if r in self.shared else ROWGAP)
+        def ty(ch, net):        # track 0 lies next to the channel's own row (shared: the lower)
             i = track_of[(ch, net)][0]
-            return chan_y[ch] + END + (i if ch % 2 else ntracks[ch] - 1 - i) * PITCH
+            return chan_y[ch] + END + (ntracks[ch] - 1 - i if ch in below else i) * PITCH
         # devices, stubs, tracks, spines
         for (r, d, ox) in place:
             if d.cell.name not in {c.name for c in lib.cells}:
@@ -334,11 +370,21 @@ class Block:
             top.add(d.reference((ox, d.oy)))
         self.wire_um = {}        # net -> [Metal2, Metal3, Metal4] length drawn
         add = lambda net, k, v: self.wire_um.setdefault(net, [0.0, 0.0, 0.0]).__setitem__(k, self.wire_um[net][k] + v)
-        for (net, x, yl, ch, (r, d, ox)) in stubs:
+        drawn = []
+        for (net, x, yl, ch, (r, d, ox), v1) in stubs:
             gy, yt = d.oy + yl, ty(ch, net)
             add(net, 0, abs(yt - gy))
-            box(top, M2, x - WIRE / 2, min(gy, yt - END), x + WIRE / 2, max(gy, yt + END))
+            y0, y1 = min(gy, yt - END), max(gy, yt + END)
+            box(top, M2, x - WIRE / 2, y0, x + WIRE / 2, y1)
             via_at(top, V2, x, yt)
+            if v1:
+                via_at(top, V1, x, gy)
+                box(top, M2, x - PADW / 2, gy - 0.1, x + PADW / 2, gy + 0.1)
+            # two nets' stubs in one channel (a shared one) must not meet
+            for (n2, x2, a2, b2) in drawn:
+                if n2 != net and abs(x - x2) < 0.5 and y0 < b2 + 0.25 and y1 > a2 - 0.25:
+                    sys.exit("core: %s: stubs of %s and %s meet at x = %.2f" % (self.name, net, n2, x))
+            drawn.append((net, x, y0, y1))
         self.label_at = {}
         for (ch, net), (i, x0, x1) in sorted(track_of.items()):
             yt = ty(ch, net)
@@ -383,10 +429,11 @@ CELLS = {
         # and the PFT row: each critical net lies in two facing channels
         rows=[
             ["T", "XQS", "XRE", "XQR", "XRR", "T", "XQT", "XRET", "T", "XCNR", "T"],
-            ["T", "D:XQ1", "XQ1", "~XQ2", "~D:XQ1", "T"],
-            ["T", "XRB1", "^XRX1", "^XRF1", "^XCN1", "D:XQ5", "XQ3", "~XQ4", "~D:XQ5", "~^XCN2", "~^XRF2", "~^XRX2", "~XRB2", "T"],
-            ["T", "XRCM", "D:XQ5", "XQ5", "^XRL1", "XRP1", "~XRP2", "~^XRL2", "~XQ6", "~D:XQ5", "T"],
+            ["^T", "XRF1", "^XRB1", "XRX1", "_D:XQ1", "_XQ1", "~_XQ2", "~_D:XQ1", "~XRX2", "~^XRB2", "~XRF2", "^T"],
+            ["T", "D:XQ5", "XQ3", "^XCN1", "~^XCN2", "~XQ4", "~D:XQ5", "T"],
+            ["T", "XRCM", "D:XQ5", "XQ5", "^XRL1", "^XRP1", "~^XRP2", "~^XRL2", "~XQ6", "~D:XQ5", "T"],
         ],
+        shared=(1, 2), top=(1,),
         labels=["fa", "fb", "xa", "xb"],
         critical=["ip", "in", "xa", "xb", "op", "on", "fa", "fb"]),
     "inj_pair": dict(
