@@ -175,7 +175,13 @@ class Device:
             xb = (base[0] + base[2]) / 2
             yb = (base[1] + base[3]) / 2
             xe = emit[2] - 0.3
-            if self.edown:      # the emitter's stub runs down, past the base's
+            if len(set(self.nodes)) == 1:       # a dummy: base, emitter and collector strapped
+                box(e, M2, xb - WIRE / 2, yb - 0.1, xb + WIRE / 2, yc + 0.1)
+                for y in (yb, yc):
+                    via_at(e, V1, xb, y)
+                    box(e, M2, xb - PADW / 2, y - 0.1, xb + PADW / 2, y + 0.1)
+                t = [(self.nodes[0], xb, yb, -1, xb, xb, False)]
+            elif self.edown:    # the emitter's stub runs down, past the base's
                 t = [(self.nodes[0], xc, yc, +1, coll[0] + 0.2, coll[2] - 0.2, True),
                      (self.nodes[1], xb, yb, -1, base[0] + 0.2, xe - 0.55, True),
                      (self.nodes[2], xe, emit[1] + 0.1, -1, xe, xe, False)]
@@ -430,7 +436,7 @@ CELLS = {
         rows=[
             ["T", "XQS", "XRE", "XQR", "XRR", "T", "XQT", "XRET", "T", "XCNR", "T"],
             ["^T", "XRF1", "^XRB1", "XRX1", "_D:XQ1", "_XQ1", "~_XQ2", "~_D:XQ1", "~XRX2", "~^XRB2", "~XRF2", "^T"],
-            ["T", "D:XQ5", "XQ3", "^XCN1", "~^XCN2", "~XQ4", "~D:XQ5", "T"],
+            ["T", "^D:XQ5", "XQ3", "^XCN1", "~^XCN2", "~XQ4", "~^D:XQ5", "T"],
             ["T", "XRCM", "D:XQ5", "XQ5", "^XRL1", "^XRP1", "~^XRP2", "~^XRL2", "~XQ6", "~D:XQ5", "T"],
         ],
         shared=(1, 2), top=(1,),
