@@ -38,6 +38,7 @@ END = VIA / 2 + 0.05   # a wire runs this far past its last via (the 0.05 end ru
 PITCH = 1.5      # track and spine pitch: wide, so a track couples little to its neighbours
 GAP = 0.6        # space between neighbouring devices in a row
 ROWGAP = 1.0     # space between a channel and the next one
+SNUG = 0.2       # space between a shared channel's tracks and its rows
 PADLEN = 0.75    # a lone pad or short wire of width WIRE is made this long (0.144 um2 area rule)
 
 MODELS = ("npn13G2", "rppd", "cap_cmim")
@@ -361,9 +362,14 @@ class Block:
             height = max(d.bbox[3] - d.bbox[1] for d in devs)
             for d in devs:
                 d.oy = y - d.bbox[1] + (height - d.bbox[3] + d.bbox[1] if r in self.top else 0)
+            if r in self.shared:    # a shared channel hugs both rows: its stubs are short
+                y += height + SNUG
+                chan_y[chan(r, 1)] = y
+                y += (ntracks.get(chan(r, 1), 1) - 1) * PITCH + 2 * END + SNUG
+                continue
             y += height + 0.5
             chan_y[chan(r, 1)] = y
-            y += ntracks.get(chan(r, 1), 0) * PITCH + (0.5 if r in self.shared else ROWGAP)
+            y += ntracks.get(chan(r, 1), 0) * PITCH + ROWGAP
         def ty(ch, net):        # track 0 lies next to the channel's own row (shared: the lower)
             i = track_of[(ch, net)][0]
             return chan_y[ch] + END + (ntracks[ch] - 1 - i if ch in below else i) * PITCH
