@@ -223,10 +223,12 @@ class Device:
 class Block:
     """Rows of devices with a channel below and above each; straight stubs, tracks and spines."""
 
-    def __init__(self, cell, rows, labels, critical=(), shared=(), top=(), schematic=None):
+    def __init__(self, cell, rows, labels, critical=(), shared=(), top=(), apart=None, schematic=None):
         # shared: rows r whose channel above is also the channel below row r + 1 (else one each);
         # top: rows whose devices hang from the row's top edge (else they stand on its bottom)
+        # apart: extra space after the named devices, beyond GAP
         self.name, self.critical, self.shared, self.top = cell, list(critical), set(shared), set(top)
+        self.apart = dict(apart or {})
         ports, insts = read_schematic(cell, schematic)
         names = [n.lstrip("~^_") for row in rows for n in row]
         names = [n for n in names if n != "T" and not n.startswith("D:")]
@@ -267,10 +269,10 @@ class Block:
         # horizontal placement: each row centred on x = 0, so mirrored rows are symmetric
         place = []              # (row, device, x of its origin)
         for r, devs in enumerate(rows):
-            x = -(sum(d.bbox[2] - d.bbox[0] for d in devs) + GAP * (len(devs) - 1)) / 2
+            x = -(sum(d.bbox[2] - d.bbox[0] + self.apart.get(d.name, 0) for d in devs) + GAP * (len(devs) - 1)) / 2
             for d in devs:
                 place.append((r, d, x - d.bbox[0]))
-                x += d.bbox[2] - d.bbox[0] + GAP
+                x += d.bbox[2] - d.bbox[0] + GAP + self.apart.get(d.name, 0)
         # stubs: each row has a channel below and one above, the one above shared with the next
         # row where asked; the channels are numbered from the bottom
         chan_of, below = {}, set()
@@ -290,9 +292,15 @@ class Block:
                 x = min(max(sum(far) / len(far) if far else ox + tx, ox + lo), ox + hi)
                 stubs.append([net, round(x / 0.005) * 0.005, ty, chan(r, di > 0), (r, d, ox), v1, ox + lo, ox + hi])
         # in a shared channel a stub from the row below and one from the row above may face each
-        # other: the one that can moves along its pin, the other net's first
+        # other: the one that can moves along its pin, the other net's first (one of the same
+        # net onto the other's line, so their vias do not crowd)
         for a in stubs:
             for b in stubs:
+                if a[3] == b[3] and a[4][0] != b[4][0] and 0 < abs(a[1] - b[1]) < 0.5 and a[0] == b[0]:
+                    for m, k in ((a, b), (b, a)):
+                        if m[6] <= k[1] <= m[7]:
+                            m[1] = k[1]
+                            break
                 if a[3] == b[3] and a[4][0] != b[4][0] and a[0] != b[0] and abs(a[1] - b[1]) < 0.5:
                     pair = (a, b) if a[0] not in self.critical else (b, a)
                     moves = [(abs(x - m[1]), i, x) for i, (m, k) in enumerate((pair, pair[::-1]))
@@ -445,7 +453,7 @@ CELLS = {
             ["T", "^D:XQ5", "XQ3", "^XCN1", "~^XCN2", "~XQ4", "~^D:XQ5", "T"],
             ["T", "XRCM", "D:XQ5", "XQ5", "^XRL1", "^XRP1", "~^XRP2", "~^XRL2", "~XQ6", "~D:XQ5", "T"],
         ],
-        shared=(1, 2), top=(1,),
+        shared=(1, 2), top=(1,), apart={"XCN1": 3.0},
         labels=["fa", "fb", "xa", "xb"],
         critical=["ip", "in", "xa", "xb", "op", "on", "fa", "fb"]),
     "inj_pair": dict(
