@@ -223,10 +223,13 @@ class Device:
 class Block:
     """Rows of devices with a channel below and above each; straight stubs, tracks and spines."""
 
-    def __init__(self, cell, rows, labels, critical=(), shared=(), top=(), apart=None, schematic=None):
+    def __init__(self, cell, rows, labels, critical=(), shared=(), top=(), apart=None, outside=(),
+                 schematic=None):
         # shared: rows r whose channel above is also the channel below row r + 1 (else one each);
         # top: rows whose devices hang from the row's top edge (else they stand on its bottom)
-        # apart: extra space after the named devices, beyond GAP
+        # apart: extra space after the named devices, beyond GAP; outside: nets whose spine runs
+        # beyond their outermost stub, away from the axis
+        self.outside = set(outside)
         self.name, self.critical, self.shared, self.top = cell, list(critical), set(shared), set(top)
         self.apart = dict(apart or {})
         ports, insts = read_schematic(cell, schematic)
@@ -284,6 +287,7 @@ class Block:
                 below.add(chan_of[(r, 0)])
             chan_of[(r, 1)] = len(set(chan_of.values()))
         chan = lambda r, up: chan_of[(r, up)]
+        rows_of = {c: r for (r, up), c in chan_of.items() if up == 0}     # the row above a channel
         stubs = []              # (net, x, y in the row, channel)
         for (r, d, ox) in place:
             for (net, tx, ty, di, lo, hi, v1) in d.terms:
@@ -329,6 +333,8 @@ class Block:
             xs = sorted(x for ch in chans[net].values() for x in ch)
             grow = lambda x: sum(max(max(c), x) - min(min(c), x) for c in chans[net].values())
             want = round(min(xs, key=lambda x: (grow(x), abs(x - xs[len(xs) // 2]))) / 0.05) * 0.05
+            if net in self.outside:
+                want = xs[0] - PITCH if sum(xs) < 0 else xs[-1] + PITCH
             taken = [(x, a, b) for (x, a, b, n) in obstacles if a <= hi and b >= lo and n != net]
             taken += [(x, a, b) for (n, (x, a, b)) in spine_x.items() if a <= hi and b >= lo]
             for k in range(400):
@@ -348,9 +354,15 @@ class Block:
                     if x1 - x0 < PADLEN:
                         x1 = x0 + PADLEN
                     spans.append((x0, x1, net))
-            # the block's critical nets first, so they take the tracks next to the row
+            # the block's critical nets first, so they take the tracks next to the row; in a shared
+            # channel the nets reached only from below (stubs and spine) go first, then the rest
+            def above(net):
+                votes = [r == rows_of.get(ch) for (n, _, _, c, (r, _, _), _) in stubs if n == net and c == ch]
+                if net in spine_x:
+                    votes += [False] * (spine_x[net][1] < ch) + [True] * (spine_x[net][2] > ch)
+                return 0 if ch in below or ch not in rows_of or not any(votes) else 1
             used = []
-            for (x0, x1, net) in sorted(spans, key=lambda t: (t[2] not in self.critical, t[0])):
+            for (x0, x1, net) in sorted(spans, key=lambda t: (above(t[2]), t[2] not in self.critical, t[0])):
                 for i, segs in enumerate(used):
                     if all(x0 > b + 1.0 or x1 < a - 1.0 for (a, b) in segs):
                         segs.append((x0, x1))
@@ -451,9 +463,9 @@ CELLS = {
             ["T", "XQS", "XRE", "XQR", "XRR", "T", "XQT", "XRET", "T", "XCNR", "T"],
             ["^T", "XRF1", "^XRB1", "XRX1", "_D:XQ1", "_XQ1", "~_XQ2", "~_D:XQ1", "~XRX2", "~^XRB2", "~XRF2", "^T"],
             ["T", "^D:XQ5", "XQ3", "^XCN1", "~^XCN2", "~XQ4", "~^D:XQ5", "T"],
-            ["T", "XRCM", "D:XQ5", "XQ5", "^XRL1", "^XRP1", "~^XRP2", "~^XRL2", "~XQ6", "~D:XQ5", "T"],
+            ["T", "XRCM", "D:XQ5", "XQ5", "^XRL1", "^XRP1", "~^XRP2", "~^XRL2", "~XQ6", "~D:XQ5", "~D:XRCM", "T"],
         ],
-        shared=(1, 2), top=(1,), apart={"XCN1": 3.0},
+        shared=(1, 2), top=(1,), apart={"XCN1": 3.0}, outside=("fa", "fb", "vdd"),
         labels=["fa", "fb", "xa", "xb"],
         critical=["ip", "in", "xa", "xb", "op", "on", "fa", "fb"]),
     "inj_pair": dict(
