@@ -6,9 +6,12 @@ cell's schematic (cells/CELL.sp) by instance name at build time; the instance li
 equal the one placed here.
 
 Style: devices in rows; each row has a wiring channel below (bases, resistor bottoms) and one
-above (collectors, emitters, resistor tops). A terminal drops a straight Metal2 stub to its net's
-Metal3 track in that channel; a net that reaches more than one channel gets a Metal4 spine where
-its tracks grow least. Every port and every probed inner net is labelled on its Metal3 track.
+above (collectors, emitters, resistor tops), and two rows may share the channel between them. A
+terminal drops a straight Metal2 stub, from the point of its pin nearest the net's other
+terminals, to its net's Metal3 track in that channel; a net that reaches more than one channel
+gets a Metal4 spine where its tracks grow least (or outside its stubs). A dummy npn's terminals
+are strapped together with one stub. Every port and every probed inner net is labelled on its
+Metal3 track.
 
     python3 layout/core.py [CELL ...]
 """
@@ -457,8 +460,11 @@ def write(block, path):
 # pair's 4 + 4 units are common-centroid over two rows (ABBA over BAAB); T is a substrate tie.
 CELLS = {
     "gain_cell": dict(
-        # X nodes (xa, xb) between the TAS row and the TIS row, the outputs between the TIS row
-        # and the PFT row: each critical net lies in two facing channels
+        # X nodes (xa, xb) in the channel the TAS row shares with the TIS row: the TAS collector,
+        # the X resistors' X ends (beside the TAS pair, the row hung from its top) and the TIS base
+        # and neutralisation capacitor (on the axis, so each reaches its far output shortly) on
+        # one short track; the TAS emitters and every dummy tie elsewhere. The outputs lie in the
+        # channel the TIS row shares with the PFT row. fa, fb and vdd rise outside both clusters.
         rows=[
             ["T", "XQS", "XRE", "XQR", "XRR", "T", "XQT", "XRET", "T", "XCNR", "T"],
             ["^T", "XRF1", "^XRB1", "XRX1", "_D:XQ1", "_XQ1", "~_XQ2", "~_D:XQ1", "~XRX2", "~^XRB2", "~XRF2", "^T"],
