@@ -469,7 +469,7 @@ CELLS = {
             ["T", "XQS", "XRE", "XQR", "XRR", "T", "XQT", "XRET", "T", "XCNR", "T"],
             ["^T", "XRF1", "^XRB1", "XRX1", "_D:XQ1", "_XQ1", "~_XQ2", "~_D:XQ1", "~XRX2", "~^XRB2", "~XRF2", "^T"],
             ["T", "^D:XQ5", "XQ3", "^XCN1", "~^XCN2", "~XQ4", "~^D:XQ5", "T"],
-            ["T", "XRCM", "D:XQ5", "XQ5", "^XRL1", "^XRP1", "~^XRP2", "~^XRL2", "~XQ6", "~D:XQ5", "~D:XRCM", "T"],
+            ["T", "XRCM", "^XRP1", "D:XQ5", "XQ5", "^XRL1", "~^XRL2", "~XQ6", "~D:XQ5", "~^XRP2", "~D:XRCM", "T"],
         ],
         shared=(1, 2), top=(1,), apart={"XCN1": 3.0}, outside=("fa", "fb", "vdd"),
         labels=["fa", "fb", "xa", "xb"],
