@@ -72,7 +72,8 @@ Rows that are not met, and every part of the specification not built yet, are li
 ## Drawn core
 
 `layout/core.py` draws `gain_cell` and `inj_pair` from the kit's PCells (npn13G2, rppd, cmim,
-ptap1) in rows with a wiring channel below and above each; sizes come from `cells/*.sp` by
+ptap1) in rows with a wiring channel below and above each (in gain_cell the TAS and TIS rows share
+the X channel, the TIS and PFT rows the output channel); sizes come from `cells/*.sp` by
 instance name. Pairs are mirrored about their axis between dummies; the lim pair's 4 + 4 units
 are common-centroid over two rows. `make layout` writes `build/gds/`; `layout/render.py` draws
 the pictures below. Figures from `signoff run signoff/gain_cell.toml` and
@@ -80,12 +81,13 @@ the pictures below. Figures from `signoff run signoff/gain_cell.toml` and
 
 | block | area | DRC | LVS | wiring | its row |
 |---|---|---|---|---|---|
-| gain_cell | 9,891 um2 | 0 errors | XRET differs (rppd l=0.39u under the 0.5u minimum; pending) | 145.9 fF | gain 13.74 dB (at least 13.6), bandwidth 23.0 GHz (at least 25: missed, pending) at ss_hot |
-| inj_pair | 22,087 um2 | 0 errors | match | 499.5 fF | mean-path slope 0.727 to 1.105 V/V (0.7 to 1.15) |
+| gain_cell | 8,358 um2 | 0 errors | match | 139.3 fF (5.2 on each X node, 7.1 on each output) | gain 14.22 dB (at least 13.6), bandwidth 22.84 GHz (at least 25: missed, pending; schematic 25.38) at ss_hot |
+| inj_pair | 22,269 um2 | 0 errors | match | 512.2 fF | mean-path slope 0.727 to 1.105 V/V (0.7 to 1.15) |
 
-With the core extracted the chain gives 13.09 GHz at ss_hot against 14 (schematic 14.85) and
-18.43 GHz at tt (schematic 21.06): `signoff sim signoff/tristage_rx.toml ac --corner CORNER`,
-with and without `--schematic`. `docs/failures.md` has the causes.
+With the core extracted the chain gives 16.10 GHz / 84.24 dBOhm at ss_hot and 23.50 GHz /
+87.97 dBOhm at tt (`signoff sim signoff/tristage_rx.toml ac --corner ss_hot,tt`). The devices'
+own metal alone leaves gain_cell about 23.6 GHz at ss_hot, short of its 25 GHz row; the failures
+list (section "Drawn core") has the causes and the runs.
 
 <img src="docs/img/gain_cell.png" height="320"> <img src="docs/img/inj_pair.png" height="320">
 

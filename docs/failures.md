@@ -149,6 +149,40 @@ Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell be
   count chosen from the schematic's l simulates 1.7 % low at l = 223 um. The drawing keeps every
   rppd straight (the 273 um ones too), so the extracted l is the schematic's.
 
+- **Cell bandwidth 21.9 GHz at ss_hot against its 25 GHz row** (extracted, `signoff run
+  signoff/gain_cell.toml`; schematic 25.4 GHz by `signoff sim signoff/gain_cell.toml gain_cell_load
+  --corner ss_hot --schematic`): 7.2 fF of wiring on each X node, 9.5 and 10.4 fF on the outputs,
+  145.7 fF in the cell, 10020 um2. Cause: the X resistors and XCN sat beyond the TIS dummies, 16 um
+  from the TAS collector, on two tracks and a spine, and XCN1 reached its far output across the
+  cell. Fix, by the drawing alone (each step extracted, gain_cell_load, ss_hot): the TAS and TIS
+  rows share the X channel, with XRB, XRX and XRF beside the TAS pair (that row hung from its top,
+  so their X ends and the TAS collector face the channel) and XCN1/XCN2 on the TIS row's axis;
+  stubs start where their pin is nearest the net's other terminals; the TAS emitters tie below:
+  22.30 GHz, 6.2 fF on X. A dummy npn's terminals strapped, one stub (no ground track in the X
+  channel): 22.46. The shared channels 0.2 um from their rows: 22.57, 5.45 fF. XCN1 and XCN2 3 um
+  further apart: 22.75. The PFT row balanced by a dummy of XRCM, the fa, fb and vdd spines outside
+  both clusters, the nets reached from below on a shared channel's lower tracks: 22.84. The loads
+  on the PFT row's axis, the PFT pair beyond them: 22.84 GHz (tt 32.50, ff_cold 42.18; peaking
+  0.07 / 0.75 / 1.35 dB, was 0.04 / 0.63 / 1.17), 5.2 fF on each X node, 7.1 and 7.2 fF on the
+  outputs, 139.3 fF in the cell, 8358 um2. Tried and dropped: the PFT emitters tied below, so fa
+  runs beside the outputs (22.22; 1.9 fF from op to fa); XRCM on the PFT row's axis (22.39, and two
+  Via2 overlapped); track pitch 1.0 um (22.81) and 2.2 um (22.87 at 9595 um2); the X channel laid
+  over the rows' edges (the TAS row's resistor heads meet the TIS row: DRC and LVS fail).
+- **Not met, and not reachable by drawing: the cell's 25 GHz** (gain_cell_load, ss_hot, extracted).
+  The devices' own metal holds 3.8 fF on each X node (XCN top-plate strap and via stack 1.2, the
+  Nx=4 TIS base bar 1.1, the three resistor heads 1.1, the TAS collector 0.4) and 4.5 fF on each
+  output (load head 1.5, XCN bottom plate 1.3, TIS collector 1.3, PFT base 0.4): Magic on this
+  drawing with the X and output wiring left out. ngspice on a copy of the ss_hot deck of
+  `signoff run signoff/gain_cell.toml` with the extracted capacitances scaled (a what-if, no row):
+  X nodes and outputs cut to those figures, 23.6 GHz; the tails' wiring removed as well, 24.2; all
+  wiring removed, 25.4 (the schematic). From the same deck: 1 fF from xa to op costs 1.4 GHz (Miller),
+  1 fF from xa to on adds 0.47 (it neutralises). The row needs a schematic change (or a smaller
+  device footprint at X); what is left of the X and output wiring is worth at most 0.8 GHz.
+- **The chain with this drawing** (`signoff sim signoff/tristage_rx.toml ac`, gain_cell and inj_pair
+  extracted): 16.10 GHz / 84.24 dBOhm at ss_hot (was 15.57 / 84.25), 23.50 / 87.97 at tt (was
+  22.68 / 87.97), 19.94 / 87.58 at ss_cold, 31.26 / 90.28 at ff_cold (3.88 dB peaking there): the
+  14 GHz row is met at all four corners, the 17 GHz stretch row still missed at ss_hot.
+
 ## Bandwidth before drawing (fourth cut)
 - **Chain 14.64 GHz at ss_hot** (`signoff sim signoff/tristage_rx.toml ac --corner ss_hot`,
   schematic), with cell 2 alone at 14.8 GHz against 27 GHz for cell 1. Cause: offset_lpf's
