@@ -3,13 +3,22 @@
 Overload is the largest photocurrent (peak to peak, PRBS7 from the photodiode model) with zero
 errors in 127 bits at every corner and the largest collector-emitter voltage of any npn13G2 at
 most 1.5 V at 2.625 V, 0 and 100 C (design review DR14). The `vce` bench takes the photocurrent
-as its parameter `ipp` (`--at ipp=...`; 1 mApp when unset, as the `vce_max` row runs it). All
-figures are schematic, from the cells as committed with this page.
+as its parameter `ipp` (`--at ipp=...`; 1 mApp when unset, as the `vce_max` row runs it). Each
+table says whether its figures are schematic or have the core extracted.
 
-**Overload: 1.11 mApp**, set by Vce: gain cell 1's TAS device on the `out` side, at ss_hot
-(the same at ss_cold, whose process is the same), 2.625 V, 100 C.
+**Overload: 1.11 mApp** (extracted core: gain_cell and inj_pair from their extracted netlists,
+every other block from its schematic), set by Vce: gain cell 1's TAS device on the `out` side,
+at ss_hot (the same at ss_cold, whose process is the same), 2.625 V, 100 C. The schematic gave the
+same 1.11 mApp (second table).
 
-| run | corner | figure |
+| run (extracted core) | corner | figure |
+|---|---|---|
+| `signoff sim signoff/tristage_rx.toml vce --corner ss_hot --at vdd=2.625 --at temp=100 --at ipp=1.1e-3,1.11e-3` | ss_hot | vce_max_v 1.4970 (1.10 mApp), 1.4994 (1.11 mApp) |
+| `signoff sim signoff/tristage_rx.toml vce --corner ss_hot --at vdd=2.625 --at temp=100 --at ipp=1.12e-3` | ss_hot | vce_max_v 1.5019 (1.12 mApp): over |
+| `signoff sim signoff/tristage_rx.toml vce --corner tt,ss_hot,ss_cold,ff_cold --at vdd=2.625 --at temp=0,100 --at ipp=1.11e-3` | all four, 0 and 100 C | vce_max_v 1.4994 worst (ss_hot and ss_cold, 100 C); tt 1.4405 / 1.4862, ss 1.4869 / 1.4994, ff_cold 1.3916 / 1.4651 (0 / 100 C) |
+| `signoff sim signoff/tristage_rx.toml prbs --corner tt,ss_hot,ss_cold,ff_cold --at ipp=1.11e-3` | all four | 0 errors at each; eye at `d` 509 mV (ss_hot) to 583 mV (ff_cold) |
+
+| run (schematic, `--schematic` or before the core was drawn) | corner | figure |
 |---|---|---|
 | `signoff sim signoff/tristage_rx.toml vce --corner ss_hot --at vdd=2.625 --at temp=100 --at ipp=1.1e-3,1.15e-3` | ss_hot | vce_max_v 1.4961 (1.10 mApp), 1.5083 (1.15 mApp) |
 | `signoff sim signoff/tristage_rx.toml vce --corner ss_hot --at vdd=2.625 --at temp=100 --at ipp=1.11e-3,1.12e-3` | ss_hot | vce_max_v 1.4986 (1.11 mApp), 1.5010 (1.12 mApp) |
