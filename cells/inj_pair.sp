@@ -6,7 +6,7 @@
 *     k = 0.45); vx is the same divider on a two-diode reference stk ~0.2 V below out at dark. As the
 *     mean photocurrent lowers out, om falls, XQ4 takes more and ref falls with out: slope
 *     (1-k) R_ref / (2 R_e + 2 r_e) ~ 1, so ref follows the mean of out (0.28 V at the 1 mApp mean)
-*     with no drive from the limiter (issue 4). At dark XQ4 carries ~50 uA (not cut off: its gm stays
+*     with no drive from the limiter (second review of the plan, R2-1). At dark XQ4 carries ~50 uA (not cut off: its gm stays
 *     within 25 % of mid-range), pre-offset by the dummy (0.1 V).
 *   lim pair XQ1x/XQ2x (14 uA tail): the offset loop's input from offset_lpf. Its collectors pull
 *     from om (XQ1x) and vx (XQ2x) through their 32 kohm Thevenin impedances; balance current 7 uA

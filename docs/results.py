@@ -19,10 +19,11 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCE = {
     "tristage_rx": "extracted core: gain_cell and inj_pair from their extracted netlists (Magic, "
                    "wiring capacitance), every other block from its schematic, estimated wire loads "
-                   "between blocks",
+                   "between blocks (signoff's Status says 'on the schematic' because those blocks are undrawn)",
     "gain_cell": "extracted: the drawn gain_cell alone (Magic, wiring capacitance)",
     "inj_pair": "extracted: the drawn inj_pair alone (Magic, wiring capacitance)",
-    "crossings": "extracted core, as the chain's rows, at a process crossing that the locked corners do not hold",
+    "crossings": "extracted core, as the chain's rows, at a process crossing that the locked corners do not "
+                 "hold (Status as for the chain)",
 }
 
 
@@ -42,7 +43,6 @@ def section(build, name):
     source = SOURCE.get(name)
     if source is None:
         raise SystemExit(f"docs/results.py does not say what the figures of {name} are: add it to SOURCE")
-    # signoff's status says "on the schematic" wherever a block of the run is undrawn
     return (f"**`signoff run signoff/{name}.toml`**, verdict {verdict}. Figures: {source}.\n\n{table}\n")
 
 

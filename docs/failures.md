@@ -136,7 +136,10 @@ Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell be
 - **Not met: the chain's bandwidth with the core extracted** (`signoff sim signoff/tristage_rx.toml
   ac --corner ss_hot`): 13.09 GHz against 14 (schematic 14.85 GHz), 83.22 dBOhm (schematic 84.53);
   at tt 18.43 GHz (schematic 21.06), 86.98 dBOhm (schematic 87.75). The schematic's margin at ss_hot
-  is smaller than the 16 GHz asked before drawing (first-cut review, FC2). Pending.
+  is smaller than the 16 GHz asked before drawing (first-cut review, FC2). Fix: the schematic's
+  margin (section "Bandwidth before drawing"), XRET at its drawn length (next entry) and a tighter
+  drawing at X (below): 16.09 GHz at ss_hot in the whole run (`signoff run
+  signoff/tristage_rx.toml`, core extracted).
 - **Not met: gain_cell LVS.** XRET is w=8u l=0.39u in the schematic; rppd's shortest length is
   0.5u and the kit's PCell draws 0.5u whatever it is given. Fix needed in cells/gain_cell.sp:
   w=10.26u l=0.5u (the same 12.7 ohm body). The chain figures above simulate the drawn 0.5u (28 %
@@ -148,7 +151,6 @@ Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell be
   netlist keeps the PCell's l and b, while the kit's model adds (2 w / 1.85 + ps) a bend: a bend
   count chosen from the schematic's l simulates 1.7 % low at l = 223 um. The drawing keeps every
   rppd straight (the 273 um ones too), so the extracted l is the schematic's.
-
 - **Cell bandwidth 21.9 GHz at ss_hot against its 25 GHz row** (extracted, `signoff run
   signoff/gain_cell.toml`; schematic 25.4 GHz by `signoff sim signoff/gain_cell.toml gain_cell_load
   --corner ss_hot --schematic`): 7.2 fF of wiring on each X node, 9.5 and 10.4 fF on the outputs,
@@ -182,6 +184,20 @@ Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell be
   extracted): 16.10 GHz / 84.24 dBOhm at ss_hot (was 15.57 / 84.25), 23.50 / 87.97 at tt (was
   22.68 / 87.97), 19.94 / 87.58 at ss_cold, 31.26 / 90.28 at ff_cold (3.88 dB peaking there): the
   14 GHz row is met at all four corners, the 17 GHz stretch row still missed at ss_hot.
+
+- **More neutralisation for the drawn X node** (XCN1/XCN2 19.4 -> about 21 fF, 3.75 um): 23.67
+  GHz at ss_hot, still under 25, and the chain's ff_cold peaking 3.9 -> 5.7 dB (`signoff sim
+  signoff/gain_cell.toml gain_cell_load --corner ss_hot,tt,ff_cold`; `signoff sim
+  signoff/tristage_rx.toml ac --corner ss_hot,ff_cold,tt`, extracted). Not kept: 19.4 fF stays.
+
+## Start-up transient
+- **'timestep too small' in cml_out's sink near 70 ns of the supply ramp** (`signoff sim
+  signoff/tristage_rx.toml startup --corner tt`, and ss_hot, ff_cold; 150 ns runs with the step
+  held to 0.5 or 0.1 ns, gear and trapezoidal, linear and raised-cosine ramps), as vcs reaches
+  about 0.85 V and the sink turns on; ngspice's VBIC limiter reported a NaN thermal node once.
+  Fix, in the bench: the step held to 30 ps over the whole 3 us, gear, self-heating left on in
+  every device; all twelve of those cases then completed, and the row runs about 4 minutes a
+  corner on one thread.
 
 ## Bandwidth before drawing (fourth cut)
 - **Chain 14.64 GHz at ss_hot** (`signoff sim signoff/tristage_rx.toml ac --corner ss_hot`,

@@ -17,10 +17,10 @@ is `signoff run signoff/tristage_rx.toml` (all four corners, as CI runs it).
 | DR5 | loop gain spread against the filter pole | `loop_pm` row: `benches/loop.sp` (Middlebrook, broken at the pair's input) prints pm_deg, t0_db and fc_mhz at dark, 40 uApp and 1 mApp mean | held: whole run, phase margin 72.3 deg worst (ff_cold), 86 deg at ss_hot. The first cut's pair saturated at the 1 mApp mean (T0 -40.8 dB); the linear mean path (R2-1) removed that |
 | DR6 | noise split incomplete (photodiode 20 ohm, follower) | `noise` row; `benches/blocks/tia_noise.sp` lists each device's share | held: whole run, 1.93 uA worst at 100 C (ff_cold process). First-cut TIA shares at tt, 100 C (tia_noise): R_f 0.80, CE device 1.18, photodiode 20 ohm 0.56, follower 0.25 uA |
 | DR7 | the stretch sensitivity did not add up | `sensitivity` stretch row, from the model | not built yet: the model is stage 3 (`signoff/pending`, key `model`) |
-| DR8 | bandwidth thin at ss_hot | `bandwidth` row | held for the binding row on the schematic: 14.6 GHz at ss_hot (whole run) against 14. With the drawn core extracted: 16.10 GHz at ss_hot, met (`signoff sim signoff/tristage_rx.toml ac --corner ss_hot`; 19.9 to 31.3 GHz at the other corners). The plan's 15.5 GHz target at ss_hot and the 17 GHz stretch are not reached (`signoff/pending`, key `stretch_bandwidth_17`) |
-| DR9 | simulation budget | `.ci/run` prints the time of its set-up, of the sign-off run and in all | benches save only their nodes; the phase span is a 16-point scan then 4 halvings an edge; signoff runs the benches in parallel. The whole run took 311 s on 8 cores in CI's last run on a clean clone (`make test` via `.ci/run`) |
-| DR10 | a schematic patch stops catching its fault once the block is drawn | the fault `drawn_unbalanced_pair`: a patch on `layout/core.py` (three return-side lim-pair units drawn on the sink side), `build = "python3 layout/core.py"`, fails `spec:offset` | held by hand: on a patched copy `signoff sim signoff/tristage_rx.toml offset --corner tt --samples 3` gave -12.1 uA (3 sigma) against +-3, missed; tristage_rx's faults check is not run yet. The same patch in `signoff/inj_pair.toml` (fails `lvs`): caught, `signoff run signoff/inj_pair.toml` |
-| DR11 | the layout lives in `build/`, which nothing rebuilt | `make test` runs `make layout` before every `signoff run`; the drawn fault carries `build` | held: on a fresh clone `make layout`, then `signoff run signoff/inj_pair.toml` (PASS) and `signoff run signoff/gain_cell.toml` (OPEN, see `signoff/pending`) |
+| DR8 | bandwidth thin at ss_hot | `bandwidth` row | held: the whole run with the core extracted (`signoff run signoff/tristage_rx.toml`, CI on a clean clone): 16.09 GHz at ss_hot against 14 (23.39 tt, 20.04 ss_cold, 31.14 ff_cold); the schematic 17.02 GHz at ss_hot (`signoff sim signoff/tristage_rx.toml ac --corner ss_hot --schematic`). The plan's 15.5 GHz target at ss_hot is reached; the 17 GHz stretch is not (`signoff/pending`, key `stretch_bandwidth_17`) |
+| DR9 | simulation budget | `.ci/run` prints the time of its set-up, of each configuration's sign-off run and in all | benches save only their nodes; the phase span is a 16-point scan then 4 halvings an edge; signoff runs the benches in parallel. CI on a clean clone, 8 cores, empty HOME: 884 s in all, of which `signoff run signoff/tristage_rx.toml` 807 s (its spec check 619 s, the two faults 187 s), gain_cell 14 s, inj_pair 16 s, crossings about 25 s. The start-up bench takes about 4 minutes a corner on one thread |
+| DR10 | a schematic patch stops catching its fault once the block is drawn | the fault `drawn_unbalanced_pair`: a patch on `layout/core.py` (three return-side lim-pair units drawn on the sink side), `build = "python3 layout/core.py"`, fails `spec:offset` in `signoff/tristage_rx.toml`; the same patch fails `lvs` in `signoff/inj_pair.toml` | held: both faults checks passed in the whole run with the core extracted (`signoff run` of both configurations, CI on a clean clone); by hand on a patched copy `signoff sim signoff/tristage_rx.toml offset --corner tt --samples 3` gave -12.1 uA (3 sigma) against +-3 |
+| DR11 | the layout lives in `build/`, which nothing rebuilt | `make test` runs `make layout` before every `signoff run`; the drawn fault carries `build` | held: CI on a clean clone drew the core, then ran every configuration: inj_pair PASS, crossings PASS, tristage_rx OPEN and gain_cell OPEN (each open item on `signoff/pending`) |
 | DR13 | common centroid asked of single-emitter pairs | `layout/core.py`: the lim pair's 4 + 4 units common-centroid over two rows (ABBA over BAAB); the TAS, PFT and mean pairs (Nx=1) and the TIS pair (Nx=4) mirrored about their axis between dummies with every terminal on gnd | held: LVS drops the dummies (`signoff run signoff/inj_pair.toml`: 26 devices and 7 ports match). The cost is the wiring, not the pairs: DR8 |
 | DR14 | an overload figure from bit errors alone breaks Vce | `benches/vce.py` takes `ipp` (`--at ipp=...`); the overload document names each run | held: overload 1.11 mApp with the core extracted, set by Vce (1.4994 V at ss_hot, 2.625 V, 100 C; 1.5019 V at 1.12 mApp), 0 errors at every corner at 1.11 mApp (`signoff sim signoff/tristage_rx.toml vce --corner tt,ss_hot,ss_cold,ff_cold --at vdd=2.625 --at temp=0,100 --at ipp=1.11e-3`; `prbs --corner tt,ss_hot,ss_cold,ff_cold --at ipp=1.11e-3`) |
 | DR16 | `process` alone does not move the HBTs | `benches/crossings.toml` (five crossings of hbt against res and cap, by hand, outside CI) and the crossings document; the mended case as the row `vce_max_crossing` of `signoff/crossings.toml` (in CI) | run once on the schematic. Mended: vce_max 1.506 -> 1.497 V with fast HBTs and slow rppd and MIM at 2.625 V (node X lower), kept as a row. Open, listed: chain gain 80.2 dBOhm with slow HBTs and fast rppd and MIM (`signoff/pending`, `crossing_gain`); 11.8 to 13.3 dB of peaking with fast HBTs and slow rppd and MIM, 0 errors at 40 uApp (`crossing_peaking`) |
@@ -28,6 +28,6 @@ is `signoff run signoff/tristage_rx.toml` (all four corners, as CI runs it).
 | R2-1 | with 1 mApp data the offset loop settles far from mid-eye (lim averages near zero when sliced mid-eye, while holding ref 0.28 V low took most of the pair's range), and the prbs bench, starting from the DC operating point, can't see it | `benches/blocks/loop_data.py` (`signoff sim signoff/tristage_rx.toml blk_loop_data --corner tt`): holds the loop filter's drive, runs three PRBS7 patterns at 1 mApp, and bisects to the drive that the filter would settle to; reports the slice against the eye centre at gain cell 1 and the errors over the last pattern from that state | held for the first cut (its pair saturated at the 1 mApp mean, T0 -40.8 dB). Fixed at the cause: `inj_pair` now has a linear mean path from a low-passed `out`, so ref follows the mean with no drive from lim, and the lim pair only trims mismatch. Settled state (`signoff sim signoff/tristage_rx.toml blk_loop_data --corner tt,ss_hot`, final cells): the slice sits 1.6 % of the eye (7.5 mV of 479 mV) off centre at tt and 2.0 % (10.3 mV of 508 mV) at ss_hot, with 0 errors over the last 127 bits at both; the first cut of the mean path, before the Schottky clamp, gave 5.7 % and 11.3 %. The bisection holds the drive over three patterns while the filter's time constant is microseconds, so the settled figure is indicative (mean lim still moved about 0.3 mV a pattern). The `prbs_1m` row bench itself still starts from the DC operating point (`signoff/pending`, key `prbs_1m_settled`) |
 | FC1 | the bench clock and vref were ideal voltage sources | `benches/clock.inc` and `benches/chain_held.inc` (every chain bench's clock: prbs, power, phase, vce, loop_data through `rxbench.py`; ac, noise, offset, loop held): each side a clock buffer's output behind 50 ohm with 15 fF of wire, 10 ps edges; `benches/vref.inc`: vref behind 5 kohm, an unbuffered bandgap core's order of output resistance (the mirror draws only a base current from it, about 0.1 uA) | mended. `signoff sim signoff/tristage_rx.toml BENCH --corner tt`, schematic, before -> after: prbs at 40 uApp 0 -> 0 errors, eye at d 577.5 -> 561.8 mV, 39 -> 39 ps, output margin 305.7 -> 305.9 mV; prbs at 1 mApp 0 -> 0 errors, eye at d 572.0 -> 554.6 mV, 39 -> 39 ps, margin 304.2 -> 303.9 mV; ac 87.754 -> 87.769 dBOhm, 21.06 -> 20.90 GHz (20.98 GHz with the clock's 50 ohm alone), peaking 2.19 -> 2.17 dB; loop pm_deg 79.97 / 79.62 / 78.39 -> 79.98 / 79.63 / 78.39 deg at dark / 40 uApp / 1 mApp mean, t0_db and fc_mhz unchanged to 0.01 dB and 1 kHz. Also noise 1.833 -> 1.831 uA (tt, 100 C), power 151.53 -> 151.49 mW, offset (nominal, no mismatch sample) -0.009 -> -0.009 uA. After only: phase span 343.1 deg at tt (337.5 in the whole run before), vce_max 1.4873 V at ss_hot, 2.625 V, 100 C (1.487 before). Block benches (`benches/blocks/retimer_*`) keep their own ideal clock |
 | FC2 | thin margins at ss_hot before extraction | `ac` row at every corner with the core extracted; `signoff sim signoff/tristage_rx.toml ac --corner C --schematic` for the schematic | held: schematic 17.02 GHz at ss_hot (84.24 dBOhm) after offset_lpf's resistor body was kept off `lim` by a 10 kohm head and the neutralisation set to 19.4 fF (failures list, "Bandwidth before drawing"); with the core extracted 16.10 GHz at ss_hot (`signoff sim signoff/tristage_rx.toml ac --corner ss_hot`), so the 16 GHz asked on the schematic is reached, and the 17 GHz stretch is not (`signoff/pending`, `stretch_bandwidth_17`) |
-| FC3 | no phase-margin row for the TIA, the gain cells' TIS-PFT loop and the bias mirror; no start-up | rows `tia_pm`, `cell_pm`, `bias_pm` (`benches/fbloop.py`: Middlebrook's two injections at a break placed by nets, the chain around it, dark and 1 mApp mean) and `startup` (`benches/startup.py`); planted fault `miller_tenth` (the mirror's Miller capacitor a tenth of its size) fails `bias_pm` | met at the four corners (`signoff sim signoff/tristage_rx.toml BENCH --corner C`, schematic). tia_pm: 55.6 (tt), 50.6 (ss_hot), 57.5 (ss_cold), 58.7 (ff_cold) deg, each the main loop at the 1 mApp mean with the clamp conducting (crossover 15 to 24 GHz); at dark 60.8 to 65.8 deg; the dummy's loop 68.7 to 80.8 deg. cell_pm: the TIS-PFT loop's \|T\| stays below 0 dB at every frequency in both cells at every corner (largest -1.1 dB, cell 1 at ff_cold, 18.8 GHz, phase -55 deg there; -4.1 dB tt, -7.2 dB ss_hot), so no crossover exists and the bench prints 180 deg. bias_pm: 86.1 (tt), 73.5 (ss_hot, loop 2), 80.9 (ss_cold, loop 2), 83.6 (ff_cold, loop 1) deg. startup: settle_mv 0.005 mV or less at every corner (3 us). With `miller_tenth` applied by hand to a copy: bias_pm 31.9 deg (tt), 34.4 deg (ff_cold), loop 2's crossover 0.17 -> 1.05 GHz at tt |
+| FC3 | no phase-margin row for the TIA, the gain cells' TIS-PFT loop and the bias mirror; no start-up | rows `tia_pm`, `cell_pm`, `bias_pm` (`benches/fbloop.py`: Middlebrook's two injections at a break placed by nets, the chain around it, dark and 1 mApp mean) and `startup` (`benches/startup.py`); planted fault `miller_tenth` (the mirror's Miller capacitor a tenth of its size) fails `bias_pm` | met at the four corners, the whole run with the core extracted (`signoff run signoff/tristage_rx.toml`, CI on a clean clone): tia_pm 54.9 (tt), 49.8 (ss_hot), 56.8 (ss_cold), 58.2 (ff_cold) deg, each the main loop at the 1 mApp mean with the clamp conducting; cell_pm: the TIS-PFT loop's \|T\| stays below 0 dB at every frequency in both cells at every corner (largest -1.06 dB, cell 1 at the 1 mApp mean, ff_cold), so no crossover exists and the bench prints 180 deg; bias_pm 86.1 (tt), 73.4 (ss_hot, loop 2), 80.8 (ss_cold), 83.6 (ff_cold) deg; startup settle_mv 0.0049 mV at most (3 us). The faults check passed with `miller_tenth` (same run); by hand on a patched copy: bias_pm 31.9 deg (tt), 34.4 deg (ff_cold), schematic |
 | FC4 | prbs_1m starts from the DC operating point; the loop settled under data was seen at tt and ss_hot only | `signoff sim signoff/tristage_rx.toml blk_loop_data --corner C`, one corner at a time | measured at the four corners (schematic, with the FC1 clock and vref): slice -1.56 % of the eye (7.5 of 479 mV) at tt, +2.29 % (11.7 of 508 mV) ss_hot, -0.90 % (4.6 of 513 mV) ss_cold, -4.40 % (19.5 of 443 mV) ff_cold; 0 errors over the last 127 bits at each; 699, 884, 656 and 610 s a corner on one thread. Not a row: the four corners take about 47 CPU-minutes, a single corner longer than the whole run takes now (`signoff/pending`, key `prbs_1m_settled`) |
-| FC5 | project files named an issue and a helper; block benches list every device line by line; cells carry their history | `git grep` for the words, by hand | the words mended (`cells/inj_pair.sp`, `benches/blocks/loop_data.py`, `benches/blocks/retimer_dc.sp`, `docs/failures.md`, `docs/review.md`); the listings and the cells' history comments are the house-style pass of the last stage, not done yet (`signoff/pending`, key `house_style`) |
+| FC5 | project files spoke of things outside the project; block benches list every device line by line; cells carry their history | `git grep` for the words, by hand | the words mended (`cells/inj_pair.sp`, `benches/blocks/loop_data.py`, `benches/blocks/retimer_dc.sp`, `docs/failures.md`, `docs/review.md`); the listings and the cells' history comments are the house-style pass of the last stage, not done yet (`signoff/pending`, key `house_style`) |
