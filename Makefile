@@ -11,7 +11,7 @@ CONFIG := signoff/tristage_rx.toml
 
 .PHONY: retime layout pictures test signoff pending pytest tables stim
 
-retime:
+retime: layout
 	signoff sim $(CONFIG) prbs --corner tt --at ipp=100e-6
 
 layout:

@@ -47,7 +47,7 @@ XRB2 xb gnd gnd rppd w=1e-6 l=10.4e-6 ; X bleed, matched to XRB1
 XRF1 fa xa gnd rppd w=2e-6 l=9.07e-6 ; R_F 1.2 kohm: transimpedance of the TIS stage; carries 0.7 mA DC (I_F R_F = Vbe, DR1); gain ~ gm(TAS) R_F
 XRF2 fb xb gnd rppd w=2e-6 l=9.07e-6 ; R_F, matched to XRF1
 * --- TIS (transimpedance) pair: bases at X, collectors are the outputs
-XQ3 op xa t2 gnd npn13G2 Nx=4 ; TIS, 3.25 mA (0.81 mA/emitter, fT ~290 GHz from the table): more current than the 2.1 mA of the resistor tail speeds the heavily loaded cell-2 output (offset_lpf input ~77 fF + data_buf ~24 fF at ss_hot)
+XQ3 op xa t2 gnd npn13G2 Nx=4 ; TIS, 3.25 mA (0.81 mA/emitter, fT ~290 GHz from the table): more current than the 2.1 mA of the resistor tail speeds the cell-2 output, loaded by data_buf (~24 fF at ss_hot), the lim wires and offset_lpf's head
 XQ4 on xb t2 gnd npn13G2 Nx=4 ; TIS, matched unit instance of XQ3
 XQT t2 vcs et gnd npn13G2 Nx=10 ; TIS tail sink from vcs (bias contract, 14 units of 0.5 mA): nominally 7 mA, 6.5 mA measured at tt, 5.8 at ss_hot; independent of vdd, so the output swing is no larger at 2.625 V than at 2.375 V (the 208 ohm tail gave +32 % at 2.625 V, which set the TIS Vbc limit). t2 = X - Vbe >= 0.74 V (ss_cold) vs vcs 1.08 V: Vbc <= 0.34 V
 XRET et gnd gnd rppd w=9.33e-6 l=0.5e-6 ; ~21.4 ohm = 300 ohm x 0.5 mA / 7.0 mA: 7 mA from the vcs contract; l at the rppd minimum (0.5 um), w sets the value with the contacts

@@ -144,7 +144,7 @@ latch input):
     make retime
 
 The tests (what `.ci/run` calls): the drawn core (`make layout`), the whole sign-off run over
-every row and corner and the two drawn blocks' own runs, the open list, and the project's own
+every row and corner, the drawn blocks' own runs and the kept process-crossing row (every configuration in `signoff/`), the open list, and the project's own
 pytest cases:
 
     make test
