@@ -121,7 +121,8 @@ def deck(bench, env):
 
 def margins(f, t):
     """(largest |T| in dB, its frequency, [(crossover Hz, margin deg)], gain margin dB or None) of a
-    loop gain T(f); SystemExit when T is not negative feedback where it is largest."""
+    loop gain T(f); SystemExit when T is not negative feedback where it is largest, or when |T|
+    stays above 0 dB to the sweep's end (no crossover, yet not a loop below unity gain)."""
     mag = np.abs(t)
     if not np.all(np.isfinite(t)) or len(t) < 100:
         raise SystemExit("loop gain has non-finite points or too few")
@@ -137,6 +138,9 @@ def margins(f, t):
         a = db[n] / (db[n] - db[n + 1])
         lf = np.log10(f[n]) + a * (np.log10(f[n + 1]) - np.log10(f[n]))
         out.append((10 ** lf, 180 + np.degrees(ph[n] + a * (ph[n + 1] - ph[n]))))
+    if not out and db[top] >= 0:
+        raise SystemExit(f"|T| is above 0 dB and never falls through it in the sweep ({f[0]:.3g} to {f[-1]:.3g} Hz): "
+                         "no crossover to take a margin from")
     gm = None
     below = np.nonzero((ph[:-1] > -np.pi) & (ph[1:] <= -np.pi))[0]
     if len(below):

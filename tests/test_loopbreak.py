@@ -129,3 +129,10 @@ def test_no_crossover_and_positive_feedback():
     assert cross == [] and tmax == pytest.approx(-6.02, abs=0.01) and gm > 6
     with pytest.raises(SystemExit, match="not negative feedback"):
         fbloop.margins(f, -t)
+
+
+def test_loop_gain_above_unity_over_the_whole_sweep_fails():
+    # |T| from 40 dB down to only about 20 dB at 1 THz: no crossover, and no margin of 180 deg either
+    f, t = one_pole_loop(100, [1e11])
+    with pytest.raises(SystemExit, match="never falls through"):
+        fbloop.margins(f, t)
