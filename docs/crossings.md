@@ -6,7 +6,10 @@ sections (design review DR16). The crossings below move them apart. They run onc
 outside CI, from `benches/crossings.toml`: the same cells and benches as
 `signoff/tristage_rx.toml`, these corners, and no rows (each figure is read here against the
 locked limit). Every figure is schematic (ngspice on the kit's models, the chain all
-transistors, estimated wire loads between blocks), from the cells as committed with this page.
+transistors, estimated wire loads between blocks), from the cells as they stood then (the gain cell's TIS tail resistor XRET still
+at l = 0.39 um), run before the benches' clock and vref got their source impedances (design review FC1) and before
+the core was drawn; the kept row `vce_max_crossing` runs in CI on the present benches with the
+core extracted.
 
 | crossing | process | hbt | res, cap | vdd (V) | temp (C) | vref (V) | what it stresses |
 |---|---|---|---|---|---|---|---|
@@ -62,6 +65,9 @@ resistor ratio (more TIS-PFT loop gain, with the limiting X swing clamped rather
 by a low X impedance) and a neutralisation that follows Cbc.
 
 ## Tables
+
+The tables below are generated: printed by `python3 docs/crossings.py` from the logs of the
+runs above, and not edited by hand.
 
 **blk_bias_mirror_dc**
 
