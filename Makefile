@@ -5,11 +5,12 @@
 #   make test     the layout, the sign-off run of every configuration in signoff/, the open list, the own tests
 #   make tables   regenerate the npn13G2 fT and gm/IC tables (needs matplotlib)
 #   make stim     regenerate the PRBS7 stimulus
+#   make datasheet  docs/datasheet.md's table and plots from the last whole run in build/signoff (needs matplotlib)
 
 PYTHON ?= python3
 CONFIG := signoff/tristage_rx.toml
 
-.PHONY: retime layout pictures test signoff pending pytest tables stim
+.PHONY: retime layout pictures test signoff pending pytest tables stim datasheet
 
 retime: layout
 	signoff sim $(CONFIG) prbs --corner tt --at ipp=100e-6
@@ -41,3 +42,6 @@ tables:
 
 stim:
 	$(PYTHON) benches/rxbench.py stim
+
+datasheet:
+	$(PYTHON) docs/datasheet.py build/signoff

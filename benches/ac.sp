@@ -12,6 +12,7 @@ save v(xdut.xopen.limp) v(xdut.xopen.limn)
 ac dec 40 1e8 100e9
 let zt = abs(v(xdut.xopen.limp) - v(xdut.xopen.limn))
 let zdb = db(zt)
+wrdata zt_curve.txt zt                            ; |Z_T(f)| (ohm) for the datasheet's plot
 meas ac zt_dbohm find zdb at=1e9
 let lim3 = zt_dbohm - 3
 meas ac f3db_hz when zdb=lim3 fall=1 from=1e9

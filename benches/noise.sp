@@ -12,6 +12,7 @@ ac lin 1 1e9 1e9
 let zt1g = abs(v(xdut.xopen.limp) - v(xdut.xopen.limn))
 set zts = "$&zt1g"
 noise v(xdut.xopen.limp, xdut.xopen.limn) Vctl dec 30 1 18.75e9
+wrdata noise_curve.txt noise1.inoise_spectrum noise1.onoise_spectrum   ; input- and output-referred density for the datasheet's plot
 setplot noise2
 let vn_v = onoise_total                           ; ngspice integrates and takes the root: V rms
 let irms_ua = vn_v / $zts * 1e6

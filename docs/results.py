@@ -33,13 +33,34 @@ def configs():
     return sorted(names, key=lambda n: (n != "tristage_rx", n))
 
 
+def read_run(run):
+    """(report, table) of one configuration's whole run in folder run: report.json, which must
+    hold a verdict, and the text of spec/table.md. Also read by docs/datasheet.py."""
+    for part in ("report.json", "spec/table.md"):
+        if not (run / part).is_file():
+            raise SystemExit(f"{run}/{part} is missing: not the folder of a whole `signoff run`")
+    report = json.loads((run / "report.json").read_text())
+    if not report.get("verdict"):
+        raise SystemExit(f"{run}/report.json has no verdict")
+    return report, (run / "spec/table.md").read_text().strip()
+
+
+def table_rows(table):
+    """The rows of a spec/table.md as dicts keyed by its header (Row, Limit, Worst, ...)."""
+    lines = [line.strip().strip("|").split("|") for line in table.splitlines() if line.startswith("|")]
+    if len(lines) < 3 or not set(lines[1][0].strip()) <= set("-: "):
+        raise SystemExit("spec/table.md is not a table with a header")
+    head = [h.strip() for h in lines[0]]
+    rows = [dict(zip(head, (c.strip() for c in cells))) for cells in lines[2:]]
+    if any(len(cells) != len(head) for cells in lines[2:]):
+        raise SystemExit("spec/table.md has a row that does not match its header")
+    return rows
+
+
 def section(build, name):
     run = build / name
-    table = (run / "spec/table.md").read_text().strip()
-    report = json.loads((run / "report.json").read_text())
-    verdict = report.get("verdict")
-    if not verdict:
-        raise SystemExit(f"{run}/report.json has no verdict")
+    report, table = read_run(run)
+    verdict = report["verdict"]
     source = SOURCE.get(name)
     if source is None:
         raise SystemExit(f"docs/results.py does not say what the figures of {name} are: add it to SOURCE")

@@ -149,6 +149,13 @@ pytest cases:
 
     make test
 
+The datasheet (`docs/datasheet.md`): its table of electrical characteristics, clock-phase note and
+open items from the last whole run in `build/signoff`, and its plots (matplotlib), made by hand
+after a whole run, not in CI (`python3 docs/datasheet.py --plots BUILD` makes the plots alone from
+`signoff sim` runs):
+
+    make datasheet
+
 ## Tools this project needs
 
 - `signoff`, the project's sign-off tool (on the machine's PATH; it judges, it builds nothing).
@@ -156,7 +163,7 @@ pytest cases:
   everything that failed is on the pending list; it is not a sign-off.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`).
 - Python 3 with numpy, pytest and gdstk (`.ci/run` installs them); matplotlib only to regenerate
-  the tables' plot.
+  the tables' plot and the datasheet's plots (`make datasheet`, by hand).
 - KLayout (`klayout -zz`) for the kit's PCells, the DRC deck and the layout pictures.
 
 ## Where things are
@@ -170,5 +177,5 @@ pytest cases:
 | `signoff/` | the configuration, the locked limits (a copy), the drawn blocks' own configurations (`gain_cell.toml`, `inj_pair.toml`), the kept process-crossing row (`crossings.toml`) and the pending list |
 | `layout/` | `core.py` (the drawn core), `kit_pcells.py` (the kit's PCells through KLayout), `render.py` (the pictures in `docs/img/`) |
 | `tables/` | npn13G2 fT and gm/IC tables and their generator |
-| `docs/` | design-review table (`review.md`), design failures (`failures.md`), the process crossings (`crossings.md`, its generator `crossings.py`), overload (`overload.md`), records of attempts at a missed row (`attempts/`), the layout pictures (`img/`), this table's generator (`results.py`) |
+| `docs/` | the datasheet (`datasheet.md`, its generator `datasheet.py` and its inputs `datasheet.toml`), design-review table (`review.md`), design failures (`failures.md`), the process crossings (`crossings.md`, its generator `crossings.py`), overload (`overload.md`), records of attempts at a missed row (`attempts/`), the layout pictures (`img/`), this table's generator (`results.py`) |
 | `tests/` | pytest cases of the benches' own parts |
