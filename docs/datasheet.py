@@ -199,6 +199,20 @@ def run_text(entries, extra=""):
     return f"whole run, {span}" + (f", {at}" if at else "") + extra
 
 
+def low_cutoff(path):
+    """The highest frequency below 1 GHz where |Z_T| is 3 dB under |Z_T(1 GHz)|, from a noise curve
+    (f, input-referred density, f, output density: their ratio is |Z_T(f)|)."""
+    a = read_columns(path, 4)
+    f, z = a[:, 0], a[:, 3] / a[:, 1]
+    ref = np.interp(1e9, f, z)
+    below = np.nonzero((f < 1e9) & (z < ref / np.sqrt(2)))[0]
+    if not len(below) or below[-1] + 1 >= len(f):
+        raise Missing(f"{path}: |Z_T| never falls 3 dB below its 1 GHz value under 1 GHz")
+    k = below[-1]
+    x = np.interp(np.log(ref / np.sqrt(2)), np.log(z[k:k + 2]), np.log(f[k:k + 2]))
+    return float(np.exp(x))
+
+
 class Table:
     def __init__(self, build):
         self.build = build
@@ -219,6 +233,8 @@ class Table:
         return row["Limit"] + (" (stretch)" if spec.get("stretch") else ""), row
 
     def add(self, figure, unit, cells, limit, label, run):
+        if any("|" in str(x) for x in (figure, unit, *cells, limit, label, run)):
+            raise SystemExit(f"a cell of the row '{figure}' holds '|', which breaks the table")
         self.lines.append(f"| {figure} | {unit} | {' | '.join(cells)} | {limit} | {label} | {run} |")
 
     def row(self, figure, name, extra_limit=""):
@@ -331,6 +347,10 @@ def characteristics(build):
     t.row("3-dB bandwidth", "bandwidth", "; " + t.limit("bandwidth_17")[0])
     t.logged("Peaking above the 1 GHz level", "dB", "ac", "peaking_db", max)
     t.row("Input noise current, 0 to 18.75 GHz, over the 1 GHz transimpedance, at 100 C", "noise")
+    found = find(build, "noise", "noise_curve.txt", CORNERS, {"temp": "100"})
+    t.add("Low-frequency 3-dB cutoff of the signal path (the offset loop), dark, 100 C", "MHz",
+          list(extremes({c: low_cutoff(folder / "noise_curve.txt") / 1e6 for c, (folder, _) in found.items()})),
+          "—", label(found["tt"][1]), "Z_T(f) as the ratio of output to input-referred noise density, " + made_by(found, "noise"))
     t.row("Input-referred offset, loop closed, mean - 3 sigma .. mean + 3 sigma", "offset")
     t.row("Errors in 127 PRBS7 bits at 40 uApp", "prbs_40u")
     t.logged("Inner eye height at the latch input d, 40 uApp", "mV", "prbs", "eye_d_mv", min, {"ipp": "4e-05"})
@@ -344,12 +364,15 @@ def characteristics(build):
     t.row("Clock-phase span with 0 errors at 100 uApp", "phase_span")
     t.row("Power at 2.5 V, 27 C, clock and 100 uApp data", "power")
     t.logged("Supply current at 2.5 V, 27 C", "mA", "power", "idd_ma", max, {"vdd": "2.5", "temp": "27"})
-    t.add("Power by block", "mW", ["not measured", "not measured", "not measured"], "—", "—",
-          "the power bench prints the whole channel's supply only")
+    t.add("Power by block", "mW", ["not measured"] * 3, "—", "—",
+          "not measured: the power bench sees the channel's one supply pin; a block's own supply current "
+          "needs the netlist walked (a command bench), not built")
     t.row("Largest collector-emitter voltage of any npn13G2, 2.625 V, 0 and 100 C, 1 mApp", "vce_max")
     t.logged("Largest base-collector voltage of any npn13G2, 2.625 V, 0 and 100 C, 1 mApp", "V", "vce",
              "vbc_max_v", max, {"vdd": "2.625"}, "level plan: at most 0.4 (no row)")
     t.row("Offset loop phase margin, worst of dark, 40 uApp and 1 mApp mean", "loop_pm")
+    t.logged("Offset loop crossover, largest of dark, 40 uApp and 1 mApp mean", "MHz", "loop", "fc_mhz", max,
+             limit="architecture: at most 2 (no row)")
     t.row("TIA shunt-feedback loop phase margin, worst of dark and 1 mApp mean", "tia_pm")
     t.row("Gain cell TIS-PFT loop phase margin (180: no crossover)", "cell_pm")
     t.row("Bias mirror loops phase margin", "bias_pm")
@@ -578,11 +601,13 @@ def phase_text(build):
     low, high = float(m[1]), float(m[2])
     span = log_figure(folder, "span_deg")[-1]
     centre = (low + high) / 2
+    bench = rxbench.centre_phase()
+    inside = min(high - bench, bench - low)
     return (f"At 100 uApp and tt the channel makes zero errors in 127 PRBS7 bits from {low:.1f} to {high:.1f} deg "
             f"of clock phase, a span of {span:.1f} deg (the whole run's `phase` bench, {label(run)}: a 16-step scan "
-            f"of the period, each edge then bisected to 1.4 deg). Centre the clock at about {centre:.0f} deg, "
-            f"{abs(centre - rxbench.centre_phase()):.0f} deg from the {rxbench.centre_phase():g} deg at which every "
-            f"other bench runs; the failing window is the {360 - span:.1f} deg from {high:.1f} to {low + 360:.1f} deg.\n")
+            f"of the period, each edge then bisected to 1.4 deg). Centre the clock at about {centre:.0f} deg; the "
+            f"other benches run it at {bench:g} deg, {inside:.0f} deg inside the nearer edge. The failing window is "
+            f"the {360 - span:.1f} deg from {high:.1f} to {low + 360:.1f} deg.\n")
 
 
 # ---- the open items --------------------------------------------------------------------------------
@@ -597,7 +622,7 @@ def open_items(stamp):
     if lack:
         raise Missing(f"signoff/pending lists {', '.join(lack)}, which docs/datasheet.toml [open] has no sentence for")
     body = "\n".join(f"- `{k}`: {sentences[k]}" for k in keys)
-    return (f"The open list (`signoff/pending`) as it stood when the table's run was read ({stamp}), one "
+    return (f"The open list (`signoff/pending`) when this datasheet was generated from the run of {stamp}, one "
             f"sentence an item; the list itself has each item's figures and runs.\n\n{body}\n")
 
 
@@ -633,6 +658,10 @@ def main():
     for item, caption in model:
         if item is None:
             print(caption)
+    for stale in ("ds_model_eye.png", "ds_model_ber.png"):
+        if stale not in {m[0][0] for m in model if m[0] is not None} and (IMG / stale).exists():
+            (IMG / stale).unlink()
+            print(f"removed docs/img/{stale}: the model's run in {build} does not make it")
     DOC.write_text(text)
     print(f"docs/datasheet.md {'plots' if only_plots else 'table, plots, clock phase and open items'} from {build}")
 
