@@ -394,6 +394,7 @@ def characteristics(build):
             f"{t.report['verdict']}, report of {stamp}). Min and max are over the four corners (tt 2.5 V 27 C, "
             "ss_hot 2.375 V 100 C, ss_cold 2.375 V 0 C, ff_cold 2.625 V 0 C) and every condition the row names, "
             "the corner of each in brackets; typ is the tt corner's figure (the worst of its conditions). "
+            "Run: \"whole run\" is that run; a command names any other. "
             "Extracted core: gain_cell and inj_pair simulated from their extracted netlists (Magic, wiring "
             "capacitance), every other block from its schematic, estimated wire loads between blocks.\n\n"
             "| Figure | Unit | Min | Typ (tt) | Max | Limit | Label | Run |\n|---|---|---|---|---|---|---|---|\n")
