@@ -17,9 +17,9 @@ CORNERS = ["xa_fast_hot", "xb_hbtw_rcb_2375", "xb_hbtw_rcb_2625", "xc_hbtb_rcw_2
 # bench: [(column, figure name or regular expression over names, 'max' or 'min' or 'one')]
 PICK = {
     "blk_bias_mirror_dc": [("i_u_err_pct", "i_u_err_pct", "one"), ("vcs_v", "vcs_v", "one"),
-                           ("largest Vce", r"vce_bm_\w+", "max"), ("largest Vbc", r"vbc_bm_\w+", "max")],
+                           ("largest Vce", "vce_max_v", "one"), ("largest Vbc", "vbc_max_v", "one")],
     "blk_tia_dc": [("idd_ma", "idd_ma", "one"), ("ref_minus_out_mv", "ref_minus_out_mv", "one"),
-                   ("largest Vce", r"vce_q\w+", "max"), ("largest Vbc", r"vbc_q\w+", "max")],
+                   ("largest Vce", "vce_max_v", "one"), ("largest Vbc", "vbc_max_v", "one")],
     "blk_tia_ac": [("zt_dbohm", "zt_dbohm", "one"), ("f3db_ghz", "f3db_ghz", "one"), ("peaking_db", "peaking_db", "one")],
     "blk_tia_step": [("out_swing_v", "out_swing_v", "one"), ("vce_max_v", "vce_max_v", "one"), ("vbc_max_v", "vbc_max_v", "one")],
     "blk_tia_noise": [("irms_ua", "irms_ua", "one"), ("zt_1g_ohm", "zt_1g_ohm", "one")],

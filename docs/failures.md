@@ -239,6 +239,12 @@ Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell be
 - **The retimer block bench read data_buf's input pair from the output to the tail** (1.52 V at
   ff_cold, `blk_retimer_tran`), a bench fault left from before the cascode. Fix: each device of
   the cascoded pair judged across its own terminals (1.29 V at ff_cold).
+- **blk_retimer_dc kept the same bench fault** (`signoff sim signoff/tristage_rx.toml blk_retimer_dc
+  --corner tt`, schematic): vce_max_v 1.367 V was data_buf's input device and cascode read together
+  (output to tail), and vbc_max_v 0.301 V left out the two cascodes. Cause: each device was written
+  out by hand, so the list went stale when the cell changed. Fix: one bench walks the netlist
+  (benches/blocks/levels.py, for all five listing benches): 1.212 V (bias_mirror's Q2) and 0.353 V
+  (data_buf's cascode XQCP) at tt, same run; every other device within 0.2 mV of the old list.
 
 ## Departures from the architecture's plan (each stated beside its devices too)
 - Gain cell node X at vdd - 0.78 V (tt), not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C).
