@@ -1,4 +1,5 @@
-* gain_cell: Cherry-Hooper limiting gain cell with parallel feedback transistors (PFT).
+* gain_cell: Cherry-Hooper limiting cell with PFT
+* A limiting gain cell: TAS pair into node X, TIS pair with parallel feedback transistors (PFT).
 * Used twice: cell 1 (ip = TIA out, in = ref, input CM 2 Vbe .. 2 Vbe - 0.28 V) -> g1,
 * cell 2 (ip/in = g1, input CM vdd - 0.75 V) -> lim.
 *
@@ -10,33 +11,32 @@
 * (6.5 mA vcs tail x 53.5 ohm load: vref / R_set x R_L, so it tracks the rppd corner);
 * TIS tail t2 = X - Vbe (0.75 V at 2.375 V / 0 C); PFT emitters fa/fb = out - Vbe;
 * I_F R_F = X - (out - Vbe) = Vbe (DC in R_F, DR1), Vce(TIS) = Vbe at balance.
-* X sits about 0.12 V above the plan's vdd - 0.9 V: with X at vdd - 0.9 V the cell-1 TAS has
-* Vbc = 2 Vbe(0 C) - (2.375 - 0.9) = 0.385 V at balance (1.86 V base), no room for the X swing
-* in limiting; at vdd - 0.78 V the worst TAS/TIS Vbc stays below 0.4 V (gain_cell_dc; the chain's vce bench).
+* X sits about 0.12 V above the plan's vdd - 0.9 V (a departure): there the cell-1 TAS Vbc is
+* 2 Vbe(0 C) - (2.375 - 0.9) = 0.385 V at balance, no room for the X swing in limiting; at
+* vdd - 0.78 V the worst TAS/TIS Vbc stays below 0.4 V (blk_gain_cell_dc; the chain's vce bench).
 *
 * Tails. TAS: a Widlar (Vbe-difference) sink, current proportional to VT / R_E, so gm(TAS) x R_F
-* holds over temperature and the rppd corner (resistor tails lost ~3 dB a cell at ss_hot: less
-* current and a larger VT); its base sits at a low-density Vbe, so it works with t1 down to ~0.5 V
+* holds over temperature and the rppd corner; its base sits at a low-density Vbe, so it works with t1 down to ~0.5 V
 * (cell 1, 1 mApp, 100 C) where a vcs sink saturates. TIS: a vcs sink (t2 = X - Vbe >= 0.74 V at
 * 2.375 V 0 C; vcs - 0.4 V = 0.68 V): vdd-independent, so the limiting swing does not grow at
 * 2.625 V. PFT sinks stay resistors (fa = out - Vbe, 0.55 V low at 2.375 V 0 C).
-* Supply current: ~11.3 mA at tt (chain power 134 -> 148 mW for the two cells).
+* Supply current: ~11.3 mA at tt.
 * Chain (ac bench, schematic): 88.0 dBOhm / 25.3 GHz tt, 84.3 / 17.0 ss_hot, 87.6 / 21.3 ss_cold,
 * 90.2 / 34.0 GHz ff_cold (3.7 dB peaking there).
 .subckt gain_cell ip in op on vcs vdd gnd
 * --- TAS (transadmittance) pair: collectors are the X nodes
-XQ1 xa ip t1 gnd npn13G2 Nx=1 ; TAS, 0.62 mA (PTAT tail): Nx=1 has half the Cbc/Ccs of Nx=2 at X and fT 257 GHz at 0.5 mA from the table (Nx=2 at 0.78 mA gave 27 GHz cells)
+XQ1 xa ip t1 gnd npn13G2 Nx=1 ; TAS, 0.62 mA (PTAT tail): Nx=1 has half the Cbc/Ccs of Nx=2 at X, fT 257 GHz at 0.5 mA (table)
 XQ2 xb in t1 gnd npn13G2 Nx=1 ; TAS, matched unit instance of XQ1
 XRR vdd nr gnd rppd w=1e-6 l=8.96e-6 ; 2.37 kohm: 0.68 mA (tt) into the reference diode XQR; from vdd, but the Widlar sink takes only its log (+-6 % over 2.375..2.625 V)
 XQR nr nr gnd gnd npn13G2 Nx=1 ; reference diode of the PTAT TAS sink: Nx=1 at 0.69 mA against XQS Nx=4 at 1.32 mA (tt), a 1:2.1 density ratio; with the diode's own
 *   series drop the Widlar difference is 31 mV at tt (measured on R_E), 31.4 mV at ss_hot
-XQS t1 nr es gnd npn13G2 Nx=4 ; PTAT TAS tail (Widlar): I = dVbe / R_E, 1.32 mA at tt, 1.27 at ss_hot, 1.13 ss_cold, 1.42 ff_cold (Nx=8: 1.25 / 1.26 / 1.08 / 1.30):
-*   Nx=4 (was 8) halves the Ccs + Cbc at t1 that cell-1's TAS must charge when out rises 0.35 V in ~30 ps (1 mApp); with XCNR the xb dip under the edge
-*   falls 0.115 -> 0.03 V: cell-1 TAS Vbc 0.438 -> 0.360 V at 2.375 V 0 C; base at Vbe(low density), so Vbc <= 0.33 V when t1 falls to 0.49 V (1 mApp, 100 C)
-XRE es gnd gnd rppd w=12e-6 l=0.80e-6 ; R_E 23.2 ohm (measured; 24.8 ss_hot, 21.5 ff_cold): with Nx=4 the ss_hot tail stays at the Nx=8 value (1.27 vs 1.26 mA;
-*   1.23 mA at 24.5 ohm cost 0.18 dB of chain gain at ss_hot); w=12u keeps the contacts a ~25 % share; the same rppd as R_F, so gm(TAS) x R_F is a resistor ratio
-XCNR nr gnd cap_cmim w=25.8e-6 l=25.8e-6 ; 1 pF: holds the Widlar base; without it t1's edge lifted nr 15 mV through XQS Cbc and the tail surged ~0.3 mA under cell-1's
-*   rising out edge, pulling xb down (cell-1 TAS Vbc 0.392 -> 0.355 V at 2.375 V 0 C with it); also filters vdd out of the tail (67 MHz with XRR)
+XQS t1 nr es gnd npn13G2 Nx=4 ; PTAT TAS tail (Widlar): I = dVbe / R_E, 1.32 mA at tt, 1.27 ss_hot, 1.13 ss_cold, 1.42 ff_cold; Nx=4 keeps
+*   t1's Ccs + Cbc small for cell 1's 0.35 V out edge in ~30 ps (1 mApp): TAS Vbc 0.360 V at 2.375 V 0 C; base at Vbe(low density),
+*   so Vbc <= 0.33 V when t1 falls to 0.49 V (1 mApp, 100 C)
+XRE es gnd gnd rppd w=12e-6 l=0.80e-6 ; R_E 23.2 ohm (measured; 24.8 ss_hot, 21.5 ff_cold): 1.27 mA tail at ss_hot; w=12u keeps the contacts a ~25 % share;
+*   the same rppd as R_F, so gm(TAS) x R_F is a resistor ratio
+XCNR nr gnd cap_cmim w=25.8e-6 l=25.8e-6 ; 1 pF: holds the Widlar base against t1's edge (through XQS Cbc), so the tail does not surge under cell 1's
+*   rising out edge and pull xb down; also filters vdd out of the tail (67 MHz with XRR)
 * --- X nodes: load, bleed, R_F
 XRX1 vdd xa gnd rppd w=2e-6 l=2.83e-6 ; X load ~400 ohm: with the 2.7 kohm bleed, X at vdd - 0.8 V and a low X impedance, so the limiting X swing (TAS off, TIS feedback spent) stays
 *   small; its drop sets X between the TAS Vce (X high) and TAS Vbc (X low): cell-1 TAS Vce 1.471 V, cell-2 TAS Vbc 0.393 V at ss_hot 2.625 V 100 C (vce bench)
@@ -47,16 +47,20 @@ XRB2 xb gnd gnd rppd w=1e-6 l=10.4e-6 ; X bleed, matched to XRB1
 XRF1 fa xa gnd rppd w=2e-6 l=9.07e-6 ; R_F 1.2 kohm: transimpedance of the TIS stage; carries 0.7 mA DC (I_F R_F = Vbe, DR1); gain ~ gm(TAS) R_F
 XRF2 fb xb gnd rppd w=2e-6 l=9.07e-6 ; R_F, matched to XRF1
 * --- TIS (transimpedance) pair: bases at X, collectors are the outputs
-XQ3 op xa t2 gnd npn13G2 Nx=4 ; TIS, 3.25 mA (0.81 mA/emitter, fT ~290 GHz from the table): more current than the 2.1 mA of the resistor tail speeds the cell-2 output, loaded by data_buf (~24 fF at ss_hot), the lim wires and offset_lpf's head
+XQ3 op xa t2 gnd npn13G2 Nx=4 ; TIS, 3.25 mA (0.81 mA/emitter, fT ~290 GHz from the table): the current drives the cell-2 output, loaded by data_buf
+*   (~24 fF at ss_hot), the lim wires and offset_lpf's head
 XQ4 on xb t2 gnd npn13G2 Nx=4 ; TIS, matched unit instance of XQ3
-XQT t2 vcs et gnd npn13G2 Nx=10 ; TIS tail sink from vcs (bias contract, 14 units of 0.5 mA): nominally 7 mA, 6.5 mA measured at tt, 5.8 at ss_hot; independent of vdd, so the output swing is no larger at 2.625 V than at 2.375 V (the 208 ohm tail gave +32 % at 2.625 V, which set the TIS Vbc limit). t2 = X - Vbe >= 0.74 V (ss_cold) vs vcs 1.08 V: Vbc <= 0.34 V
+XQT t2 vcs et gnd npn13G2 Nx=10 ; TIS tail sink from vcs (bias contract, 14 units of 0.5 mA): nominally 7 mA, 6.5 mA measured at tt, 5.8 at ss_hot;
+*   independent of vdd, so the output swing (and the TIS Vbc) is no larger at 2.625 V; t2 = X - Vbe >= 0.74 V (ss_cold) vs vcs 1.08 V: Vbc <= 0.34 V
 XRET et gnd gnd rppd w=9.33e-6 l=0.5e-6 ; ~21.4 ohm = 300 ohm x 0.5 mA / 7.0 mA: 7 mA from the vcs contract; l at the rppd minimum (0.5 um), w sets the value with the contacts
 XCN1 xa on cap_cmim w=3.6e-6 l=3.6e-6 ; 19.4 fF neutralisation of the TIS Miller Cbc (xa to the opposite output), 2.6 x that Cbc: its negative capacitance at X sets the ss_hot bandwidth against the ff_cold peaking (chain 17.0 GHz, 3.7 dB)
 XCN2 xb op cap_cmim w=3.6e-6 l=3.6e-6 ; 19.4 fF neutralisation, matched to XCN1
 * --- CML loads from the common rail
-XRL1 rail op gnd rppd w=8e-6 l=1.38e-6 ; load 53.5 ohm (measured; 58.1 ss_hot, 49.1 ff_cold): 0.35 V per side at the 6.5 mA (tt) limiting current; 58 ohm at 7 mA gave TIS+TAS Vbc sums over 0.8 V (0.41 V cell-2 TAS at 100 C)
+XRL1 rail op gnd rppd w=8e-6 l=1.38e-6 ; load 53.5 ohm (measured; 58.1 ss_hot, 49.1 ff_cold): 0.35 V per side at the 6.5 mA (tt) limiting current,
+*   small enough for the cell-2 TAS Vbc at 100 C
 XRL2 rail on gnd rppd w=8e-6 l=1.38e-6 ; load, matched to XRL1
-XRCM vdd rail gnd rppd w=4e-6 l=0.98e-6 ; common-mode rppd 81 ohm: 0.6 V at 6.5 (TIS) + 0.9 (PFT) mA -> rail vdd - 0.6 V; 20 mV more drop than 78 ohm holds the data_buf input Vbc (lim high) to 0.392 V at 2.625 V 0 C
+XRCM vdd rail gnd rppd w=4e-6 l=0.98e-6 ; common-mode rppd 81 ohm: 0.6 V at 6.5 (TIS) + 0.9 (PFT) mA -> rail vdd - 0.6 V; holds data_buf's input Vbc
+*   (lim high) to 0.392 V at 2.625 V 0 C
 * --- PFT emitter followers: sense the outputs, drive R_F back into X (negative feedback)
 XQ5 rail op fa gnd npn13G2 Nx=1 ; PFT, 0.4 mA: small input C on the output node; collector at rail so Vce = 0.15 V + Vbe (not 0.75 V + Vbe from vdd)
 XQ6 rail on fb gnd npn13G2 Nx=1 ; PFT, matched unit instance of XQ5

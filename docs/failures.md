@@ -50,8 +50,20 @@ from versions of the cells that were changed afterwards.
   ac --corner ss_hot`). Cause: resistor tails lose current
   at low vdd and high R while VT rises. Fix: a Vbe-difference (Widlar) TAS tail whose current is
   VT/R_E, so gm(TAS) R_F is a resistor ratio; the TIS tail from vcs (vdd-independent, which also
-  freed the TIS Vbc margin that the vdd-tracking resistor tail had used). 85.6 dBOhm, 14.6 GHz at
-  ss_hot (`signoff sim signoff/tristage_rx.toml ac --corner ss_hot`).
+  freed the TIS Vbc margin that the vdd-tracking resistor tail had used: the 208 ohm tail gave
+  32 % more swing at 2.625 V). 85.6 dBOhm, 14.6 GHz at ss_hot (`signoff sim
+  signoff/tristage_rx.toml ac --corner ss_hot`). Cost: chain power 134 -> 148 mW.
+- **Cell 2's TAS Vbc 0.41 V at 100 C** with 58 ohm loads at 7 mA (TIS + TAS Vbc summed over
+  0.8 V; bench and corner not recorded). Fix: 53.5 ohm loads (0.35 V a side at 6.5 mA).
+- **data_buf's input device Vbc with lim high** (bench and corner not recorded; 2.625 V, 0 C):
+  set by the gain cell's rail. Fix: the common-mode rppd 78 -> 81 ohm (20 mV more drop): 0.392 V.
+- **Cell 1's TAS Vbc 0.438 V at 2.375 V, 0 C under the 1 mApp out edge** (bench not recorded).
+  Cause: out rises 0.35 V in about 30 ps; the TAS tail node t1 carried the Widlar sink's Ccs + Cbc
+  (XQS Nx=8), and t1's edge lifted the Widlar base 15 mV through XQS's Cbc, so the tail surged
+  about 0.3 mA and pulled xb down 0.115 V. Fix: XQS Nx 8 -> 4 (0.392 V) and 1 pF (XCNR) on the
+  Widlar base (xb dip 0.03 V): 0.355-0.360 V. Tail with Nx=4: 1.32 / 1.27 / 1.13 / 1.42 mA at tt /
+  ss_hot / ss_cold / ff_cold (Nx=8: 1.25 / 1.26 / 1.08 / 1.30); R_E 23.2 ohm keeps ss_hot at the
+  Nx=8 value, where 24.5 ohm (1.23 mA) cost 0.18 dB of chain gain.
 - **More TAS current (2-3 mA)** gave 86 dBOhm at ss_hot (`ac`) but node X swung further in
   limiting (TIS Vbc 0.45-0.71 V, blk_gain_cell_dc, corner not recorded): rejected.
 
@@ -107,7 +119,14 @@ itself runs at 2.625 V; Vbc <= 0.4 V is the level plan's rule at every corner).
   lim high near vdd - 0.6 V. Fix: the cascode bases tapped from the middle of the split
   common-mode resistor (vdd - 0.05 V), cascodes Nx 8.
 - **TIA cascode at 0.419 V (100 C, 1 mA peak).** Cause: Vbc(Q1) + Vbc(Q2) at the peak summed to
-  0.79 V. Fix: cascode Nx 4 -> 6, vcas 50 mV lower.
+  0.79 V. Fix: cascode Nx 4 -> 6, vcas 50 mV lower. Nx 8 widened the window further but raised
+  out's overshoot (follower Q3 Vbc 0.409 V at 0 C): not kept.
+- **TIA follower Q3 at 0.435 V (2.375 V, 0 C; 0.420 V at 100 C)** (bench and corner not recorded).
+  Cause: Q3's collector c3 = vb4 - Vbe(Q4), and the follower cascode's base feed (2 kohm) dropped
+  Q4's base current: vb4 2.331 V at 0 C, 2.165-2.24 V at 100 C. Fix: Q4 Nx 4 -> 8 (about 16 mV less
+  Vbe) and the feed 2 kohm -> 700 ohm (vb4 2.355 V at 0 C, 2.24-2.34 V at 100 C): Q3 Vbc 0.368 V
+  at 0 C, 0.298 V at 100 C. Cost: Q3 Vce at 2.625 V, 100 C 1.24 -> 1.35 V (limit 1.5), about
+  0.05 GHz at ss_hot.
 
 ## vce_max at 2.625 V, 100 C (third cut)
 - **Gain cell 1's TAS device at 1.53 V** (`signoff run`, ss_hot and ss_cold at 2.625 V, 100 C).
@@ -115,7 +134,11 @@ itself runs at 2.625 V; Vbc <= 0.4 V is the level plan's rule at every corner).
   so the TAS tail is low, while node X swings high in full limiting. Fix: a kit Schottky clamp
   across the TIA's R_f (off at dark and at 100 uApp; it lifts the 1 mApp mean) in place of C_f,
   and node X at a lower impedance (383 ohm load, 2.7 kohm bleed) at the same DC level: 1.49 V.
-  Cost: 1.6 dB of gain at ss_hot (84.0 dBOhm left against 83).
+  Cost: 1.6 dB of gain at ss_hot (84.0 dBOhm left against 83). The clamp lifts the operating
+  point at the 1 mApp mean 21 mV (ref 1.345 -> 1.366 V, gain cell 1's TAS tail with it) and out's
+  1 mA low level 0.90 -> 1.00 V (ss_hot, 2.625 V). Its ~3 fF across R_f took over C_f's damping
+  (2.6 fF, removed): chain bandwidth at ss_hot 14.40 GHz with the clamp alone, 14.37 with C_f
+  alone, 13.47 with both (`ac`, ss_hot, schematic).
 
 ## Drawn core (layout/core.py: gain_cell, inj_pair)
 Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell bench is
