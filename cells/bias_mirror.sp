@@ -1,4 +1,6 @@
-* bias_mirror: makes vcs for every npn sink of tristage_rx from the bandgap vref.
+* bias_mirror: vcs for every sink, from vref
+* Makes vcs, the base bias of every npn sink in the channel, from the bandgap reference vref.
+* Ports: vref (1.2 V in, base current only), vcs (sink bias out), vdd, gnd.
 * Bias contract: vcs = Vbe(unit npn13G2 Nx=1 at I_u) + I_u x 300 ohm (rppd),
 * I_u = vref / R_set = 0.5 mA at vref = 1.2 V (R_set 2.4 k rppd, the same rppd as every load).
 * Loop 1 (Q1, Q2, QF): the pair Q1/Q2 forces y = vref across R_set with the two Vbe cancelled,
@@ -6,8 +8,8 @@
 * Loop 2 (Q3..Q6, QO, QT, QC): the replica unit sink QT (base vcs, 300 ohm) is cascoded by QC
 *   (matched to QF, same base b) and compared with QF through matched loads RK1/RK2; a two-stage
 *   error amplifier (Q3/Q4, Q6) and the follower QO drive vcs so that QT carries QF's current.
-*   Two stages keep the first pair balanced over vdd and temperature (a single pair loaded to vdd
-*   left up to 7 % copy error at 2.625 V, 100 C). QO makes vcs stiff (DC output resistance ~1 ohm).
+*   Two stages keep the first pair balanced over vdd and temperature (copy error at 2.625 V,
+*   100 C). QO makes vcs stiff (DC output resistance ~1 ohm).
 * Supply current about 1.5 mA. Every npn: Vce <= 1.5 V at 2.625 V, Vbc <= 0.4 V.
 .subckt bias_mirror vref vcs vdd gnd
 * ---- loop 1: V-to-I, Vbe cancelled by the matched pair Q1/Q2 ----

@@ -1,10 +1,12 @@
-* clk_buf: level-preserving limiting CML clock buffer, one stage.
+* clk_buf: CML clock buffer
+* One level-preserving limiting CML stage between the bench clock and both latches.
+* Ports: ip/in (ckin), op/on (ck to the latches), vcs (sink bias), vdd, gnd. Non-inverting.
 * Input ckin: vdd - 0.8 V, 0.15 V per side, 25 GHz. Output ck/ckb: 0.15 V per side
 * (rail vdd - 0.79 V from a common-mode rppd, so the clock level tracks vdd; mid vdd - 0.84 V at ss,
 * vdd - 0.885 V at tt in the chain), driving the clock pairs of both latches (Nx=8 each) plus ~20 fF of wiring per side. Tail 8 mA = 16 units.
 .subckt clk_buf ip in op on vcs vdd gnd
-XRCM vdd rail gnd rppd w=16e-6 l=5.86e-6 ; 99 ohm common-mode resistor: 8 mA x 99 = 0.79 V puts the rail (clock high) at vdd - 0.79 V: 55 mV below the
-*   first cut so the latch clock pair's Vbc (clock high - (data crossing - Vbe)) stays < 0.4 V at ss_cold 2.375 V; the latch tail
+XRCM vdd rail gnd rppd w=16e-6 l=5.86e-6 ; 99 ohm common-mode resistor: 8 mA x 99 = 0.79 V puts the rail (clock high) at vdd - 0.79 V, so
+*   the latch clock pair's Vbc (clock high - (data crossing - Vbe)) stays < 0.4 V at ss_cold 2.375 V; the latch tail
 *   sink (vcs - (clock high - Vbe)) keeps its margin through the Nx=8 clock pairs (vce bench: 0.375 / 0.361 V)
 XRLP rail op gnd rppd w=16e-6 l=0.897e-6 ; 18.75 ohm load: 8 mA x 18.75 = 0.15 V per side; ~2.5 ps with ~130 fF per side
 XRLN rail on gnd rppd w=16e-6 l=0.897e-6 ; 18.75 ohm load, matched to XRLP

@@ -1,4 +1,6 @@
-* cml_out: CML output driver into the deserializer (40 fF per side).
+* cml_out: CML output driver
+* Drives the retimed data into the deserializer (40 fF per side).
+* Ports: ip/in (latch S output s), op/on (dout), vcs (sink bias), vdd, gnd.
 * Input s (latch S output): vdd - 0.25 V, 0.3 V per side. Output dout: loads from vdd,
 * vdd - 0.15 V mid, 0.3 V per side (vdd .. vdd - 0.3 V). Non-inverting. Tail 4 mA = 8 units.
 * DR4 (inputs within 0.3 V of vdd): the pair's common emitter sits at vdd - 0.1 V - Vbe, up to

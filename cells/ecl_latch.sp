@@ -1,6 +1,8 @@
-* ecl_latch: three-level ECL D latch (data pair and cross-coupled hold pair over the clock
-* pair over the tail). Vbc window of the clock pair at 2.375 V, 0 C: clock high - (d crossing - Vbe_data)
-* <= 0.4 V and vcs - (clock high - Vbe_clock) <= 0.4 V for the sink; only ~40 mV wide with Nx=3/4, so both
+* ecl_latch: three-level ECL D latch
+* Data pair and cross-coupled hold pair over the clock pair over the tail.
+* Ports: dp/dn (data), ckp/ckn (clock), qp/qn (out), vcs (sink bias), vdd, gnd.
+* Vbc window of the clock pair at 2.375 V, 0 C: clock high - (d crossing - Vbe_data)
+* <= 0.4 V and vcs - (clock high - Vbe_clock) <= 0.4 V for the sink; only ~40 mV wide, so both
 * pairs run at low emitter density (lower Vbe) and the clock sits at vdd - 0.79 V high (clk_buf). Transparent when ckp > ckn (qp follows dp), holds when ckp < ckn.
 * d and q: rail vdd - 0.1 V, vdd - 0.25 V mid, 0.3 V per side, so q drives the next latch's data
 * pair and cml_out directly. Clock: vdd - 0.84 .. 0.885 V mid (see clk_buf), 0.15 V per side. Tail 4 mA = 8 units.
@@ -11,7 +13,7 @@ XRLP rail qp gnd rppd w=8e-6 l=2.063e-6 ; 75 ohm load: 4 mA x 75 = 0.3 V per sid
 XRLN rail qn gnd rppd w=8e-6 l=2.063e-6 ; 75 ohm load, matched to XRLP
 XQD1 qn dp ed gnd npn13G2 Nx=6 ; data pair: Nx=6 at 4 mA (0.67 mA/emitter, fT ~270 GHz from the table): ~40 mV less Vbe than Nx=3 lifts ed at the data crossing, for the clock pair's Vbc
 XQD2 qp dn ed gnd npn13G2 Nx=6 ; data pair, matched to XQD1
-XQH1 qn qp eh gnd npn13G2 Nx=3 ; hold pair (cross-coupled): Nx=3 (the first cut's data-pair size; not in the clock-pair window, keeps the q load low), loop gain ~2.5 at 4 mA into 75 ohm
+XQH1 qn qp eh gnd npn13G2 Nx=3 ; hold pair (cross-coupled): Nx=3, outside the clock-pair window, keeps the q load low; loop gain ~2.5 at 4 mA into 75 ohm
 XQH2 qp qn eh gnd npn13G2 Nx=3 ; hold pair, matched to XQH1
 XQC1 ed ckp tail gnd npn13G2 Nx=8 ; clock pair: Nx=8 at 4 mA (0.5 mA/emitter, fT ~250 GHz from the table): 32 mV less Vbe than Nx=4 (table) lifts the tail, so the clock can sit lower
 XQC2 eh ckn tail gnd npn13G2 Nx=8 ; clock pair, matched to XQC1

@@ -1,5 +1,6 @@
 * gain_cell: Cherry-Hooper limiting cell with PFT
 * A limiting gain cell: TAS pair into node X, TIS pair with parallel feedback transistors (PFT).
+* Ports: ip/in (inputs), op/on (outputs), vcs (bias_mirror sink bias), vdd, gnd.
 * Used twice: cell 1 (ip = TIA out, in = ref, input CM 2 Vbe .. 2 Vbe - 0.28 V) -> g1,
 * cell 2 (ip/in = g1, input CM vdd - 0.75 V) -> lim.
 *

@@ -1,4 +1,6 @@
-* inj_pair: offset-loop current injector, with a linear path for the mean photocurrent.
+* inj_pair: offset-loop current injector
+* Sinks from the TIA's ref: a linear path for the mean photocurrent, and the offset loop's trim.
+* Ports: cp/cn (from offset_lpf), sink (the TIA's ref), out (the TIA's out), vcs (sink bias), vdd, gnd.
 * Two pairs:
 *   mean pair XQ4/XQ5 (0.3 mA vcs tail, emitters degenerated): XQ4 sinks from `sink` (the TIA's ref
 *     node, fed from the dummy TIA through R_ref) under base vx, a fixed level; XQ5 (base om) returns
@@ -15,7 +17,7 @@
 * Loop sign: raising cp above cn pulls om down -> XQ4 sinks MORE from ref (ref falls). Light lowers
 *   out below ref -> limp > limn (gain cells non-inverting, ref on gain cell 1's ip) -> so the loop
 *   is negative with limp -> offset_lpf ip -> op (lpp) -> cp, limn -> in -> on (lpn) -> cn, as
-*   rx_channel wires it (the first cut's header had cp and cn swapped; the wiring was right).
+*   rx_channel wires it.
 * Levels: om, vx ~ out + 0.45 (vdd - out) - 0.22 V; lim-pair bases
 *   from offset_lpf at ~2 Vbe - 0.13 V (<= 3 Vbe - 0.6 V); mean tail tm >= vcs - 0.4 V at 1 mApp, 100 C.
 .subckt inj_pair cp cn sink out vcs vdd gnd
@@ -35,7 +37,7 @@ XQ5 crm om e5 gnd npn13G2 Nx=1 ; return side: separate unit instance, equal to X
 XR4 e4 tm gnd rppd w=2e-6 l=2.46e-6 ; R_e 350 ohm: 2 R_e + 2 r_e ~ (1-k) R_ref over 0 .. 0.28 V of mean out (slope 1)
 XR5 e5 tm gnd rppd w=2e-6 l=2.46e-6 ; R_e, matched to XR4
 XQ6 tm vcs e6 gnd npn13G2 Nx=1 ; mean tail 0.3 mA from vcs (bias contract: 300 ohm x 0.5 mA / 0.3 mA, +60 ohm for the lower Vbe)
-XR6 e6 gnd gnd rppd w=2e-6 l=4.09e-6 ; 560 ohm (first cut measured 0.3 mA)
+XR6 e6 gnd gnd rppd w=2e-6 l=4.09e-6 ; 560 ohm: 0.3 mA (measured)
 XRc vdd crm gnd rppd w=1e-6 l=9.04e-6 ; 2.4 kohm return load: keeps XQ5 within Vce <= 1.5 V and Vbc <= 0.4 V over 0.1 .. 0.27 mA and 2.375 .. 2.625 V
 * ---- lim pair: the offset loop's transconductor, into om and vx. Four unit instances a side: the
 *      kit draws mismatch per instance (10 % area whatever Nx), so only parallel units average it;

@@ -1,5 +1,7 @@
-* offset_lpf: low-pass filter and DC level translation from `lim` (vdd - 0.75 V) to the
+* offset_lpf: offset-loop filter and level shift
+* Low-pass filter and DC level translation from `lim` (vdd - 0.75 V) to the
 * inj_pair bases (about 2 Vbe - 0.1 .. 2 Vbe - 0.25 V, <= 3 Vbe - 0.6 V).
+* Ports: ip/in (lim), op/on (to inj_pair's cp/cn), vdd, gnd.
 * Each side: series rppd RS (400 k) from the input, its first 10 k a separate short head (the
 * rppd model puts half its body capacitance at each end: 107 fF for the whole 400 k, which the
 * head keeps off lim, the limiter's output), and RB (600 k) from the output to a local
@@ -12,7 +14,7 @@
 * offset appears at lim divided by this gain, and is the largest term of the channel's offset.
 * No follower on the high-impedance nodes. Floating C (68 pF) between op and on: the differential
 * resistance across it is 2 (RS || RB || r_pi) ~ 430 k: pole ~5.5 kHz. DR5: pole <= 2 MHz / T_max
-* (T_max at ff_cold, see the loop bench figures in the report).
+* (T_max at ff_cold: the loop bench).
 * Polarity: non-inverting (op follows ip). limp -> ip, limn -> in; rx_channel wires op (lpp) ->
 * inj_pair cp and on (lpn) -> cn, the negative-feedback sense (see inj_pair).
 .subckt offset_lpf ip in op on vdd gnd

@@ -1,4 +1,5 @@
-* rx_channel: one 25 Gb/s NRZ optical receiver channel (tristage_rx), the blocks wired.
+* rx_channel: the receiver channel, blocks wired
+* One 25 Gb/s NRZ optical receiver channel of tristage_rx.
 * Photodiode anode at pd (cathode at vdd, in the bench); bench clock ckin_p/n (25 GHz, vdd - 0.8 V);
 * retimed CML data dout_p/n (dout_p high for light, a 1). vref is the bench's reference (1.2 V).
 *
