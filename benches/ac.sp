@@ -1,4 +1,5 @@
-* ac: TIA plus limiter transimpedance and 3-dB bandwidth, offset loop closed, at dark
+* ac: chain transimpedance and bandwidth
+* TIA plus limiter transimpedance and 3-dB bandwidth, offset loop closed, at dark.
 * zt_dbohm: |v(limp,limn) / photocurrent| at 1 GHz; f3db_ghz: first frequency above 1 GHz where
 * it falls 3 dB below that; peaking_db: the largest rise above it. Small signal at the operating
 * point in the dark, with the clock source off (held at its DC level).

@@ -1,3 +1,4 @@
+* chain_held: the channel's surroundings, clock held
 * The small-signal and DC benches' surroundings of the channel (ac, noise, offset, loop and the
 * loop block benches): supply, the bench's reference (vref.inc: a bandgap behind 5 kohm), the
 * specification's photodiode driven by a control node ctl (1 A/V; each deck makes ctl), the clock

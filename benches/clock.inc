@@ -1,4 +1,5 @@
-* The bench's 25 GHz clock into clk_buf, as a CML clock buffer's outputs deliver it: each side a
+* clock: the bench's 25 GHz clock
+* The clock into clk_buf, as a CML clock buffer's outputs deliver it: each side a
 * trapezoid of 10 ps edges (0-100 %), vdd - 0.8 V, 0.15 V per side (0.3 Vpp differential), behind
 * 50 ohm (the buffer's back-termination) into the clock wire's 15 fF and clk_buf's input (a pole
 * above 100 GHz on each edge). Zero crossings at those of a sine of phase ckph (deg, ckin_p).

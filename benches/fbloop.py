@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Feedback-loop benches: the phase margin of each feedback amplifier's own loop, broken inside
-its cell with the whole channel around it (command benches, one corner a run).
+"""fbloop: phase margin of the loops inside the cells
+
+Each feedback amplifier's own loop, broken inside its cell with the whole channel around it
+(command benches, one corner a run).
 
     python3 benches/fbloop.py tia     tia_loop:  the TIA's shunt feedback, broken between fb and R_f,
                                       and the dummy's, between fbd and its R_f

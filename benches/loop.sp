@@ -1,4 +1,5 @@
-* loop: the offset loop's broken-loop gain at the injection pair's input (design-review DR5)
+* loop: offset-loop gain and phase margin
+* The offset loop's broken-loop gain at the injection pair's input (design-review DR5).
 * The loop is broken between offset_lpf's outputs (lpp, lpn) and the pair's bases, closed for DC.
 * Middlebrook's two injections, differential: a series voltage (Vtp, Vtn) and a shunt current
 * (Itp, Itn); T = (Tv Ti - 1) / (Tv + Ti + 2), exact whatever the impedances at the break.

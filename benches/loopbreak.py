@@ -1,4 +1,6 @@
-"""Loop breaking by nets: rewrites a cell's subcircuit so that one feedback path is cut open.
+"""loopbreak: a loop inside a cell cut open by nets
+
+Rewrites a cell's subcircuit so that one feedback path is cut open.
 
 A loop inside a cell passes through no port, and an extracted cell's devices are renamed while
 its labelled nets keep their schematic names. So the break is found by nets alone: the devices

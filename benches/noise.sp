@@ -1,7 +1,8 @@
-* noise: output noise at lim integrated 0 to 18.75 GHz over |Z_T(1 GHz)| (input-referred, rms)
+* noise: input-referred noise of the chain
+* Output noise at lim integrated 0 to 18.75 GHz over |Z_T(1 GHz)| (input-referred, rms).
 * The photocurrent control is the noise input (1 A/V). Dark operating point; clock held. The
 * integration runs from 1 Hz (DC for this channel: below the offset loop's ~1 MHz crossover the
-* loop takes the output away; starting at 1 MHz instead gave 0.1 % less at tt, 100 C).
+* loop takes the output away; from 1 MHz it reads 0.1 % less at tt, 100 C).
 .include ../cells/rx_channel.sp
 .include photodiode.inc
 .include chain_held.inc

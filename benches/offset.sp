@@ -1,4 +1,5 @@
-* offset: input-referred offset with the loop closed, no trim, one mismatch sample a run
+* offset: input-referred offset, loop closed
+* No trim, one mismatch sample a run.
 * ioff_ua (signed): the differential DC at the latch data input d at the 40 uApp mean (20 uA
 * photocurrent) over the midband (1 GHz) transimpedance to d. drive_mv: the differential drive at
 * the injection pair's bases (design-review DR2). Clock held.

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""phase bench: the clock-phase span with zero errors at 100 uApp (command bench, one corner).
+"""phase: clock-phase span with zero errors
+
+The span at 100 uApp (command bench, one corner).
 
 The clock phase is scanned over the whole period in 16 steps of 22.5 deg, four transients at a
 time (one ngspice thread each). From the prbs bench's centre phase, the passing run of grid

@@ -1,4 +1,5 @@
-* The specification's photodiode model, shared by the chain benches: a current source with
+* photodiode: the specification's model
+* Shared by the chain benches: a current source with
 * 100 fF junction and 1 GOhm leakage, 20 Ohm series resistance and 50 fF of pad. Cathode k
 * (vdd), anode a (the TIA's pd). The photocurrent is 1 A per volt of ctl and flows from the
 * cathode into the anode, so out falls with light.

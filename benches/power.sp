@@ -1,4 +1,5 @@
-* power: the whole channel's supply power with clock and data (100 uApp PRBS7), p_mw, averaged
+* power: supply power of the channel
+* The whole channel's supply power with clock and data (100 uApp PRBS7), p_mw, averaged
 * over 1.5 ns after 0.5 ns of settling. The photodiode's bias has its own source, so only the
 * channel's supply current counts.
 .param ipp=100e-6 ckph=0

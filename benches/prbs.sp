@@ -1,4 +1,5 @@
-* prbs: 127 PRBS7 bits from the photodiode model through the channel, retimed by the latches
+* prbs: PRBS7 retimed through the channel
+* 127 PRBS7 bits from the photodiode model through the channel, retimed by the latches.
 * Photocurrent 0 .. ipp (mean ipp/2); the transient starts from the operating point at the mean
 * (the stimulus holds 0.5 for its lead-in). The clock is the bench's, at phase ckph. The deck writes
 * dout and the latch data d; benches/rxbench.py (post) counts errors over the 127 judged bits at

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Shared parts of the chain benches: the PRBS7 stimulus, the error counter, the netlist walk.
+"""rxbench: shared parts of the chain benches
+
+The PRBS7 stimulus, the error counter, the netlist walk.
 
     python3 benches/rxbench.py stim        writes benches/prbs7_stim.inc (the bit waveform)
     python3 benches/rxbench.py check DIR   counts errors in DIR/prbs_wave.txt (the prbs bench's post)

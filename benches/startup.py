@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""startup bench: the channel powered up from nothing (command bench, one corner a run).
+"""startup: the channel powered up from nothing
+
+A command bench, one corner a run.
 
 vdd, the bandgap's vref (behind its 5 kohm, vref.inc) and the held clock buffer's outputs (behind
 50 ohm a side, as chain_held.inc) rise together from 0 V in 100 ns; the photodiode is dark. The
@@ -9,13 +11,9 @@ point. settle_mv is the largest distance, at 3 us, of vcs, ref, out, limp, limn,
 dn (nets of rx_open) from that operating point; each net's distance is in the log.
 
 Step control: the step is held to 30 ps over the whole run (STEP), with the project's gear and
-the kit's self-heating on in every device. With the step held to 0.5 ns or 0.1 ns instead, 150 ns
-runs stopped with 'timestep too small' in cml_out's sink (XQS) near 70 ns, as vcs reaches about
-0.85 V and the sink turns on, at tt, ss_hot and ff_cold, under gear and under the trapezoidal
-rule, with a linear and with a raised-cosine ramp (which of them stopped changed from corner to
-corner; in the stopped runs looked at, ngspice's VBIC temperature limiter reported a NaN thermal
-node once, after 60 ns). With 30 ps none of those twelve stopped. The waveform is written on a
-2 ns grid (linearize).
+the kit's self-heating on in every device: held to 0.5 or 0.1 ns, the run stops with 'timestep
+too small' in cml_out's sink as vcs reaches about 0.85 V and the sink turns on (Design failures,
+"Start-up transient"). The waveform is written on a 2 ns grid (linearize).
 """
 import sys
 from pathlib import Path

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""vce bench: the largest collector-emitter voltage of every npn13G2 in the channel
+"""vce: the largest Vce and Vbc in the channel
+
+The largest collector-emitter voltage of every npn13G2 in the channel
 (command bench). A transient at 1 mApp PRBS7 with the clock running, from the operating
 point at the mean: the first 60 judged bits (the longest runs of ones and zeros are in them).
 The photocurrent is the parameter ipp (A peak-to-peak; `--at ipp=...` sets SIGNOFF_IPP), 1 mApp

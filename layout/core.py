@@ -1,4 +1,6 @@
-"""core: draws the limiter's drawn core (gain_cell, inj_pair) from the kit's devices.
+"""core: the drawn core, gain_cell and inj_pair
+
+Draws the limiter's core from the kit's devices.
 
 Writes build/gds/gain_cell.gds and build/gds/inj_pair.gds, one top cell each. Every device is
 a KLayout PCell of the kit (library SG13_dev, drawn by layout/kit_pcells.py), sized from the

@@ -1,4 +1,5 @@
-# kit_pcells: draws the kit's PCells (library SG13_dev) into one GDS, one flat cell each.
+# kit_pcells: the kit's PCells into one GDS
+# Draws the kit's PCells (library SG13_dev), one flat cell each.
 # Run by layout/core.py as: klayout -zz -rd spec=FILE.json -rd out=FILE.gds -r layout/kit_pcells.py
 # FILE.json maps a cell name to [pcell, {parameters}].
 import json

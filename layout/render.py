@@ -1,4 +1,5 @@
-# render: generates the PNGs of the drawn core (docs/img/gain_cell.png, docs/img/inj_pair.png).
+# render: pictures of the drawn core
+# Generates docs/img/gain_cell.png and docs/img/inj_pair.png.
 # Run by KLayout after `make layout`:
 #   klayout -zz -rd root=. -r layout/render.py
 import os

@@ -1,4 +1,5 @@
-* gain_cell_ac: two gain cells in cascade (cell 2 loads cell 1, a third cell loads cell 2)
+* gain_cell_ac: gain and bandwidth of the cells
+* Two gain cells in cascade (cell 2 loads cell 1, a third cell loads cell 2);
 * input common mode 2 Vbe from a diode stand-in of the TIA output, then vdd - 0.75 V
 Vdd vdd 0 {vdd}
 * stand-in for bias_mirror: unit npn at vref/2.4k with its 300 ohm emitter rppd

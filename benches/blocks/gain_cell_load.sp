@@ -1,4 +1,5 @@
-* gain_cell_load: gain cell 1 alone into its real load, the next gain cell (itself loaded by a third)
+* gain_cell_load: gain cell 1 into its real load
+* Cell 1 alone into the next gain cell (itself loaded by a third).
 * Input common mode 2 Vbe, the TIA output's level, from two diode-connected unit npn at 1 mA.
 * vcs: a stand-in for bias_mirror's contract (the unit npn at vref / 2.4 kohm over its 300 ohm rppd).
 Vdd vdd 0 {vdd}

@@ -1,4 +1,5 @@
-* gain_cell_tran: two gain cells in cascade (a third loads the second), driven by a
+* gain_cell_tran: limiting of two cells in cascade
+* Two gain cells in cascade (a third loads the second), driven by a
 * 25 Gb/s 20-bit pattern (10 ps edges) at input CM 2 Vbe: chain A at 20 mVpp differential,
 * chain B at 600 mVpp. Prints the output swing per side (single-ended p-p) of g1 and lim, and
 * the lim 20-80 % rise time, to show limiting.

@@ -1,4 +1,5 @@
-* inj_pair_slope: the injection pairs alone, sinking from ref through R_ref as in the TIA dummy.
+* inj_pair_slope: ref against out, the pairs alone
+* The injection pairs alone, sinking from ref through R_ref as in the TIA dummy.
 * out: the TIA's dark output level (2 Vbe, two diode-connected unit npn at 1 mA) moved by Vstep;
 * R_ref (2 kohm) from outd = that level + 0.1 V (the dummy's pre-offset); cp = cn at the
 * offset filter's output level (2 Vbe at ~45 uA, as offset_lpf makes it), cp - cn set by Vdif.

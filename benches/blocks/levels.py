@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Block levels bench: Vce and Vbc of every npn13G2 in a block, at its bench's states (command bench).
+"""levels: Vce and Vbc of every npn in a block bench
+
+Every npn13G2 of a block, at its bench's states (command bench).
 
     python3 benches/blocks/levels.py BLOCK      BLOCK: tia, gain_cell, bias_mirror, retimer_dc, retimer_tran
 
 Each block keeps its bench's stimulus and conditions (HEAD below); the devices come from a walk of
 $SIGNOFF_NETLIST (the extracted netlist of a drawn block), so every npn13G2 of the judged instances
-is read across its own terminals, whatever the cell holds now. Stand-ins and load cells in a head
+is read across its own terminals, whatever the cell holds. Stand-ins and load cells in a head
 are not judged. Prints the levels and supply currents of each state, the largest Vce and Vbc per
 state and over all states (vce_max_v, vbc_max_v) and where they are; a table of every device goes
 to the log. Exits non-zero when a simulation fails or a node or figure is missing.

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""loop_data: the offset loop's state settled under 1 mApp PRBS7 data (second review of the plan, R2-1).
+"""loop_data: the offset loop settled under data
+
+The offset loop's state settled under 1 mApp PRBS7 data (second review of the plan, R2-1).
 
 The loop filter (68 pF floating across ~430 kohm, a pole near 5.5 kHz) holds the lim pair's
 drive D = lpp - lpn for tens of microseconds, so over a few patterns it is a held voltage. For a held D (ideal sources on

@@ -1,4 +1,5 @@
-* loop_dc: the offset loop's operating point, loop closed, at dark, the 40 uApp mean and the 1 mApp
+* loop_dc: the offset loop's operating point
+* Loop closed, at dark, the 40 uApp mean and the 1 mApp
 * mean: out, ref, ref - out (slicing offset at gain cell 1), the lim differential, the drive at the
 * lim pair's bases (lpp - lpn), the mean pair's nodes and sink current, and the Vce/Vbc of the
 * inj_pair devices. Clock held.

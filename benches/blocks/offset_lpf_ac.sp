@@ -1,4 +1,5 @@
-* offset_lpf_ac: DC translation and pole of offset_lpf, from a lim stand-in (CM vdd - 0.75 V,
+* offset_lpf_ac: offset_lpf's level shift and pole
+* DC translation and pole of offset_lpf, from a lim stand-in (CM vdd - 0.75 V,
 * differential AC drive) into the inj_pair it feeds (the pair's base current is part of the load).
 * dc_shift_v = lim CM - pair base level (DC moved down); pole_khz = differential -3 dB point;
 * cin_ff = the filter's capacitance on each side of lim at 15 GHz (a load on the limiter's output).

@@ -1,4 +1,5 @@
-* tia_ac: transimpedance |out/Iph| of tia with the specification's photodiode model and a 30 fF gain-cell load
+* tia_ac: TIA transimpedance and bandwidth
+* |out/Iph| of tia with the specification's photodiode model and a 30 fF gain-cell load
 * prints zt_dbohm (at 1 GHz), f3db_ghz, peaking_db; also the dummy's ref is loaded as in the product
 * photodiode model of the specification (photocurrent flows into pd)
 Iph vdd pdj dc 0 ac 1

@@ -1,4 +1,5 @@
-* tia_noise: output noise of tia at out, input the photocurrent source, integrated 1 MHz..18.75 GHz, over |Z_T(1 GHz)|
+* tia_noise: TIA input-referred noise
+* Output noise of tia at out, input the photocurrent source, integrated 1 MHz..18.75 GHz, over |Z_T(1 GHz)|
 * photodiode model of the specification (photocurrent flows into pd)
 Iph vdd pdj dc 0 ac 1
 Cj vdd pdj 100f

@@ -1,4 +1,5 @@
-* tia_step: 0 -> 1 mA -> 0 photocurrent pulses (40 ps edges, 200 ps long) after the operating point at the mean 0.5 mA
+* tia_step: TIA under 1 mA photocurrent pulses
+* 0 -> 1 mA -> 0 pulses (40 ps edges, 200 ps long) after the operating point at the mean 0.5 mA
 * photodiode model of the specification (photocurrent flows into pd)
 Iph vdd pdj pulse(0.5m 1m 50p 40p 40p 200p 560p)
 Cj vdd pdj 100f
