@@ -165,7 +165,7 @@ pytest cases:
 |---|---|
 | `cells/` | the leaf blocks and `rx_channel.sp` |
 | `benches/` | the row benches (`ac`, `noise`, `offset`, `prbs`, `phase`, `power`, `vce`, `loop`; `fbloop.py` for `tia_loop`, `cell_loop` and `bias_loop`, with `loopbreak.py`, which breaks a loop inside a cell by its nets; `startup.py`), the photodiode model, the clock buffer's outputs (`clock.inc`, `chain_held.inc`), the bandgap's vref (`vref.inc`), the PRBS7 stimulus and `rxbench.py` |
-| `benches/blocks/` | each block's first-cut bench, the block alone, and the drawn blocks' own row benches |
+| `benches/blocks/` | each block's first-cut bench, the block alone (`levels.py`: every npn's Vce and Vbc in the tia, gain_cell, bias_mirror and retimer benches, from a walk of the netlist), and the drawn blocks' own row benches |
 | `benches/crossings.toml` | the process crossings, run by hand outside CI |
 | `signoff/` | the configuration, the locked limits (a copy), the drawn blocks' own configurations (`gain_cell.toml`, `inj_pair.toml`), the kept process-crossing row (`crossings.toml`) and the pending list |
 | `layout/` | `core.py` (the drawn core), `kit_pcells.py` (the kit's PCells through KLayout), `render.py` (the pictures in `docs/img/`) |

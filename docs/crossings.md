@@ -45,6 +45,7 @@ those runs' logs.
 | (c) 2.625 V | the chain's largest Vce 1.506 V at 100 C (gain cell 1's TAS device on the `out` side), with the X load at 390 ohm (node X about 8 mV higher than now) | `vce_max` row, at most 1.5 | mended: node X 15 mV lower in all (gain cell's X load 383 -> 400 ohm), 1.497 V; at the locked corners 1.471 V worst (ss_hot) |
 | (b) 2.625 V | `blk_gain_cell_dc` (fixed 0.3 V overdrive at cell 2's nominal input level) gives TAS Vbc 0.407 V at 100 C; the chain's vce bench there gives 0.397 V at most | the level plan's Vbc <= 0.4 V | the chain holds it; the block bench's stand-in input is harsher than the chain |
 | all | `blk_retimer_tran` read data_buf's input pair across the cascode too (output to tail), 1.52 V even at ff_cold | the retimer bench's own Vce | mended in the bench: the input pair and cascodes are judged across their own terminals, 1.15-1.32 V at the crossings |
+| all | `blk_retimer_dc` kept that fault at these runs: its vce_max_v below (1.30-1.38 V) is data_buf's input device and cascode read together, and its vbc_max_v leaves the cascodes out | the retimer bench's own Vce | mended since (the bench walks the netlist): at tt 1.212 V and 0.353 V (`signoff sim signoff/tristage_rx.toml blk_retimer_dc --corner tt`, schematic); not rerun at the crossings |
 | all | every other block bench and the chain's `prbs` at 40 uApp worked at every crossing: 0 errors, TIA 22-35 GHz, bias copy error under 1.9 % | | met |
 
 **Why (b) and (c) are not mended here.** In each gain cell the TIS-PFT loop gain is about 0.7,
