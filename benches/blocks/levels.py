@@ -292,17 +292,19 @@ def tia():
 
 
 def gain_cell():
-    states, levels = [("cm", ["op", "let dvb = v(vdd) - 0.75 - v(d2)", 'set dvoff = "$&dvb"'])], {}
+    # first the stand-in alone: Voff that lifts the input CM from 2 Vbe to vdd - 0.75 V
+    states, levels = [("cm", [])], {"cm": {"cm_lift_v": "v(vdd) - 0.75 - v(d2)"}}
     for case, cm, vp, vn in GAIN_CASES:
         off = "0" if cm == "vbe2" else "$dvoff"
-        states.append((case, [f"alter Voff dc = {off}", f"alter Vip dc = {vp}", f"alter Vin dc = {vn}"]))
+        setup = [f'set dvoff = "$&{LET}cm_lift_v"'] if len(states) == 1 else []
+        states.append((case, setup + [f"alter Voff dc = {off}", f"alter Vip dc = {vp}", f"alter Vin dc = {vn}"]))
         if case.endswith("0"):
             levels[case] = {f"idd_ma_{case}": "i(vm)*1000",
                             **{f"v_{n}_{case}": e for n, e in GAIN_NODES.items()}}
         elif case.endswith("p"):
             levels[case] = {f"vout_diff_{case}": "v(g1p) - v(g1n)"}
     names, per_state, _ = op_bench("gain_cell", GAIN_CELL, ["x1"], states, levels)
-    names.remove("cm")   # the stand-in's level alone, no case
+    names.remove("cm")   # no case
     report(names, per_state, {})
 
 
