@@ -40,11 +40,11 @@ XRC5 vdd c5 gnd rppd w=1e-6 l=42.5e-6 ; 11 k, like RG
 XRG vdd g gnd rppd w=1e-6 l=42.5e-6 ; 11 k: g = vcs + Vbe is 0.4..1 V below vdd, 40..90 uA from Q6
 XRT3 t3 gnd gnd rppd w=1e-6 l=31.6e-6 ; 8.2 k tail: (vdd - 0.7 V - Vbe)/8.2k = 0.1..0.15 mA for stage 2
 XCC g cz cap_cmim w=36e-6 l=36e-6 ; 2 pF Miller compensation around Q6: loop-2 crossover ~0.18 GHz, phase margin ~90 deg (tt)
-XRZ cz c4 gnd rppd w=1e-6 l=2.063e-6 ; 600 ohm nulling resistor ~1/gm(Q6): cancels the right-half-plane Miller zero (gm6/Cc ~150 MHz); larger values let c4 feed g forward at high frequency
-XCC5 c5 cz5 cap_cmim w=36e-6 l=36e-6 ; 2 pF Miller on the dummy side too: without it c3 drives g through Q5, the shared tail and Q6 (common base), bypassing XCC
+XRZ cz c4 gnd rppd w=1e-6 l=2.063e-6 ; 600 ohm nulling resistor ~1/gm(Q6): cancels the Miller zero (gm6/Cc ~150 MHz); more lets c4 feed g forward
+XCC5 c5 cz5 cap_cmim w=36e-6 l=36e-6 ; 2 pF Miller on the dummy side: else c3 drives g through Q5, the shared tail and Q6, bypassing XCC
 XRZ5 cz5 c3 gnd rppd w=1e-6 l=2.063e-6 ; 600 ohm, same as XRZ
 XQO co g vcs gnd npn13G2 Nx=1 ; output follower: drives vcs, sources the sinks' base currents (~0.1 mA)
 XRCO vdd co gnd rppd w=1e-6 l=5.56e-6 ; 1.5 k: drops 0.3..0.45 V (0.2 mA pull-down + base load) so QO Vce < 1.4 V at 2.625 V, 0 C and Vbc < 0 at ss_cold
 XRPD vcs gnd gnd rppd w=1e-6 l=19.17e-6 ; 5 k pull-down: ~0.2 mA keeps QO on with no load (gm ~8 mS puts the vcs pole above 2 GHz)
-XCV vcs gnd cap_cmim w=18e-6 l=18e-6 ; 0.5 pF on vcs: local decoupling against switching kick-back, small enough to keep the vcs pole (~2 GHz) far above the 0.2 GHz crossover
+XCV vcs gnd cap_cmim w=18e-6 l=18e-6 ; 0.5 pF: local decoupling of vcs against kick-back; its pole (~2 GHz) stays far above the 0.2 GHz crossover
 .ends bias_mirror

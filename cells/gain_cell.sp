@@ -26,45 +26,40 @@
 * 90.2 / 34.0 GHz ff_cold (3.7 dB peaking there).
 .subckt gain_cell ip in op on vcs vdd gnd
 * --- TAS (transadmittance) pair: collectors are the X nodes
-XQ1 xa ip t1 gnd npn13G2 Nx=1 ; TAS, 0.62 mA (PTAT tail): Nx=1 has half the Cbc/Ccs of Nx=2 at X, fT 257 GHz at 0.5 mA (table)
+XQ1 xa ip t1 gnd npn13G2 Nx=1 ; TAS, 0.62 mA (PTAT tail): Nx=1 halves Cbc/Ccs at X against Nx=2; fT 257 GHz at 0.5 mA (table)
 XQ2 xb in t1 gnd npn13G2 Nx=1 ; TAS, matched unit instance of XQ1
-XRR vdd nr gnd rppd w=1e-6 l=8.96e-6 ; 2.37 kohm: 0.68 mA (tt) into the reference diode XQR; from vdd, but the Widlar sink takes only its log (+-6 % over 2.375..2.625 V)
-XQR nr nr gnd gnd npn13G2 Nx=1 ; reference diode of the PTAT TAS sink: Nx=1 at 0.69 mA against XQS Nx=4 at 1.32 mA (tt), a 1:2.1 density ratio; with the diode's own
-*   series drop the Widlar difference is 31 mV at tt (measured on R_E), 31.4 mV at ss_hot
-XQS t1 nr es gnd npn13G2 Nx=4 ; PTAT TAS tail (Widlar): I = dVbe / R_E, 1.32 mA at tt, 1.27 ss_hot, 1.13 ss_cold, 1.42 ff_cold; Nx=4 keeps
-*   t1's Ccs + Cbc small for cell 1's 0.35 V out edge in ~30 ps (1 mApp): TAS Vbc 0.360 V at 2.375 V 0 C; base at Vbe(low density),
-*   so Vbc <= 0.33 V when t1 falls to 0.49 V (1 mApp, 100 C)
-XRE es gnd gnd rppd w=12e-6 l=0.80e-6 ; R_E 23.2 ohm (measured; 24.8 ss_hot, 21.5 ff_cold): 1.27 mA tail at ss_hot; w=12u keeps the contacts a ~25 % share;
+XRR vdd nr gnd rppd w=1e-6 l=8.96e-6 ; 2.37 kohm: 0.68 mA (tt) into XQR; the Widlar sink takes only its log, +-6 % over 2.375..2.625 V
+XQR nr nr gnd gnd npn13G2 Nx=1 ; reference diode of the PTAT sink: 0.69 mA in Nx=1 against XQS's 1.32 mA in Nx=4, 1:2.1 density;
+*   with its series drop the Widlar difference is 31 mV at tt (measured on R_E), 31.4 mV at ss_hot
+XQS t1 nr es gnd npn13G2 Nx=4 ; PTAT TAS tail (Widlar), I = dVbe / R_E: 1.32 mA tt, 1.27 ss_hot, 1.13 ss_cold, 1.42 ff_cold; Nx=4 keeps t1's
+*   Ccs + Cbc small under cell 1's 1 mApp out edge (TAS Vbc 0.360 V at 2.375 V, 0 C); Vbc <= 0.33 V at t1 = 0.49 V
+XRE es gnd gnd rppd w=12e-6 l=0.80e-6 ; R_E 23.2 ohm (24.8 ss_hot, 21.5 ff_cold, measured): 1.27 mA at ss_hot; w=12u keeps the contacts ~25 %;
 *   the same rppd as R_F, so gm(TAS) x R_F is a resistor ratio
-XCNR nr gnd cap_cmim w=25.8e-6 l=25.8e-6 ; 1 pF: holds the Widlar base against t1's edge (through XQS Cbc), so the tail does not surge under cell 1's
-*   rising out edge and pull xb down; also filters vdd out of the tail (67 MHz with XRR)
+XCNR nr gnd cap_cmim w=25.8e-6 l=25.8e-6 ; 1 pF: holds the Widlar base against t1's edge (via XQS Cbc), so the tail does not surge; filters vdd (67 MHz with XRR)
 * --- X nodes: load, bleed, R_F
-XRX1 vdd xa gnd rppd w=2e-6 l=2.83e-6 ; X load ~400 ohm: with the 2.7 kohm bleed, X at vdd - 0.8 V and a low X impedance, so the limiting X swing (TAS off, TIS feedback spent) stays
-*   small; its drop sets X between the TAS Vce (X high) and TAS Vbc (X low): cell-1 TAS Vce 1.471 V, cell-2 TAS Vbc 0.393 V at ss_hot 2.625 V 100 C (vce bench)
+XRX1 vdd xa gnd rppd w=2e-6 l=2.83e-6 ; X load ~400 ohm: with the bleed, X at vdd - 0.8 V at a low impedance (small X swing in limiting); sets X
+*   between TAS Vce and TAS Vbc: cell 1 Vce 1.471 V, cell 2 Vbc 0.393 V (ss_hot, 2.625 V, 100 C, vce bench)
 XRX2 vdd xb gnd rppd w=2e-6 l=2.83e-6 ; X load, matched to XRX1
-XRB1 xa gnd gnd rppd w=1e-6 l=10.4e-6 ; X bleed ~2.7 kohm (0.65 mA): with the 400 ohm load sets X at vdd - 0.8 V and lowers the X impedance; X_high (TAS off) sets the TAS Vce
-*   and TIS Vbc, X_low the TAS Vbc
+XRB1 xa gnd gnd rppd w=1e-6 l=10.4e-6 ; X bleed ~2.7 kohm (0.65 mA): with the load sets X at vdd - 0.8 V and lowers the X impedance
 XRB2 xb gnd gnd rppd w=1e-6 l=10.4e-6 ; X bleed, matched to XRB1
-XRF1 fa xa gnd rppd w=2e-6 l=9.07e-6 ; R_F 1.2 kohm: transimpedance of the TIS stage; carries 0.7 mA DC (I_F R_F = Vbe, DR1); gain ~ gm(TAS) R_F
+XRF1 fa xa gnd rppd w=2e-6 l=9.07e-6 ; R_F 1.2 kohm: the TIS stage's transimpedance, gain ~ gm(TAS) R_F; 0.7 mA DC (I_F R_F = Vbe, DR1)
 XRF2 fb xb gnd rppd w=2e-6 l=9.07e-6 ; R_F, matched to XRF1
 * --- TIS (transimpedance) pair: bases at X, collectors are the outputs
-XQ3 op xa t2 gnd npn13G2 Nx=4 ; TIS, 3.25 mA (0.81 mA/emitter, fT ~290 GHz from the table): the current drives the cell-2 output, loaded by data_buf
-*   (~24 fF at ss_hot), the lim wires and offset_lpf's head
+XQ3 op xa t2 gnd npn13G2 Nx=4 ; TIS, 3.25 mA (0.81 mA/emitter, fT ~290 GHz, table): drives cell 2's load (data_buf ~24 fF, lim wires, offset_lpf)
 XQ4 on xb t2 gnd npn13G2 Nx=4 ; TIS, matched unit instance of XQ3
-XQT t2 vcs et gnd npn13G2 Nx=10 ; TIS tail sink from vcs (bias contract, 14 units of 0.5 mA): nominally 7 mA, 6.5 mA measured at tt, 5.8 at ss_hot;
-*   independent of vdd, so the output swing (and the TIS Vbc) is no larger at 2.625 V; t2 = X - Vbe >= 0.74 V (ss_cold) vs vcs 1.08 V: Vbc <= 0.34 V
-XRET et gnd gnd rppd w=9.33e-6 l=0.5e-6 ; ~21.4 ohm = 300 ohm x 0.5 mA / 7.0 mA: 7 mA from the vcs contract; l at the rppd minimum (0.5 um), w sets the value with the contacts
-XCN1 xa on cap_cmim w=3.6e-6 l=3.6e-6 ; 19.4 fF neutralisation of the TIS Miller Cbc (xa to the opposite output), 2.6 x that Cbc: its negative capacitance at X sets the ss_hot bandwidth against the ff_cold peaking (chain 17.0 GHz, 3.7 dB)
+XQT t2 vcs et gnd npn13G2 Nx=10 ; TIS tail from vcs, 14 units: 7 mA nominal, 6.5 measured at tt, 5.8 at ss_hot; vdd-independent, so no
+*   larger swing (TIS Vbc) at 2.625 V; t2 = X - Vbe >= 0.74 V (ss_cold) against vcs 1.08 V: Vbc <= 0.34 V
+XRET et gnd gnd rppd w=9.33e-6 l=0.5e-6 ; ~21.4 ohm = 300 ohm x 0.5 mA / 7 mA (vcs contract); l at the rppd minimum 0.5 um, w sets the value
+XCN1 xa on cap_cmim w=3.6e-6 l=3.6e-6 ; 19.4 fF, 2.6 x the TIS Cbc, xa to the opposite output: neutralises the Miller Cbc; sized between ss_hot
+*   bandwidth and ff_cold peaking (chain 17.0 GHz, 3.7 dB)
 XCN2 xb op cap_cmim w=3.6e-6 l=3.6e-6 ; 19.4 fF neutralisation, matched to XCN1
 * --- CML loads from the common rail
-XRL1 rail op gnd rppd w=8e-6 l=1.38e-6 ; load 53.5 ohm (measured; 58.1 ss_hot, 49.1 ff_cold): 0.35 V per side at the 6.5 mA (tt) limiting current,
-*   small enough for the cell-2 TAS Vbc at 100 C
+XRL1 rail op gnd rppd w=8e-6 l=1.38e-6 ; load 53.5 ohm (58.1 ss_hot, 49.1 ff_cold, measured): 0.35 V a side at 6.5 mA; holds cell 2's TAS Vbc at 100 C
 XRL2 rail on gnd rppd w=8e-6 l=1.38e-6 ; load, matched to XRL1
-XRCM vdd rail gnd rppd w=4e-6 l=0.98e-6 ; common-mode rppd 81 ohm: 0.6 V at 6.5 (TIS) + 0.9 (PFT) mA -> rail vdd - 0.6 V; holds data_buf's input Vbc
-*   (lim high) to 0.392 V at 2.625 V 0 C
+XRCM vdd rail gnd rppd w=4e-6 l=0.98e-6 ; 81 ohm: 6.5 (TIS) + 0.9 (PFT) mA put the rail at vdd - 0.6 V; data_buf's input Vbc 0.392 V (2.625 V, 0 C)
 * --- PFT emitter followers: sense the outputs, drive R_F back into X (negative feedback)
-XQ5 rail op fa gnd npn13G2 Nx=1 ; PFT, 0.4 mA: small input C on the output node; collector at rail so Vce = 0.15 V + Vbe (not 0.75 V + Vbe from vdd)
+XQ5 rail op fa gnd npn13G2 Nx=1 ; PFT, 0.4 mA: small input C on the output; collector at rail, so Vce = 0.15 V + Vbe, not 0.75 V + Vbe
 XQ6 rail on fb gnd npn13G2 Nx=1 ; PFT, matched unit instance of XQ5
-XRP1 fa gnd gnd rppd w=2e-6 l=6.17e-6 ; PFT sink 827 ohm: 1.1 mA (0.4 PFT + 0.7 from R_F) from fa = out - Vbe (0.55 V low at 2.375 V 0 C: resistor, not vcs sink)
+XRP1 fa gnd gnd rppd w=2e-6 l=6.17e-6 ; PFT sink 827 ohm: 1.1 mA (0.4 PFT + 0.7 R_F); a resistor, as fa = out - Vbe is 0.55 V at 2.375 V, 0 C
 XRP2 fb gnd gnd rppd w=2e-6 l=6.17e-6 ; PFT sink, matched to XRP1
 .ends gain_cell

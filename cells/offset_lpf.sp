@@ -18,14 +18,14 @@
 * Polarity: non-inverting (op follows ip). limp -> ip, limn -> in; rx_channel wires op (lpp) ->
 * inj_pair cp and on (lpn) -> cn, the negative-feedback sense (see inj_pair).
 .subckt offset_lpf ip in op on vdd gnd
-XRI1 ip ia gnd rppd w=1e-6 l=40e-6 ; 10.4 kohm head of the series resistor: 2.9 fF at lim (1 GHz, tt); it keeps the body's 107 fF (lumped at its ends) off lim
+XRI1 ip ia gnd rppd w=1e-6 l=40e-6 ; 10.4 kohm head of the series resistor: 2.9 fF at lim (1 GHz, tt); keeps the body's 107 fF off lim
 XRI2 in ib gnd rppd w=1e-6 l=40e-6 ; head, matched to XRI1
 XRS1 ia op gnd rppd w=1e-6 l=1498e-6 ; body of the 400 kohm series: with XRB1 sets the pole and the 0.6 divider (high R keeps C at 68 pF)
 XRS2 ib on gnd rppd w=1e-6 l=1498e-6 ; body, matched to XRS1
 XRB1 op ref2 gnd rppd w=1e-6 l=2308e-6 ; 600 kohm to the 2 Vbe_d reference: DC translation by divider; 0.6 keeps op <= 3 Vbe - 0.6 V at 2.625 V 100 C
 XRB2 on ref2 gnd rppd w=1e-6 l=2308e-6 ; 600 kohm, matched to XRB1
 XC1 op on cap_cmim w=213e-6 l=213e-6 ; 68 pF floating: differential pole ~5.5 kHz with ~430 k across it (fc <= 2 MHz at ff_cold)
-XRD vdd ref2 gnd rppd w=1e-6 l=77.55e-6 ; 20 kohm: ~45 uA into the diode stack (30-60 uA over vdd and temperature); low current puts 2 Vbe_d ~0.16 V below the TIA's 2 Vbe
+XRD vdd ref2 gnd rppd w=1e-6 l=77.55e-6 ; 20 kohm: ~45 uA into the stack (30-60 uA over vdd and temperature): 2 Vbe_d ~0.16 V below the TIA's 2 Vbe
 XQD2 ref2 ref2 d1 gnd npn13G2 Nx=1 ; diode, unit npn at 45 uA: Vbe ~80 mV below the TIA's (1 mA) so op sits ~2 Vbe - 0.15 V
 XQD1 d1 d1 gnd gnd npn13G2 Nx=1 ; diode, second Vbe of the stack
 .ends offset_lpf
