@@ -5,7 +5,7 @@ Every npn13G2 of a block, at its bench's states (command bench).
 
     python3 benches/blocks/levels.py BLOCK      BLOCK: tia, gain_cell, bias_mirror, retimer_dc, retimer_tran
 
-Each block keeps its bench's stimulus and conditions (HEAD below); the devices come from a walk of
+Each block keeps its bench's stimulus and conditions (its deck head below); the devices come from a walk of
 $SIGNOFF_NETLIST (the extracted netlist of a drawn block), so every npn13G2 of the judged instances
 is read across its own terminals, whatever the cell holds. Stand-ins and load cells in a head
 are not judged. Prints the levels and supply currents of each state, the largest Vce and Vbc per
@@ -89,15 +89,10 @@ BIAS_NODES = ["k1", "k2", "g", "ec", "et", "b", "t2"]
 # ---- retimer: bias_mirror, data_buf, ecl_latch M and S, clk_buf and cml_out wired as in the
 # chain, one ammeter a block. Data at the lim level (vdd - 0.75 V, 0.15 V a side), clock at the
 # ckin level (vdd - 0.8 V, 0.075 V a side).
+SUPPLIES = ["bm", "db", "lm", "ls", "cb", "co"]   # one supply net a block, vdd_<block>
 RETIMER_BLOCKS = """\
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
-Vibm vdd vdd_bm 0
-Vidb vdd vdd_db 0
-Vilm vdd vdd_lm 0
-Vils vdd vdd_ls 0
-Vicb vdd vdd_cb 0
-Vico vdd vdd_co 0
 X1 vref vcs vdd_bm 0 bias_mirror
 X2 limp limn dp dn vcs vdd_db 0 data_buf
 X3 dp dn ckp ckn mp mn vcs vdd_lm 0 ecl_latch
@@ -107,12 +102,11 @@ X6 sp sn doutp doutn vcs vdd_co 0 cml_out
 Cdp doutp 0 40f
 Cdn doutn 0 40f
 """
-AMMETERS = {"bm": "vibm", "db": "vidb", "lm": "vilm", "ls": "vils", "cb": "vicb", "co": "vico"}
 
 # retimer_dc: a slow transient steps through six static states (0.5 ns each, 20 ps edges), so each
 # latch's hold state is defined (an .op alone lands a holding latch on its metastable point); each
 # state is read at the end of its phase.
-RETIMER_DC = RETIMER_BLOCKS + """\
+RETIMER_DC = RETIMER_BLOCKS + "".join(f"Vi{b} vdd vdd_{b} 0\n" for b in SUPPLIES) + """\
 Vlcm lcm 0 {vdd-0.75}
 Vlp limp lcm pwl(0 0.15 1.0n 0.15 1.02n -0.15 2.5n -0.15 2.52n 0.15)
 Vln limn lcm pwl(0 -0.15 1.0n -0.15 1.02n 0.15 2.5n 0.15 2.52n -0.15)
@@ -138,8 +132,7 @@ RETIMER_LEVELS = {  # per state, in ngspice terms
 # n*40 ps + 25 ps, the middle of data bit n. Wiring on the clock lines, the deserializer on dout.
 UI = 40e-12
 LEAD, TAIL = 8, 4          # bits before (the period's last 8) and after the 127 judged
-RETIMER_TRAN = "".join(line.split(" ")[0] + " " + re.sub(r"\bvdd_\w+", "vdd", line.split(" ", 1)[1])
-                       for line in RETIMER_BLOCKS.splitlines(True) if not line.startswith("Vi")) + """\
+RETIMER_TRAN = re.sub(r"\bvdd_\w+", "vdd", RETIMER_BLOCKS) + """\
 Vamp amp 0 dc 0.1
 BITS
 Blp limp 0 V = {vdd} - 0.75 + v(amp)/4*(2*v(bit) - 1)
@@ -327,7 +320,7 @@ def retimer_dc():
     devices = judged(Path(env["SIGNOFF_NETLIST"]).read_text(), head, walk)
     nodes = terminal_vectors(devices)
     levels = dict(RETIMER_LEVELS)
-    levels.update({f"idd_{b}_ma": f"i({a})*1e3" for b, a in AMMETERS.items()})
+    levels.update({f"idd_{b}_ma": f"i(vi{b})*1e3" for b in SUPPLIES})
     control = ["tran 1p 3.5n"] + [f"let {LET}{f} = {e}" for f, e in levels.items()]
     control.append("wrdata retimer_dc.txt " + " ".join(nodes + [LET + f for f in levels]))
     folder = run("retimer_dc", head, "\n".join(control))
@@ -340,7 +333,7 @@ def retimer_dc():
         point = {k: np.interp(at, t, w) for k, w in wave.items()}
         for f in RETIMER_LEVELS:
             print(f"{state}_{f} = {point[f]:.6g}")
-        blocks = {b: point[f"idd_{b}_ma"] for b in AMMETERS}
+        blocks = {b: point[f"idd_{b}_ma"] for b in SUPPLIES}
         print(f"{state}_idd_ma = {sum(blocks.values()):.6g}")
         print(f"{state} supply by block (mA): " + " ".join(f"{b} {i:.4f}" for b, i in blocks.items()))
         per_state[state] = stress(devices, point, lambda x: x)
