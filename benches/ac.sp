@@ -8,8 +8,16 @@
 .include chain_held.inc
 Vctl ctl 0 dc 0 ac 1                               ; photocurrent control: dark, 1 A/V ac
 Xdut pd ckin_p ckin_n doutp doutn vref vdd 0 rx_channel
+Ilatch 0 xdut.xopen.sn dc 2m                  ; holds the slave latch in a state (sn high): its op also has a metastable balance
 .control
-save v(xdut.xopen.limp) v(xdut.xopen.limn)
+op
+let latch = v(xdut.xopen.sp) - v(xdut.xopen.sn)
+echo "slave_latch_v $&latch"
+if abs(latch) lt 0.1
+  echo "error: the holding slave latch is not in a state (sp - sn below 0.1 V)"
+  quit 1
+end
+save v(xdut.xopen.limp) v(xdut.xopen.limn) v(xdut.xopen.sp) v(xdut.xopen.sn)
 ac dec 40 1e8 100e9
 let zt = abs(v(xdut.xopen.limp) - v(xdut.xopen.limn))
 let zdb = db(zt)

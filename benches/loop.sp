@@ -11,6 +11,7 @@
 .include chain_held.inc
 Vctl ctl 0 dc 0                                    ; mean photocurrent, stepped below
 Xdut pd ckin_p ckin_n doutp doutn vref lpp lpn cp cn vdd 0 rx_open
+Ilatch 0 xdut.sn dc 2m                  ; holds the slave latch in a state (sn high): its op also has a metastable balance
 Vtp xp lpp dc 0 ac 0.5                             ; voltage injection, true side
 Vtn xn lpn dc 0 ac -0.5                            ; voltage injection, complement
 Vap xp cp dc 0                                     ; ammeter into the pair, true side
@@ -18,9 +19,16 @@ Van xn cn dc 0                                     ; ammeter into the pair, comp
 Itp 0 xp dc 0 ac 0                                 ; current injection, true side
 Itn 0 xn dc 0 ac 0                                 ; current injection, complement
 .control
-save v(lpp) v(lpn) v(xp) v(xn) i(Vtp) i(Vtn) i(Vap) i(Van)
+save v(lpp) v(lpn) v(xp) v(xn) i(Vtp) i(Vtn) i(Vap) i(Van) v(xdut.sp) v(xdut.sn)
 foreach imean 0 20e-6 0.5e-3
   alter Vctl dc = $imean
+  op
+  let latch = v(xdut.sp) - v(xdut.sn)
+  echo "slave_latch_v $&latch"
+  if abs(latch) lt 0.1
+    echo "error: the holding slave latch is not in a state (sp - sn below 0.1 V)"
+    quit 1
+  end
   alter Vtp acmag = 0.5
   alter Vtn acmag = -0.5
   alter Itp acmag = 0

@@ -8,8 +8,15 @@
 .include chain_held.inc
 Vctl ctl 0 dc 20e-6 ac 1                           ; 40 uApp mean photocurrent
 Xdut pd ckin_p ckin_n doutp doutn vref vdd 0 rx_channel
+Ilatch 0 xdut.xopen.sn dc 2m                  ; holds the slave latch in a state (sn high): its op also has a metastable balance
 .control
 op
+let latch = v(xdut.xopen.sp) - v(xdut.xopen.sn)
+echo "slave_latch_v $&latch"
+if abs(latch) lt 0.1
+  echo "error: the holding slave latch is not in a state (sp - sn below 0.1 V)"
+  quit 1
+end
 let vd = v(xdut.xopen.dp) - v(xdut.xopen.dn)
 let vdrive = v(xdut.lpp) - v(xdut.lpn)
 let vlim = v(xdut.xopen.limp) - v(xdut.xopen.limn)

@@ -102,6 +102,14 @@ from versions of the cells that were changed afterwards.
 - **The output follower of bias_mirror at Vce 1.64 V** (blk_bias_mirror_dc, corner not recorded). Fix: 1.5 kohm collector resistor.
 - **A plain operating point put a holding latch on its metastable point.** Fix: the retimer's
   DC bench steps through the states with a slow transient.
+- **The held-clock decks (ac, noise, offset, loop) left the holding slave latch at its metastable
+  balance** (sp - sn 0.17 mV; `signoff sim signoff/tristage_rx.toml ac --corner tt` and `loop`,
+  schematic). Cause: with the clock held the slave latch holds, and gmin stepping lands on the
+  balanced solution (a nodeset did too). Fix: each deck drives a current into sn and stops with an
+  error unless |sp - sn| >= 0.1 V after its operating point; 1 mA left it balanced in `noise` at tt,
+  100 C (sp - sn 44 mV), 2 mA holds it at every run tried (-0.43 to -0.46 V: ac tt, ss_cold,
+  ff_cold; noise tt and ss_hot at 100 C; loop tt and ss_hot; offset ff_cold, two samples). The
+  figures moved by at most 0.5 % (ac ss_cold 20.04 -> 19.95 GHz, extracted core).
 - **cml_out's tail at about 1.7 V at 2.625 V, 100 C** (DR4; the review's estimate, which the
   design followed without a run of the plain tail). Fix: a 75 ohm resistor in the sink's
   collector drops 0.3 V (DR4 asks for the drop in the emitter resistor; the collector resistor
