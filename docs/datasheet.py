@@ -269,6 +269,28 @@ class Table:
                  f"whole run, four corners, `{bench}` bench's {name}" + (f", {at}" if at else ""))
 
 
+POWER_AT = {"vdd": "2.5", "temp": "27"}
+
+
+def power_by_block(t):
+    """One row a block from the power_blocks bench (no row judges it; run by `signoff sim`)."""
+    found = find(t.build, "power_blocks", "command.log", CORNERS, POWER_AT)
+    blocks = {}
+    for corner, (folder, _) in found.items():
+        for name, value in log_figures(folder):
+            m = re.fullmatch(r"p_(\w+)_mw", name)
+            if m:
+                blocks.setdefault(m[1], {})[corner] = value
+    if not blocks:
+        raise Missing("the power_blocks runs print no p_BLOCK_mw")
+    inst = {words[0][1:].lower(): words[-1] for words in
+            (l.split(";")[0].split() for l in (ROOT / "cells/rx_channel.sp").read_text().splitlines())
+            if words and words[0][0] in "Xx" and words[-1] != "rx_open"}
+    for name, fig in blocks.items():
+        t.add(f"Power of {name} ({inst.get(name, 'sum of the blocks')}), 2.5 V, 27 C", "mW", list(extremes(fig)),
+              "—", label(found["tt"][1]), made_by(found, "power_blocks"))
+
+
 def bench_is_deck(bench):
     config = tomllib.loads((ROOT / "signoff/tristage_rx.toml").read_text())
     b = next((b for b in config["bench"] if b["name"] == bench), None)
@@ -373,9 +395,7 @@ def characteristics(build):
     t.row("Clock-phase span with 0 errors at 100 uApp", "phase_span")
     t.row("Power at 2.5 V, 27 C, clock and 100 uApp data", "power")
     t.logged("Supply current at 2.5 V, 27 C", "mA", "power", "idd_ma", max, {"vdd": "2.5", "temp": "27"})
-    t.add("Power by block", "mW", ["not measured"] * 3, "—", "—",
-          "not measured: the power bench sees the channel's one supply pin; a block's own supply current "
-          "needs the netlist walked (a command bench), not built")
+    power_by_block(t)
     t.row("Largest collector-emitter voltage of any npn13G2, 2.625 V, 0 and 100 C, 1 mApp", "vce_max")
     t.logged("Largest base-collector voltage of any npn13G2, 2.625 V, 0 and 100 C, 1 mApp", "V", "vce",
              "vbc_max_v", max, {"vdd": "2.625"}, "level plan: at most 0.4 (no row)")
