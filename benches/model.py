@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""model bench: the Python model of the channel at one corner (command bench, package model/).
+
+Block runs (model/blocks.py) on signoff's models and cells: the channel's operating point; the
+TIA with its whole real load (Z_tia, the lim pair's drive to it, its .noise); each gain cell
+with its real load (H1, H2, the loop filter's H_lpf, their .noise); a mismatch run of the front
+end at the 40 uApp mean over a fixed list of seeds (its own header: the kit's _mismatch
+sections); the whole chain's .noise and .ac (benches/noise.sp and ac.sp) to compare.
+From them (model/chain.py, noise.py, eye.py): Z_T = Z_tia H1 H2 / (1 + T), the integrated noise
+current, the offset |mean| + 3 sigma, Q at BER 1e-12, a PRBS31 eye through Z_T (2^20 bits), the
+sensitivity and the BER against photocurrent. Figures are the model's, at this corner's
+temperature (irms_chain_ua is the transistors' .noise at the same conditions).
+Writes model_curves.npz in its run folder for the datasheet. Exits non-zero on any failed
+simulation, unread file or closed eye.
+"""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import blocks, chain, eye, noise  # noqa: E402
+from model.spice import SpiceFileError  # noqa: E402
+
+SEEDS = list(range(1, 17))            # the offset's mismatch samples
+BER_TARGET = 1e-12
+NBITS = 1 << 20                       # PRBS31 record
+SPU = 16                              # samples a bit (2.5 ps)
+IPPS = np.arange(10e-6, 200.5e-6, 0.5e-6)   # BER curve, A peak-to-peak
+
+
+def say(text):
+    print(f"model: {text}", flush=True)
+
+
+def main():
+    env = blocks.rxbench.signoff_env()
+    folder = Path(env["SIGNOFF_DIR"])
+    op = blocks.operating_point(env)
+    for case, v in op.items():
+        say(f"op {case}: " + ", ".join(f"{k} {x:.4f}" for k, x in v.items()) + " V")
+
+    f, tia = blocks.tia(env, op)
+    f1, c1 = blocks.cell1(env, op)
+    f2, c2 = blocks.cell2(env, op)
+    f = blocks.spice.same_grid("model blocks", f, f1, f2)
+
+    t = chain.loop_gain(tia["zc"], c2["hlpf"], c1["h1"], c2["h2"])
+    if t[0].real <= 0:
+        raise SystemExit(f"model: loop gain at {f[0]:g} Hz is {t[0]:.3g}: not negative feedback, a sign is wrong")
+    zt = chain.transimpedance(tia["ztia"], c1["h1"], c2["h2"], t)
+    zt_mid = chain.midband(f, zt)
+    fc = chain.crossover(f, t)
+    say(f"blocks at 1 GHz: |Z_tia| {chain.midband(f, tia['ztia']):.1f} ohm, |H1| {chain.midband(f, c1['h1']):.3f}, "
+        f"|H2| {chain.midband(f, c2['h2']):.3f}; lim loop |T| {abs(t[0]):.1f} at {f[0]:g} Hz, "
+        f"crossover {fc / 1e6 if fc else float('nan'):.3f} MHz")
+
+    s_out = noise.output_density(tia["s_tia"], c1["s_c1"], c2["s_c2"], c1["h1"], c2["h2"], t)
+    i_n = noise.irms(f, s_out, zt_mid)
+    shares = {k: noise.irms(f, noise.output_density(*[s if n == k else 0 * s for n, s in
+                                                      (("tia", tia["s_tia"]), ("c1", c1["s_c1"]), ("c2", c2["s_c2"]))],
+                                                    c1["h1"], c2["h2"], t), zt_mid)
+              for k in ("tia", "c1", "c2")}
+    say("noise shares, uA rms: " + ", ".join(f"{k} {v * 1e6:.3f}" for k, v in shares.items()))
+
+    printed, fn, s_chain = blocks.chain_noise(env)
+    i_chain = printed["irms_ua"] * 1e-6
+    zt_chain_ac, fa, zt_chain = blocks.chain_ac(env)
+    n = min(fa.size, f.size)
+    if not np.allclose(fa[:n], f[:n], rtol=1e-9):
+        raise SystemExit("model: the chain's .ac grid is not the blocks'")
+    err_db = 20 * np.log10(np.abs(zt[:n] / zt_chain[:n]))
+    for lo, hi in ((1e3, 1e6), (1e6, 1e8), (1e8, 1e10), (1e10, 5e10)):
+        band = (f[:n] >= lo) & (f[:n] < hi)
+        say(f"|Z_T| model against the chain's .ac, {lo:.0e} .. {hi:.0e} Hz: largest difference {np.max(np.abs(err_db[band])):.3f} dB")
+
+    offsets = blocks.offset(env, SEEDS)
+    say(f"offset: mismatch header (_mismatch sections of mos, res, cap, hbt), seeds {SEEDS[0]}..{SEEDS[-1]}: "
+        + " ".join(f"{x:+.3f}" for x in offsets) + " uA")
+    if np.ptp(offsets) == 0:
+        raise SystemExit("model: every mismatch sample gave the same offset: the run has no mismatch")
+    off_mean, off_sigma = float(np.mean(offsets)), float(np.std(offsets, ddof=1))
+    off = (abs(off_mean) + 3 * off_sigma) * 1e-6
+    q = noise.q_of_ber(BER_TARGET)
+
+    bits = eye.prbs31(NBITS)
+    y = eye.waveform(bits, f, zt / zt_mid, SPU)
+    e = eye.eye(y, bits, SPU)
+    if e["swapped"]:
+        raise SystemExit("model: the eye comes out inverted: a block's sign is wrong")
+    if e["opening"] <= 0:
+        raise SystemExit(f"model: the PRBS31 eye is closed (opening {e['opening']:.3f} of the swing)")
+    sens = eye.sensitivity(q, i_n, off, e["opening"])
+    ber = eye.ber_curve(e["samples"], bits, IPPS, i_n, off)
+    ipp12 = eye.crossing(IPPS, ber, BER_TARGET)
+    say(f"eye: best latency {e['latency']} UI, phase {e['phase'] / SPU:.3f} UI; BER at 40 uApp "
+        f"{ber[np.argmin(abs(IPPS - 40e-6))]:.3g}")
+
+    hist_edges = np.linspace(-0.8, 0.8, 161) * ipp12
+    hist = np.array([np.histogram(np.roll(y, -e["latency"] * SPU)[p::SPU] * ipp12, hist_edges)[0] for p in range(SPU)])
+    np.savez(folder / "model_curves.npz", f_hz=f, zt_re=zt.real, zt_im=zt.imag, in_a2hz=s_out / np.abs(zt) ** 2,
+             eye_t_ui=np.arange(SPU) / SPU, eye_lo=e["lo"] * ipp12, eye_hi=e["hi"] * ipp12, eye_ipp_a=ipp12,
+             eye_hist=hist, eye_v_edges=hist_edges, ipp_a=IPPS, ber=ber,
+             chain_f_hz=fn, chain_sout_v2hz=s_chain, model_sout_v2hz=s_out,
+             chain_zt_re=zt_chain[:n].real, chain_zt_im=zt_chain[:n].imag)
+    say(f"curves written to {folder / 'model_curves.npz'}")
+
+    figures = {
+        "noise_err_pct": noise.err_pct(i_n, i_chain),
+        "sens_uapp": sens * 1e6,
+        "irms_ua": i_n * 1e6,
+        "irms_chain_ua": i_chain * 1e6,
+        "zt_dbohm": 20 * np.log10(zt_mid),
+        "f3db_ghz": chain.f3db(f, zt) / 1e9,
+        "zt_chain_dbohm": zt_chain_ac["zt_dbohm"],
+        "f3db_chain_ghz": zt_chain_ac["f3db_ghz"],
+        "off_mean_ua": off_mean,
+        "off_sigma_ua": off_sigma,
+        "off_ua": off * 1e6,
+        "q": q,
+        "eye_open_pct": 100 * e["opening"],
+        "ipp_ber12_uapp": ipp12 * 1e6,
+        "bits": NBITS,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SpiceFileError, blocks.BlockError, ValueError) as error:
+        raise SystemExit(f"model: {error}")

@@ -1,0 +1,215 @@
+"""Known-answer cases for the model (model/): a single pole's integrated noise and bandwidth, Q for
+a stated BER, a swapped-polarity eye, the phase and worst-case pickers fed unequal values in both
+orders, and damaged ngspice files that must fail. Inputs: tests/cases (make_cases.py writes them)."""
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))             # the package model/ before benches/model.py
+from model import chain, eye, noise, spice  # noqa: E402
+import phase  # noqa: E402
+
+S0, FP = 4e-24, 20e9        # the cases' single pole (make_cases.py)
+
+
+def pole_noise():
+    return spice.read_noise(CASES / "pole_noise.txt", ["s_out"], 250)
+
+
+def pole_ac():
+    f, h = spice.read_ac(CASES / "pole_ac.txt", ["x"], 250)
+    return f, h["x"]
+
+
+# ---- a single pole: white density through 1 / (1 + j f / fp) ----
+
+@pytest.mark.parametrize("f_max", [18.75e9, 1e11, 3e11])
+def test_single_pole_integrated_noise(f_max):
+    f, s = pole_noise()
+    exact = S0 * FP * math.atan(f_max / FP)          # integral 0..f_max of S0 / (1 + (f/fp)^2)
+    assert noise.integrate(f, s["s_out"], f_max) == pytest.approx(exact, rel=2e-3)
+
+
+def test_single_pole_noise_current_over_all_frequencies():
+    # sqrt(S0 fp pi / 2) less the tail above 300 GHz, S0 fp (pi/2 - atan(15))
+    f, s = pole_noise()
+    tail = S0 * FP * (math.pi / 2 - math.atan(3e11 / FP))
+    whole = math.sqrt(noise.integrate(f, s["s_out"], 3e11) + tail)
+    assert whole == pytest.approx(math.sqrt(S0 * FP * math.pi / 2), rel=1e-3)
+    assert noise.irms(f, s["s_out"], 2.0) == pytest.approx(math.sqrt(S0 * FP * math.atan(18.75e9 / FP)) / 2, rel=1e-3)
+
+
+def test_single_pole_bandwidth_against_1ghz():
+    # |H|^2 = |H(1 GHz)|^2 / 2  gives  (f/fp)^2 = 2 (1 + (1/20)^2) - 1; dB linear in log f between
+    # points 5 % apart (the case's grid) is within 0.5 % of it
+    f, h = pole_ac()
+    assert chain.f3db(f, h) == pytest.approx(FP * math.sqrt(2 * (1 + (1e9 / FP) ** 2) - 1), rel=5e-3)
+    assert chain.midband(f, h) == pytest.approx(1 / math.sqrt(1 + (1e9 / FP) ** 2), rel=1e-4)
+
+
+def test_error_percent():
+    assert noise.err_pct(2.2, 2.0) == pytest.approx(10.0)
+    assert noise.err_pct(1.8, 2.0) == pytest.approx(10.0)
+
+
+# ---- Q for a stated BER ----
+
+@pytest.mark.parametrize("ber, q", [(1e-12, 7.034), (1e-9, 5.998), (1e-3, 3.090)])
+def test_q_for_a_stated_ber(ber, q):
+    assert noise.q_of_ber(ber) == pytest.approx(q, abs=1e-3)
+    assert noise.ber_of_q(noise.q_of_ber(ber)) == pytest.approx(ber, rel=1e-9)
+
+
+def test_q_refuses_a_ber_out_of_range():
+    for ber in (0, 0.5, -1e-12):
+        with pytest.raises(ValueError):
+            noise.q_of_ber(ber)
+
+
+def test_sensitivity_from_q_noise_offset_and_opening():
+    # 2 (7.03 x 2.1 uA + 1.0 uA) = 31.5 uApp for an open eye (the plan's budget, DR7)
+    assert eye.sensitivity(7.03, 2.1e-6, 1.0e-6, 1.0) == pytest.approx(31.526e-6, rel=1e-4)
+    assert eye.sensitivity(7.03, 2.1e-6, 1.0e-6, 0.5) == pytest.approx(63.052e-6, rel=1e-4)
+    with pytest.raises(ValueError):
+        eye.sensitivity(7.03, 2.1e-6, 1.0e-6, -0.1)
+
+
+# ---- PRBS31 and the eye ----
+
+def test_prbs31_recurrence_and_balance():
+    bits = eye.prbs31(1 << 16)
+    k = np.arange(31, bits.size)
+    assert np.array_equal(bits[k], bits[k - 31] ^ bits[k - 28])
+    assert abs(bits.mean() - 0.5) < 0.01
+    runs = np.diff(np.flatnonzero(np.diff(np.r_[2, bits, 2]) != 0))
+    assert runs.max() <= 31
+
+
+def test_flat_channel_gives_a_whole_eye():
+    f, _ = pole_ac()
+    bits = eye.prbs31(4096)
+    e = eye.eye(eye.waveform(bits, f, np.ones(f.size, complex)), bits, 16)
+    assert not e["swapped"]
+    assert e["opening"] == pytest.approx(1.0, abs=2e-3)
+
+
+def test_single_pole_eye_is_open():
+    f, h = pole_ac()
+    bits = eye.prbs31(4096)
+    e = eye.eye(eye.waveform(bits, f, h), bits, 16)
+    assert not e["swapped"]
+    assert 0.8 < e["opening"] < 1.0
+
+
+def test_swapped_polarity_eye_is_not_open():
+    f, h = pole_ac()
+    bits = eye.prbs31(4096)
+    y = eye.waveform(bits, f, h)
+    e = eye.eye(-y, bits, 16)         # the output is the input inverted
+    assert e["swapped"]
+    assert e["opening"] < 0
+
+
+# ---- the pickers, fed unequal values in both orders ----
+
+@pytest.mark.parametrize("values, index", [([0.2, 0.7], 1), ([0.7, 0.2], 0), ([-0.3, 0.1, -0.5], 1)])
+def test_best_phase_picks_the_largest_opening(values, index):
+    assert eye.best_phase(values) == index
+
+
+@pytest.mark.parametrize("values", [[1e-12, 3e-9], [3e-9, 1e-12]])
+def test_worst_case_picks_the_largest_ber(values):
+    assert eye.worst_case(values) == 3e-9
+
+
+@pytest.mark.parametrize("one, zero", [(0.5, -0.3), (0.3, -0.5)])
+def test_ber_takes_the_worse_offset_sign(one, zero):
+    bits = np.array([1, 0] * 8)
+    samples = np.where(bits == 1, one, zero)
+    sigma, off, ipp = 1e-6, 2e-6, 20e-6
+    worse = max(0.5 * (noise.ber_of_q((ipp * one - s * off) / sigma) + noise.ber_of_q((-ipp * zero + s * off) / sigma))
+                for s in (1, -1))
+    assert eye.ber_curve(samples, bits, [ipp], sigma, off)[0] == pytest.approx(worse, rel=1e-9)
+
+
+def test_ber_crossing():
+    ipps = np.array([10e-6, 20e-6, 30e-6])
+    assert eye.crossing(ipps, np.array([1e-6, 1e-10, 1e-14])) == pytest.approx(25e-6)
+    with pytest.raises(ValueError):
+        eye.crossing(ipps, np.array([1e-6, 1e-8, 1e-10]))
+
+
+def window(ahead, behind):
+    """A fake run of the phase bench: zero errors from centre - behind to centre + ahead (deg)."""
+    def errors(offset):
+        o = (offset + 180) % 360 - 180
+        return 0 if -behind <= o <= ahead else 5
+    return errors
+
+
+@pytest.mark.parametrize("ahead, behind", [(100.0, 40.0), (40.0, 100.0)])
+def test_phase_bench_edges_in_both_orders(monkeypatch, capsys, ahead, behind):
+    monkeypatch.setattr(phase, "errors", window(ahead, behind))
+    phase.main()
+    out = capsys.readouterr().out
+    span = float(out.split("span_deg = ")[1].split()[0])
+    low, high = (float(x) - phase.CENTRE for x in out.split("zero errors from ")[1].split(" deg")[0].split(" to "))
+    step = phase.STEP / 2 ** phase.HALVINGS
+    assert ahead - step <= high <= ahead
+    assert -behind <= low <= -behind + step
+    assert ahead + behind - 2 * step <= span <= ahead + behind
+
+
+# ---- damaged ngspice files fail, naming the file and the line ----
+
+@pytest.mark.parametrize("kind", ["noise", "ac"])
+@pytest.mark.parametrize("case, words", [
+    ("empty", r"empty file"),
+    ("header_only", r"0 rows"),
+    ("truncated", r"5 rows"),
+    ("short_row", r":41: \d values where the header names \d"),
+    ("cut_off", r":\d+: the file ends inside a row"),
+    ("garbled", r":61: not a number"),
+    ("falling", r":152: frequency .* does not rise"),
+    ("nan", r":221: .* not finite"),
+])
+def test_damaged_files_fail(kind, case, words):
+    path = CASES / f"{case}_{kind}.txt"
+    with pytest.raises(spice.SpiceFileError) as err:
+        if kind == "noise":
+            spice.read_noise(path, ["s_out"], 250)
+        else:
+            spice.read_ac(path, ["x"], 250)
+    assert str(path) in str(err.value)
+    assert re.search(words, str(err.value)), str(err.value)
+
+
+def test_missing_file_and_column_fail(tmp_path):
+    with pytest.raises(spice.SpiceFileError, match="no such file"):
+        spice.read_noise(tmp_path / "absent.txt", ["s_out"])
+    with pytest.raises(spice.SpiceFileError, match=r"pole_noise.txt:1: no column \['onoise'\]"):
+        spice.read_noise(CASES / "pole_noise.txt", ["onoise"])
+
+
+def test_negative_density_fails(tmp_path):
+    path = tmp_path / "negative_noise.txt"
+    lines = (CASES / "pole_noise.txt").read_text().splitlines()
+    lines[10] = lines[10].split()[0] + " -1e-24"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(spice.SpiceFileError, match=r"negative_noise.txt:11: density s_out is negative"):
+        spice.read_noise(path, ["s_out"])
+
+
+def test_printed_values_must_all_be_there():
+    text = "irms_ua = 1.9\nnoise\nzt_dbohm = nan\n"
+    with pytest.raises(spice.SpiceFileError, match="not finite"):
+        spice.read_printed(text, ["irms_ua", "zt_dbohm"], "log")
+    with pytest.raises(spice.SpiceFileError, match=r"no printed value for \['f3db_ghz'\]"):
+        spice.read_printed("irms_ua = 1.9\n", ["irms_ua", "f3db_ghz"], "log")
