@@ -14,6 +14,7 @@ Writes model_curves.npz in its run folder for the datasheet. Exits non-zero on a
 simulation, unread file or closed eye.
 """
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -27,11 +28,14 @@ SEEDS = list(range(1, 17))            # the offset's mismatch samples
 BER_TARGET = 1e-12
 NBITS = 1 << 20                       # PRBS31 record
 SPU = 16                              # samples a bit (2.5 ps)
-IPPS = np.arange(10e-6, 200.5e-6, 0.5e-6)   # BER curve, A peak-to-peak
+IPPS = np.arange(10e-6, 200.5e-6, 1e-6)     # BER curve, A peak-to-peak
+
+
+START = time.monotonic()
 
 
 def say(text):
-    print(f"model: {text}", flush=True)
+    print(f"model: [{time.monotonic() - START:5.0f} s] {text}", flush=True)
 
 
 def main():
@@ -58,10 +62,12 @@ def main():
 
     s_out = noise.output_density(tia["s_tia"], c1["s_c1"], c2["s_c2"], c1["h1"], c2["h2"], t)
     i_n = noise.irms(f, s_out, zt_mid)
-    shares = {k: noise.irms(f, noise.output_density(*[s if n == k else 0 * s for n, s in
-                                                      (("tia", tia["s_tia"]), ("c1", c1["s_c1"]), ("c2", c2["s_c2"]))],
-                                                    c1["h1"], c2["h2"], t), zt_mid)
-              for k in ("tia", "c1", "c2")}
+    sources = {"tia": tia["s_tia"], "cell 1": c1["s_c1"], "cell 2": c2["s_c2"]}
+
+    def share(name):
+        alone = [s if k == name else 0 * s for k, s in sources.items()]
+        return noise.irms(f, noise.output_density(*alone, c1["h1"], c2["h2"], t), zt_mid)
+    shares = {k: share(k) for k in sources}
     say("noise shares, uA rms: " + ", ".join(f"{k} {v * 1e6:.3f}" for k, v in shares.items()))
 
     printed, fn, s_chain = blocks.chain_noise(env)
@@ -75,9 +81,10 @@ def main():
         band = (f[:n] >= lo) & (f[:n] < hi)
         say(f"|Z_T| model against the chain's .ac, {lo:.0e} .. {hi:.0e} Hz: largest difference {np.max(np.abs(err_db[band])):.3f} dB")
 
+    say("offset: the front end's mismatch run writes its own header from signoff's: "
+        + blocks.mismatch_note(env, SEEDS))
     offsets = blocks.offset(env, SEEDS)
-    say(f"offset: mismatch header (_mismatch sections of mos, res, cap, hbt), seeds {SEEDS[0]}..{SEEDS[-1]}: "
-        + " ".join(f"{x:+.3f}" for x in offsets) + " uA")
+    say("offset, uA, seed by seed: " + " ".join(f"{x:+.3f}" for x in offsets))
     if np.ptp(offsets) == 0:
         raise SystemExit("model: every mismatch sample gave the same offset: the run has no mismatch")
     off_mean, off_sigma = float(np.mean(offsets)), float(np.std(offsets, ddof=1))
@@ -98,7 +105,8 @@ def main():
         f"{ber[np.argmin(abs(IPPS - 40e-6))]:.3g}")
 
     hist_edges = np.linspace(-0.8, 0.8, 161) * ipp12
-    hist = np.array([np.histogram(np.roll(y, -e["latency"] * SPU)[p::SPU] * ipp12, hist_edges)[0] for p in range(SPU)])
+    columns = np.roll(y, -e["latency"] * SPU).reshape(NBITS, SPU).T * ipp12
+    hist = np.array([np.histogram(c, hist_edges)[0] for c in columns])
     np.savez(folder / "model_curves.npz", f_hz=f, zt_re=zt.real, zt_im=zt.imag, in_a2hz=s_out / np.abs(zt) ** 2,
              eye_t_ui=np.arange(SPU) / SPU, eye_lo=e["lo"] * ipp12, eye_hi=e["hi"] * ipp12, eye_ipp_a=ipp12,
              eye_hist=hist, eye_v_edges=hist_edges, ipp_a=IPPS, ber=ber,

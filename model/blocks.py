@@ -56,6 +56,14 @@ def header(env, seed=None):
     return text
 
 
+def mismatch_note(env, seeds):
+    """What the offset run's header changes against signoff's: its lines that differ, and the seeds."""
+    plain = Path(env["SIGNOFF_HEADER"]).read_text().splitlines()
+    changed = [f"'{a.split()[-1]}' -> '{b.split()[-1]}'" for a, b in zip(plain, header(env, seeds[0]).splitlines())
+               if a != b and a.lower().startswith(".lib")]
+    return f"{', '.join(changed)}; .option seed = each of {seeds}"
+
+
 def rx_open():
     """[(name, nets, rest)] of rx_open's instances and wire capacitors (cells/rx_channel.sp)."""
     text = (ROOT / "cells/rx_channel.sp").read_text()

@@ -105,15 +105,22 @@ def sensitivity(q, i_n, off, opening):
     return 2 * (q * i_n + off) / opening
 
 
-def ber_curve(samples, bits, ipps, sigma, off):
+def ber_curve(samples, bits, ipps, sigma, off, reach=12.0):
     """BER(ipp) = mean over the bits of 0.5 erfc(m / (sigma sqrt 2)), m the bit's distance to the
     threshold (ipp x the sample for a one, minus it for a zero) less or plus the offset: the worse
-    of the offset's two signs."""
-    sign = np.where(bits == 1, 1.0, -1.0)
-    margin = sign * samples
+    of the offset's two signs. Bits more than reach sigma from the threshold (each under 2e-33)
+    are left out of the sum, not out of the mean."""
+    ones = np.sort(samples[bits == 1])
+    zeros = np.sort(-samples[bits == 0])
     out = []
     for ipp in ipps:
-        cases = [np.mean(0.5 * erfc((ipp * margin - s * sign * off) / (sigma * np.sqrt(2)))) for s in (1, -1)]
+        cases = []
+        for s in (1, -1):
+            total = 0.0
+            for margin, shift in ((ones, -s * off), (zeros, s * off)):
+                near = margin[:np.searchsorted(margin, (reach * sigma - shift) / ipp)]
+                total += np.sum(0.5 * erfc((ipp * near + shift) / (sigma * np.sqrt(2))))
+            cases.append(total / bits.size)
         out.append(worst_case(cases))
     return np.array(out)
 
