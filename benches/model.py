@@ -7,8 +7,10 @@ with its real load (H1, H2, the loop filter's H_lpf, their .noise); a mismatch r
 end at the 40 uApp mean over a fixed list of seeds (its own header: the kit's _mismatch
 sections); the whole chain's .noise and .ac (benches/noise.sp and ac.sp) to compare.
 From them (model/chain.py, noise.py, eye.py): Z_T = Z_tia H1 H2 / (1 + T), the integrated noise
-current, the offset |mean| + 3 sigma, Q at BER 1e-12, a PRBS31 eye through Z_T (2^20 bits), the
-sensitivity and the BER against photocurrent. Figures are the model's, at this corner's
+current, the offset |mean| + 3 sigma, Q at BER 1e-12, a PRBS31 eye through Z_T (2^20 bits from the
+all-ones state), the sensitivity 2 (Q I_n + off) / opening with the eye's opening about the
+slicer's threshold, and the BER against photocurrent (mean over the bits) with the photocurrent
+where it is 1e-12. Figures are the model's, at this corner's
 temperature (irms_chain_ua is the transistors' .noise at the same conditions).
 Writes model_curves.npz in its run folder for the datasheet. Exits non-zero on any failed
 simulation, unread file or closed eye.
@@ -29,6 +31,8 @@ BER_TARGET = 1e-12
 NBITS = 1 << 20                       # PRBS31 record
 SPU = 16                              # samples a bit (2.5 ps)
 IPPS = np.arange(10e-6, 200.5e-6, 1e-6)     # BER curve, A peak-to-peak
+OTHER_SEED = 0x1234567                # a second record, printed for comparison only
+SPLIT_HZ = 100e6                      # between the low-frequency cutoff (~6 MHz) and the roll-off; Z_T flat there
 
 
 START = time.monotonic()
@@ -92,17 +96,31 @@ def main():
     q = noise.q_of_ber(BER_TARGET)
 
     bits = eye.prbs31(NBITS)
-    y = eye.waveform(bits, f, zt / zt_mid, SPU)
+    grid = np.fft.rfftfreq(NBITS * SPU, eye.UI / SPU)
+    h_grid = eye.on_grid(f, zt / zt_mid, grid)
+    y = eye.waveform_on_grid(bits, h_grid, grid, SPU)
     e = eye.eye(y, bits, SPU)
     if e["swapped"]:
         raise SystemExit("model: the eye comes out inverted: a block's sign is wrong")
     if e["opening"] <= 0:
         raise SystemExit(f"model: the PRBS31 eye is closed (opening {e['opening']:.3f} of the swing)")
-    sens = eye.sensitivity(q, i_n, off, e["opening"])
+    sens = eye.sensitivity(q, i_n, off, e["opening_thr"])
     ber = eye.ber_curve(e["samples"], bits, IPPS, i_n, off)
     ipp12 = eye.crossing(IPPS, ber, BER_TARGET)
-    say(f"eye: best latency {e['latency']} UI, phase {e['phase'] / SPU:.3f} UI; BER at 40 uApp "
+    say(f"eye: inner opening best at latency {e['latency']} UI, phase {e['phase'] / SPU:.3f} UI, its centre "
+        f"{100 * e['centre']:+.1f} % of the swing off the threshold; about the threshold best at latency "
+        f"{e['latency_thr']} UI, phase {e['phase_thr'] / SPU:.3f} UI (sensitivity and BER there); BER at 40 uApp "
         f"{ber[np.argmin(abs(IPPS - 40e-6))]:.3g}")
+    other = eye.prbs31(NBITS, OTHER_SEED)
+    e_other = eye.eye(eye.waveform_on_grid(other, h_grid, grid, SPU), other, SPU)
+    say(f"PRBS31 record: {NBITS} bits from the all-ones state (the run of 31 ones and the pattern's least balanced "
+        f"stretch after it), ones minus zeros {int(2 * bits.sum()) - NBITS}; for comparison, {NBITS} bits from state "
+        f"{OTHER_SEED:#x} (ones minus zeros {int(2 * other.sum()) - NBITS}): opening {100 * e_other['opening']:.1f} %, "
+        f"about the threshold {100 * e_other['opening_thr']:.1f} %")
+    fast, slow = (eye.eye(eye.waveform_on_grid(bits, h, grid, SPU), bits, SPU)["opening"]
+                  for h in eye.split(grid, h_grid, SPLIT_HZ))
+    say(f"eye closure split at {SPLIT_HZ / 1e6:g} MHz: opening {100 * fast:.1f} % with Z_T flat below it "
+        f"(the fast response's ISI), {100 * slow:.1f} % with only the part below it (the low-frequency cutoff's wander)")
 
     hist_edges = np.linspace(-0.8, 0.8, 161) * ipp12
     columns = np.roll(y, -e["latency"] * SPU).reshape(NBITS, SPU).T * ipp12
@@ -128,11 +146,15 @@ def main():
         "off_ua": off * 1e6,
         "q": q,
         "eye_open_pct": 100 * e["opening"],
+        "eye_centre_pct": 100 * e["centre"],
+        "eye_open_thr_pct": 100 * e["opening_thr"],
+        "eye_open_fast_pct": 100 * fast,
+        "eye_open_slow_pct": 100 * slow,
         "ipp_ber12_uapp": ipp12 * 1e6,
         "bits": NBITS,
     }
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

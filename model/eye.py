@@ -42,11 +42,25 @@ def on_grid(f, h, f_grid):
 def waveform(bits, f, h, spu=16, ui=UI, edge=EDGE):
     """y = irfft(rfft(b - 1/2) H sinc(f t_edge)): the record's response per unit of the bits' swing,
     periodic (circular) over the record; spu samples a bit."""
+    grid = np.fft.rfftfreq(bits.size * spu, ui / spu)
+    return waveform_on_grid(bits, on_grid(f, h, grid), grid, spu, edge)
+
+
+def waveform_on_grid(bits, h_grid, grid, spu=16, edge=EDGE):
+    """The same with H already on the record's FFT grid (grid = rfftfreq of the record)."""
     n = bits.size * spu
+    if grid.size != n // 2 + 1:
+        raise ValueError(f"an FFT grid of {grid.size} points for a record of {n} samples")
     x = np.repeat(bits.astype(float) - 0.5, spu)
-    grid = np.fft.rfftfreq(n, ui / spu)
-    spectrum = np.fft.rfft(x) * on_grid(f, h, grid) * np.sinc(grid * edge)
-    return np.fft.irfft(spectrum, n)
+    return np.fft.irfft(np.fft.rfft(x) * h_grid * np.sinc(grid * edge), n)
+
+
+def split(grid, h_grid, f_split):
+    """H with its low-frequency part flattened (|H(f_split)| below f_split: the ISI of the fast
+    response alone) and H with only that part (H / |H(f_split)| below, 1 above)."""
+    level = np.abs(h_grid[np.searchsorted(grid, f_split)])
+    below = grid < f_split
+    return np.where(below, level, h_grid), np.where(below, h_grid / level, 1.0)
 
 
 def best_phase(openings):
@@ -80,26 +94,32 @@ def eye_scan(y, bits, spu, max_latency=8):
 
 
 def eye(y, bits, spu, max_latency=8):
-    """The eye at its best latency and phase: opening = min(ones) - max(zeros) (< 0: closed), and
-    swapped when the bits come out inverted (mean of the ones below the mean of the zeros where
-    the two are furthest apart), which is never an open eye."""
+    """The eye at its best latency and phase: opening = min(ones) - max(zeros) (< 0: closed), centre
+    = their mean; and about the slicer's threshold (0): opening_thr = 2 min(min(ones), -max(zeros))
+    at the latency and phase where that is largest, with the samples there. swapped when the bits
+    come out inverted (mean of the ones below the mean of the zeros where the two are furthest
+    apart), which is never an open eye."""
     hi, lo, sep = eye_scan(y, bits, spu, max_latency)
     strongest = np.unravel_index(np.argmax(np.abs(sep)), sep.shape)
-    swapped = bool(sep[strongest] < 0)
-    k = best_phase((hi - lo).ravel())
-    latency, phase = divmod(k, spu)
-    return {"latency": int(latency), "phase": int(phase), "opening": float(hi[latency, phase] - lo[latency, phase]),
-            "hi": hi[latency], "lo": lo[latency], "swapped": swapped,
-            "samples": np.roll(y, -latency * spu)[phase::spu]}
+    latency, phase = divmod(best_phase((hi - lo).ravel()), spu)
+    lat_thr, ph_thr = divmod(best_phase(np.minimum(hi, -lo).ravel()), spu)
+    return {"latency": int(latency), "phase": int(phase), "hi": hi[latency], "lo": lo[latency],
+            "opening": float(hi[latency, phase] - lo[latency, phase]),
+            "centre": float(hi[latency, phase] + lo[latency, phase]) / 2,
+            "latency_thr": int(lat_thr), "phase_thr": int(ph_thr),
+            "opening_thr": float(2 * min(hi[lat_thr, ph_thr], -lo[lat_thr, ph_thr])),
+            "samples": np.roll(y, -lat_thr * spu)[ph_thr::spu],
+            "swapped": bool(sep[strongest] < 0)}
 
 
 def sensitivity(q, i_n, off, opening):
-    """ipp = 2 (Q I_n + off) / opening.
+    """ipp = 2 (Q I_n + off) / opening, opening = 2 min(worst one, -worst zero) about the threshold.
 
-    At the best phase the worst one sits opening x ipp / 2 above the eye's centre and the worst
-    zero as far below it (input-referred; opening = 1 for no ISI). An offset off moves the
-    threshold towards one of them; BER 1e-12 asks that the nearer stay Q I_n from it:
-    opening ipp / 2 - off = Q I_n."""
+    Input-referred, at the phase where it is largest, the worst one sits opening x ipp / 2 or more
+    above the slicer's threshold and the worst zero as far below it (opening = 1 for no ISI; for an
+    eye centred on the threshold it is the inner vertical opening, for one off centre it is that
+    less twice the displacement). An offset off moves the threshold towards one side; BER 1e-12 for
+    the worst bit asks that it stay Q I_n from it: opening ipp / 2 - off = Q I_n."""
     if opening <= 0:
         raise ValueError(f"the eye is closed (opening {opening:.3g}): no sensitivity")
     return 2 * (q * i_n + off) / opening

@@ -117,6 +117,18 @@ def test_swapped_polarity_eye_is_not_open():
     assert e["opening"] < 0
 
 
+@pytest.mark.parametrize("one, zero", [(0.5, -0.3), (0.3, -0.5)])
+def test_eye_off_the_threshold(one, zero):
+    # ones all at `one`, zeros at `zero`: inner opening one - zero, about the threshold 2 x the nearer
+    bits = eye.prbs31(2048)
+    y = np.repeat(np.where(bits == 1, one, zero), 16)
+    e = eye.eye(y, bits, 16)
+    assert e["opening"] == pytest.approx(0.8)
+    assert e["centre"] == pytest.approx((one + zero) / 2)
+    assert e["opening_thr"] == pytest.approx(0.6)
+    assert (e["latency_thr"], e["latency"]) == (0, 0)
+
+
 # ---- the pickers, fed unequal values in both orders ----
 
 @pytest.mark.parametrize("values, index", [([0.2, 0.7], 1), ([0.7, 0.2], 0), ([-0.3, 0.1, -0.5], 1)])
@@ -213,3 +225,13 @@ def test_printed_values_must_all_be_there():
         spice.read_printed(text, ["irms_ua", "zt_dbohm"], "log")
     with pytest.raises(spice.SpiceFileError, match=r"no printed value for \['f3db_ghz'\]"):
         spice.read_printed("irms_ua = 1.9\n", ["irms_ua", "f3db_ghz"], "log")
+
+
+def test_split_of_the_response():
+    grid = np.linspace(0, 1e9, 1001)
+    h = (1j * grid / 5e6) / (1 + 1j * grid / 5e6) * 2.0
+    fast, slow = eye.split(grid, h, 1e8)
+    below = grid < 1e8
+    assert np.allclose(fast[below], abs(h[np.searchsorted(grid, 1e8)]))
+    assert np.allclose(fast[~below], h[~below]) and np.allclose(slow[~below], 1.0)
+    assert np.allclose(slow[below] * abs(h[np.searchsorted(grid, 1e8)]), h[below])
