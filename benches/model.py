@@ -113,8 +113,8 @@ def main():
         f"{ber[np.argmin(abs(IPPS - 40e-6))]:.3g}")
     other = eye.prbs31(NBITS, OTHER_SEED)
     e_other = eye.eye(eye.waveform_on_grid(other, h_grid, grid, SPU), other, SPU)
-    say(f"PRBS31 record: {NBITS} bits from the all-ones state (the run of 31 ones and the pattern's least balanced "
-        f"stretch after it), ones minus zeros {int(2 * bits.sum()) - NBITS}; for comparison, {NBITS} bits from state "
+    say(f"PRBS31 record: {NBITS} bits from the all-ones state (the run of 31 ones and the unbalanced stretch "
+        f"that follows it), ones minus zeros {int(2 * bits.sum()) - NBITS}; for comparison, {NBITS} bits from state "
         f"{OTHER_SEED:#x} (ones minus zeros {int(2 * other.sum()) - NBITS}): opening {100 * e_other['opening']:.1f} %, "
         f"about the threshold {100 * e_other['opening_thr']:.1f} %")
     fast, slow = (eye.eye(eye.waveform_on_grid(bits, h, grid, SPU), bits, SPU)["opening"]
@@ -139,6 +139,7 @@ def main():
         "irms_chain_ua": i_chain * 1e6,
         "zt_dbohm": 20 * np.log10(zt_mid),
         "f3db_ghz": chain.f3db(f, zt) / 1e9,
+        "flow_mhz": chain.f3db_low(f, zt) / 1e6,
         "zt_chain_dbohm": zt_chain_ac["zt_dbohm"],
         "f3db_chain_ghz": zt_chain_ac["f3db_ghz"],
         "off_mean_ua": off_mean,

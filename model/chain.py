@@ -43,6 +43,18 @@ def f3db(f, z, f0=MIDBAND_HZ):
     return float(np.exp(x))
 
 
+def f3db_low(f, z, f0=MIDBAND_HZ):
+    """Last frequency below f0 where 20 log|Z| = 20 log|Z(f0)| - 3: the low-frequency cutoff."""
+    db = 20 * np.log10(np.abs(z))
+    limit = 20 * np.log10(midband(f, z, f0)) - 3
+    below = np.flatnonzero((f < f0) & (db <= limit))
+    if not below.size:
+        raise ValueError(f"|Z| stays within 3 dB of its {f0:g} Hz value down to {f[0]:g} Hz")
+    k = below[-1]
+    x = np.interp(limit, [db[k], db[k + 1]], [np.log(f[k]), np.log(f[k + 1])])
+    return float(np.exp(x))
+
+
 def crossover(f, t):
     """The first frequency where |T| falls through 1 (log |T| linear in log f), or None."""
     mag = np.log(np.abs(t))

@@ -54,6 +54,16 @@ def test_single_pole_bandwidth_against_1ghz():
     assert chain.midband(f, h) == pytest.approx(1 / math.sqrt(1 + (1e9 / FP) ** 2), rel=1e-4)
 
 
+def test_high_pass_cutoff():
+    # 1 / (1 + fc / jf): |H|^2 = |H(1 GHz)|^2 / 2 at f = fc / sqrt(2 (1 + (fc/1 GHz)^2) - 1)
+    f = np.logspace(3, 11, 401)
+    fc = 5e6
+    h = 1 / (1 + fc / (1j * f))
+    assert chain.f3db_low(f, h) == pytest.approx(fc / math.sqrt(2 * (1 + (fc / 1e9) ** 2) - 1), rel=5e-3)
+    with pytest.raises(ValueError):
+        chain.f3db_low(f, np.ones(f.size, complex))
+
+
 def test_error_percent():
     assert noise.err_pct(2.2, 2.0) == pytest.approx(10.0)
     assert noise.err_pct(1.8, 2.0) == pytest.approx(10.0)
