@@ -1,0 +1,95 @@
+# The channel's model
+
+`model/` (numpy, scipy, scikit-rf) builds the channel's small-signal response, noise, offset and
+ISI from block runs at one corner, and `benches/model.py` (bench `model`, rows `model_noise` and
+the stretch row `sensitivity`) runs it: `signoff sim signoff/tristage_rx.toml model --corner tt`.
+Every block run is an ngspice deck on signoff's header and netlist, so gain_cell and inj_pair are
+their extracted netlists and every other block its schematic, as in the chain's rows. The model's
+own pytest cases are `tests/test_model.py` (inputs in `tests/cases`, written by
+`tests/cases/make_cases.py`).
+
+## Block runs (`model/blocks.py`)
+
+All sweeps: 50 points a decade, 1 kHz to 300 GHz. Light is positive throughout: the TIA's output
+is v(ref, out), H1 = v(g1p, g1n) / v(ref, out), H2 = v(limp, limn) / v(g1p, g1n).
+
+| run | circuit | gives |
+|---|---|---|
+| op | the channel (clock held), dark and at the 40 uApp mean | every block's DC input level |
+| tia | the whole `rx_open` as the TIA's load, the lim loop opened at the pair's bases (held at their dark levels), the mean path closed | Z_tia = v(ref, out) / I_ph, with the mean path's low-frequency cutoff; Z_c = v(ref, out) / v(cp, cn); S_tia, the .noise density of v(ref, out) |
+| cell1 | gain cell 1 into cell 2, data_buf, offset_lpf and the wires; ideal sources at ref's and out's dark levels | H1; S_c1, the .noise density of v(g1p, g1n) |
+| cell2 | gain cell 2 into data_buf, offset_lpf (loaded by inj_pair's lim pair) and the wires; ideal sources at g1's dark levels | H2; H_lpf = v(lpp, lpn) / v(limp, limn); S_c2 at lim |
+| offset_sNN | the analog front end (bias, tia, both cells, offset_lpf, inj_pair, data_buf), loop closed, 40 uApp mean; header with every mos, res, cap and hbt section `_mismatch`, `.option seed` = 1 .. 16 | input-referred offset, as the offset bench: differential DC at d over the 1 GHz transimpedance to d |
+| chain_noise, chain_ac | `benches/noise.sp` and `benches/ac.sp` as they are, plus the chain's Z_T on the model's sweep | the transistors' irms_ua, zt_dbohm, f3db_ghz and Z_T(f) |
+
+The cells are driven from zero source impedance. Each run holds the next block as its load, so a
+cell's input noise current already flows into the real output impedance of the block before it
+(cell 1's into the TIA's, in the tia run; cell 2's into cell 1's, in the cell1 run), and the run
+of the cell itself adds only its voltage noise: nothing is counted twice, and H1 and H2 need no
+source impedance because the loaded voltage is what the run before measured.
+
+## Equations (`model/chain.py`, `model/noise.py`, `model/eye.py`)
+
+- Lim loop: with x = v(ref, out), x = Z_tia I + Z_c u, lim = H1 H2 x, u = H_lpf lim, so
+  T = -Z_c H_lpf H1 H2 (positive at low frequency: the bench fails otherwise) and
+  Z_T = Z_tia H1 H2 / (1 + T).
+- Midband: |Z_T(1 GHz)|; bandwidth: the first frequency above 1 GHz where |Z_T| is 3 dB below it.
+- Output noise: S_out = (S_tia |H1 H2|^2 + S_c1 |H2|^2 + S_c2) / |1 + T|^2 (every source is inside
+  the lim loop); I_n = sqrt(integral 0..18.75 GHz of S_out df) / |Z_T(1 GHz)|, S_out flat below
+  1 kHz and a power law between points; noise_err_pct = 100 |I_n - I_n,chain| / I_n,chain.
+- Offset: off = |mean| + 3 sigma over the 16 samples.
+- Q: BER = 0.5 erfc(Q / sqrt 2); Q(1e-12) = 7.034.
+- Eye: 2^20 bits of PRBS31 (x^31 + x^28 + 1) from the all-ones state, 16 samples a bit, through
+  Z_T / |Z_T(1 GHz)| by FFT with the stimulus's 12 ps edges (sinc(f t_edge)); Z_T goes onto the
+  FFT grid (24 kHz apart) with magnitude and unwrapped phase each linear in frequency between the
+  .ac points (scikit-rf `Network.interpolate`, polar). The record is periodic. The inner opening
+  min(ones) - max(zeros) and its centre are taken at the best latency and phase; the opening
+  about the slicer's threshold, 2 min(min(ones), -max(zeros)), at the phase where it is largest.
+- Sensitivity: ipp = 2 (Q I_n + off) / opening, the opening about the threshold (the worst bit
+  Q I_n from the threshold moved by the offset).
+- BER curve: at each photocurrent, the mean over the bits of 0.5 erfc(m / (I_n sqrt 2)), m the
+  bit's distance to the threshold less or plus the offset (the worse sign); ipp_ber12_uapp is
+  where it falls through 1e-12.
+
+`model_curves.npz` in the run folder holds Z_T(f), the input-referred noise density, the eye's
+edges and histogram at ipp_ber12_uapp and the BER curve, for the datasheet.
+
+## Figures
+
+Model figures from the block runs with the core extracted (gain_cell and inj_pair from their
+extracted netlists, every other block from its schematic); the chain's figures beside them are
+the transistors' own .noise and .ac in the same bench run (extracted core), at the corner's
+temperature. Runs: `signoff sim signoff/tristage_rx.toml model --corner tt,ss_hot` (tt, ss_hot)
+and `signoff sim signoff/tristage_rx.toml model --corner ss_cold,ff_cold` (ss_cold, ff_cold; a run
+made before the bench printed flow_mhz).
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| integrated noise current, model / chain .noise, uA rms | 2.004 / 1.976 | 1.766 / 1.755 | 1.921 / 1.897 | 1.982 / 1.945 |
+| noise_err_pct | 1.38 | 0.67 | 1.28 | 1.91 |
+| the model's noise shares: TIA / cell 1 / cell 2, uA rms | 1.854 / 0.753 / 0.105 | 1.603 / 0.729 / 0.142 | 1.769 / 0.742 / 0.110 | 1.841 / 0.730 / 0.083 |
+| transimpedance at 1 GHz, model / chain .ac, dBOhm | 87.973 / 87.974 | 84.243 / 84.240 | 87.573 / 87.572 | 90.286 / 90.286 |
+| 3-dB bandwidth, model / chain .ac, GHz | 23.40 / 23.39 | 16.10 / 16.09 | 19.95 / 20.04 | 31.15 / 31.14 |
+| largest \|Z_T\| difference from the chain's .ac, 1 kHz .. 10 GHz / 10 .. 50 GHz, dB | 0.009 / 0.015 | 0.010 / 0.014 | 0.010 / 0.106 | 0.018 / 0.016 |
+| low-frequency 3-dB cutoff of Z_T, MHz | 5.80 | 5.36 | | |
+| lim loop: \|T\| at 1 kHz, crossover | 221, 1.19 MHz | 86, 0.42 MHz | 202, 0.95 MHz | 369, 2.31 MHz |
+| offset over 16 seeds: mean, sigma, \|mean\| + 3 sigma, uA | -0.031, 0.282, 0.879 | 0.052, 0.545, 1.687 | -0.054, 0.285, 0.909 | -0.070, 0.194, 0.652 |
+| PRBS31 eye, 2^20 bits from the all-ones state: inner opening, its centre off the threshold, opening about the threshold | 68.6 %, +8.7 %, 51.2 % | 74.8 %, +6.6 %, 61.6 % | 63.2 %, +7.8 %, 47.6 % | 68.0 %, +10.0 %, 48.0 % |
+| the same record with Z_T flat below 100 MHz / with only the part below 100 MHz | 91.6 % / 74.8 % | 92.6 % / 80.7 % | 84.7 % / 76.8 % | 95.9 % / 69.9 % |
+| 2^20 bits from state 0x1234567: inner opening, about the threshold | 83.7 %, 81.1 % | 86.6 %, 84.7 % | 77.4 %, 75.2 % | 86.5 %, 83.6 % |
+| sensitivity 2 (Q I_n + off) / opening, Q = 7.034 (stretch row: at most 32) | 58.5 uApp | 45.8 uApp | 60.6 uApp | 60.9 uApp |
+| photocurrent where the BER curve falls through 1e-12 | 45.2 uApp | 36.6 uApp | 47.3 uApp | 47.9 uApp |
+
+The model's noise agrees with the transistors' within 2 % at every corner (row `model_noise`,
+at most 10 %), and its Z_T with the chain's .ac within 0.11 dB from 1 kHz to 50 GHz, so the split
+into blocks, the zero source impedance of the cells and the loop's T hold.
+
+The sensitivity misses the stretch row's 32 uApp at every corner, and the eye, not the noise, is
+why: with no ISI the same I_n and offset would give 2 (Q I_n + off) = 30.0 uApp at tt and 28.2
+uApp at ss_hot. Most of the closure is baseline wander: the mean path and the lim loop make Z_T a
+high-pass with its 3-dB corner at 5.8 MHz (tt), and the 2^20 bits after PRBS31's all-ones state
+are strongly unbalanced (8780 more zeros than ones, against 618 from state 0x1234567). That part
+of the response alone leaves 74.8 % of the eye at tt and moves its centre 8.7 % off the
+threshold, while the fast response alone leaves 91.6 %. A link run on PRBS31 passes through that
+stretch once a period (every 86 ms at 25 Gb/s), so the bench keeps it; a lower cutoff (a slower
+mean path) is what would open the eye.
