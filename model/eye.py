@@ -129,7 +129,7 @@ def ber_curve(samples, bits, ipps, sigma, off, reach=12.0):
     """BER(ipp) = mean over the bits of 0.5 erfc(m / (sigma sqrt 2)), m the bit's distance to the
     threshold (ipp x the sample for a one, minus it for a zero) less or plus the offset: the worse
     of the offset's two signs. Bits more than reach sigma from the threshold (each under 2e-33)
-    are left out of the sum, not out of the mean."""
+    are left out of the sum, not out of the mean: where every bit is, BER is 0 (below 2e-33)."""
     ones = np.sort(samples[bits == 1])
     zeros = np.sort(-samples[bits == 0])
     out = []

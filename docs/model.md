@@ -49,7 +49,8 @@ source impedance because the loaded voltage is what the run before measured.
   Q I_n from the threshold moved by the offset).
 - BER curve: at each photocurrent, the mean over the bits of 0.5 erfc(m / (I_n sqrt 2)), m the
   bit's distance to the threshold less or plus the offset (the worse sign); ipp_ber12_uapp is
-  where it falls through 1e-12.
+  where it falls through 1e-12. Bits more than 12 sigma from the threshold are left out of the
+  sum, so the curve reads 0 where the BER is below about 2e-33.
 
 `model_curves.npz` in the run folder holds Z_T(f), the input-referred noise density, the eye's
 edges and histogram at ipp_ber12_uapp and the BER curve, for the datasheet.
