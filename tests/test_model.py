@@ -245,3 +245,42 @@ def test_split_of_the_response():
     assert np.allclose(fast[below], abs(h[np.searchsorted(grid, 1e8)]))
     assert np.allclose(fast[~below], h[~below]) and np.allclose(slow[~below], 1.0)
     assert np.allclose(slow[below] * abs(h[np.searchsorted(grid, 1e8)]), h[below])
+
+
+# ---- the block runs' own text: the mismatch header and the wiring taken from rx_open ----
+
+HEADER = """* ss_hot
+.lib /kit/cornerMOSlv.lib mos_ss
+.lib /kit/cornerMOShv.lib mos_ss
+.lib /kit/cornerRES.lib res_wcs
+.lib /kit/cornerCAP.lib cap_wcs
+.lib /kit/cornerHBT.lib hbt_wcs
+.lib /kit/cornerDIO.lib dio_ss
+.option seed=1 method=gear
+.temp 100
+"""
+
+
+def test_mismatch_header(tmp_path):
+    from model import blocks
+    path = tmp_path / "header.spice"
+    path.write_text(HEADER)
+    text = blocks.header({"SIGNOFF_HEADER": str(path)}, seed=7)
+    libs = [line.split()[-1] for line in text.splitlines() if line.startswith(".lib")]
+    assert libs == ["mos_ss_mismatch", "mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch",
+                    "hbt_wcs_mismatch", "dio_ss"]
+    assert ".option seed=7 method=gear" in text and ".temp 100" in text
+    path.write_text(HEADER.replace(".lib /kit/cornerHBT.lib hbt_wcs\n", ""))
+    with pytest.raises(blocks.BlockError, match="hbt"):
+        blocks.header({"SIGNOFF_HEADER": str(path)}, seed=7)
+
+
+def test_wiring_keeps_the_named_blocks_and_their_wires():
+    from model import blocks
+    lines = blocks.wiring({"Xg2", "Xlpf", "Xinj"}, {"cp": "lpp", "cn": "lpn"})
+    names = [line.split()[0] for line in lines]
+    assert names[:3] == ["Xg2", "Xlpf", "Xinj"]
+    assert "Cw_limp" in names and "Cw_g1p" in names and "Cw_dp" not in names
+    assert "Xinj lpp lpn ref out vcs vdd 0 inj_pair" in lines
+    with pytest.raises(blocks.BlockError, match="Xnone"):
+        blocks.wiring({"Xnone"})
