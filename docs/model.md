@@ -61,8 +61,7 @@ Model figures from the block runs with the core extracted (gain_cell and inj_pai
 extracted netlists, every other block from its schematic); the chain's figures beside them are
 the transistors' own .noise and .ac in the same bench run (extracted core), at the corner's
 temperature. Runs: `signoff sim signoff/tristage_rx.toml model --corner tt,ss_hot` (tt, ss_hot)
-and `signoff sim signoff/tristage_rx.toml model --corner ss_cold,ff_cold` (ss_cold, ff_cold; a run
-made before the bench printed flow_mhz).
+and `signoff sim signoff/tristage_rx.toml model --corner ss_cold,ff_cold` (ss_cold, ff_cold).
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -72,7 +71,7 @@ made before the bench printed flow_mhz).
 | transimpedance at 1 GHz, model / chain .ac, dBOhm | 87.973 / 87.974 | 84.243 / 84.240 | 87.573 / 87.572 | 90.286 / 90.286 |
 | 3-dB bandwidth, model / chain .ac, GHz | 23.40 / 23.39 | 16.10 / 16.09 | 19.95 / 20.04 | 31.15 / 31.14 |
 | largest \|Z_T\| difference from the chain's .ac, 1 kHz .. 10 GHz / 10 .. 50 GHz, dB | 0.009 / 0.015 | 0.010 / 0.014 | 0.010 / 0.106 | 0.018 / 0.016 |
-| low-frequency 3-dB cutoff of Z_T, MHz | 5.80 | 5.36 | | |
+| low-frequency 3-dB cutoff of Z_T (flow_mhz), MHz | 5.80 | 5.36 | 4.79 | 6.56 |
 | lim loop: \|T\| at 1 kHz, crossover | 221, 1.19 MHz | 86, 0.42 MHz | 202, 0.95 MHz | 369, 2.31 MHz |
 | offset over 16 seeds: mean, sigma, \|mean\| + 3 sigma, uA | -0.031, 0.282, 0.879 | 0.052, 0.545, 1.687 | -0.054, 0.285, 0.909 | -0.070, 0.194, 0.652 |
 | PRBS31 eye, 2^20 bits from the all-ones state: inner opening, its centre off the threshold, opening about the threshold | 68.6 %, +8.7 %, 51.2 % | 74.8 %, +6.6 %, 61.6 % | 63.2 %, +7.8 %, 47.6 % | 68.0 %, +10.0 %, 48.0 % |
