@@ -89,7 +89,7 @@ why: with no ISI the same I_n and offset would give 2 (Q I_n + off) = 30.0 uApp 
 uApp at ss_hot. Most of the closure is baseline wander: the mean path and the lim loop make Z_T a
 high-pass with its 3-dB corner at 5.8 MHz (tt), and the 2^20 bits after PRBS31's all-ones state
 are strongly unbalanced (8780 more zeros than ones, against 618 from state 0x1234567). That part
-of the response alone leaves 74.8 % of the eye at tt and moves its centre 8.7 % off the
-threshold, while the fast response alone leaves 91.6 %. A link run on PRBS31 passes through that
+of the response alone leaves 74.8 % of the eye at tt, the fast response alone 91.6 %, and the
+whole eye's centre sits 8.7 % of the swing off the threshold. A link run on PRBS31 passes through that
 stretch once a period (every 86 ms at 25 Gb/s), so the bench keeps it; a lower cutoff (a slower
 mean path) is what would open the eye.
