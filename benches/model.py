@@ -95,6 +95,47 @@ def main():
     off = (abs(off_mean) + 3 * off_sigma) * 1e-6
     q = noise.q_of_ber(BER_TARGET)
 
+    figures = {
+        "noise_err_pct": noise.err_pct(i_n, i_chain),
+        "irms_ua": i_n * 1e6,
+        "irms_chain_ua": i_chain * 1e6,
+        "zt_dbohm": 20 * np.log10(zt_mid),
+        "f3db_ghz": chain.f3db(f, zt) / 1e9,
+        "flow_mhz": chain.f3db_low(f, zt) / 1e6,
+        "zt_chain_dbohm": zt_chain_ac["zt_dbohm"],
+        "f3db_chain_ghz": zt_chain_ac["f3db_ghz"],
+        "off_mean_ua": off_mean,
+        "off_sigma_ua": off_sigma,
+        "off_ua": off * 1e6,
+        "q": q,
+        "bits": NBITS,
+    }
+    show(figures)
+    curves = dict(f_hz=f, zt_re=zt.real, zt_im=zt.imag, in_a2hz=s_out / np.abs(zt) ** 2, chain_f_hz=fn,
+                  chain_sout_v2hz=s_chain, model_sout_v2hz=s_out, chain_zt_re=zt_chain[:n].real,
+                  chain_zt_im=zt_chain[:n].imag)
+    try:
+        eye_figures, eye_curves = eyes(zt, zt_mid, f, q, i_n, off)
+    except NoSensitivity as why:
+        # the model's own result, not a failed run: the rows on these figures stay unmeasured
+        say(f"no eye figures and no sensitivity: {why}")
+        eye_figures, eye_curves = {}, {}
+    np.savez(folder / "model_curves.npz", **curves, **eye_curves)
+    say(f"curves written to {folder / 'model_curves.npz'}")
+    show(eye_figures)
+
+
+class NoSensitivity(Exception):
+    """The eye is closed, or the BER does not reach the target in the photocurrents swept."""
+
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}", flush=True)
+
+
+def eyes(zt, zt_mid, f, q, i_n, off):
+    """The PRBS31 eye through Z_T / Z_T(1 GHz), the sensitivity and the BER against photocurrent."""
     bits = eye.prbs31(NBITS)
     grid = np.fft.rfftfreq(NBITS * SPU, eye.UI / SPU)
     h_grid = eye.on_grid(f, zt / zt_mid, grid)
@@ -102,11 +143,15 @@ def main():
     e = eye.eye(y, bits, SPU)
     if e["swapped"]:
         raise SystemExit("model: the eye comes out inverted: a block's sign is wrong")
-    if e["opening"] <= 0:
-        raise SystemExit(f"model: the PRBS31 eye is closed (opening {e['opening']:.3f} of the swing)")
+    if e["opening"] <= 0 or e["opening_thr"] <= 0:
+        raise NoSensitivity(f"the PRBS31 eye is closed (opening {e['opening']:.3f} of the swing, "
+                            f"{e['opening_thr']:.3f} about the threshold)")
     sens = eye.sensitivity(q, i_n, off, e["opening_thr"])
     ber = eye.ber_curve(e["samples"], bits, IPPS, i_n, off)
-    ipp12 = eye.crossing(IPPS, ber, BER_TARGET)
+    try:
+        ipp12 = eye.crossing(IPPS, ber, BER_TARGET)
+    except ValueError as why:
+        raise NoSensitivity(str(why))
     say(f"eye: inner opening best at latency {e['latency']} UI, phase {e['phase'] / SPU:.3f} UI, its centre "
         f"{100 * e['centre']:+.1f} % of the swing off the threshold; about the threshold best at latency "
         f"{e['latency_thr']} UI, phase {e['phase_thr'] / SPU:.3f} UI (sensitivity and BER there); BER at 40 uApp "
@@ -125,38 +170,18 @@ def main():
     hist_edges = np.linspace(-0.8, 0.8, 161) * ipp12
     columns = np.roll(y, -e["latency"] * SPU).reshape(NBITS, SPU).T * ipp12
     hist = np.array([np.histogram(c, hist_edges)[0] for c in columns])
-    np.savez(folder / "model_curves.npz", f_hz=f, zt_re=zt.real, zt_im=zt.imag, in_a2hz=s_out / np.abs(zt) ** 2,
-             eye_t_ui=np.arange(SPU) / SPU, eye_lo=e["lo"] * ipp12, eye_hi=e["hi"] * ipp12, eye_ipp_a=ipp12,
-             eye_hist=hist, eye_v_edges=hist_edges, ipp_a=IPPS, ber=ber,
-             chain_f_hz=fn, chain_sout_v2hz=s_chain, model_sout_v2hz=s_out,
-             chain_zt_re=zt_chain[:n].real, chain_zt_im=zt_chain[:n].imag)
-    say(f"curves written to {folder / 'model_curves.npz'}")
-
+    curves = dict(eye_t_ui=np.arange(SPU) / SPU, eye_lo=e["lo"] * ipp12, eye_hi=e["hi"] * ipp12, eye_ipp_a=ipp12,
+                  eye_hist=hist, eye_v_edges=hist_edges, ipp_a=IPPS, ber=ber)
     figures = {
-        "noise_err_pct": noise.err_pct(i_n, i_chain),
         "sens_uapp": sens * 1e6,
-        "irms_ua": i_n * 1e6,
-        "irms_chain_ua": i_chain * 1e6,
-        "zt_dbohm": 20 * np.log10(zt_mid),
-        "f3db_ghz": chain.f3db(f, zt) / 1e9,
-        "flow_mhz": chain.f3db_low(f, zt) / 1e6,
-        "zt_chain_dbohm": zt_chain_ac["zt_dbohm"],
-        "f3db_chain_ghz": zt_chain_ac["f3db_ghz"],
-        "off_mean_ua": off_mean,
-        "off_sigma_ua": off_sigma,
-        "off_ua": off * 1e6,
-        "q": q,
         "eye_open_pct": 100 * e["opening"],
         "eye_centre_pct": 100 * e["centre"],
         "eye_open_thr_pct": 100 * e["opening_thr"],
         "eye_open_fast_pct": 100 * fast,
         "eye_open_slow_pct": 100 * slow,
         "ipp_ber12_uapp": ipp12 * 1e6,
-        "bits": NBITS,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-
+    return figures, curves
 
 if __name__ == "__main__":
     try:
