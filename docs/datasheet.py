@@ -332,10 +332,10 @@ def model_parts(curves):
     c = curves or {}
     has = lambda *keys: all(k in c for k in keys)  # noqa: E731
     eye = None
-    if has("eye_t_ui", "eye_lo", "eye_hi"):
+    if has("eye_t_ui", "eye_hist", "eye_v_edges"):
+        eye = ("hist", c["eye_t_ui"], c["eye_hist"], c["eye_v_edges"])
+    elif has("eye_t_ui", "eye_lo", "eye_hi"):
         eye = ("edges", c["eye_t_ui"], c["eye_lo"], c["eye_hi"])
-    elif has("eye_hist", "eye_v_edges"):
-        eye = ("hist", c.get("eye_t_ui"), c["eye_hist"], c["eye_v_edges"])
     return {
         "eye": eye,
         "ber": (c["ipp_a"], c["ber"]) if has("ipp_a", "ber") else None,
@@ -571,9 +571,12 @@ def plot_model(build):
             ax.set_ylabel("input-referred (uA)")
         else:
             _, t_ui, hist, edges = eye
-            extent = [t_ui[0] if t_ui is not None else 0, t_ui[-1] if t_ui is not None else 1, edges[0], edges[-1]]
-            ax.imshow(np.log10(1 + np.asarray(hist).T), origin="lower", aspect="auto", extent=extent, cmap="viridis")
-            ax.set_ylabel("level")
+            # two unit intervals side by side; the colour is log10(1 + bits in the bin)
+            step = t_ui[1] - t_ui[0]
+            extent = [t_ui[0] - step / 2, t_ui[0] + 2 - step / 2, edges[0] * 1e6, edges[-1] * 1e6]
+            img = np.log10(1 + np.tile(np.asarray(hist), (2, 1)).T)
+            ax.imshow(img, origin="lower", aspect="auto", extent=extent, cmap="viridis")
+            ax.set_ylabel("input-referred at the BER 1e-12 photocurrent (uA)")
         ax.set_xlabel("sampling phase (UI)")
         ax.set_title("Model: PRBS31 eye, tt")
         out.append((save(fig, "ds_model_eye.png"), f"The model's PRBS31 eye, model; {src}."))
