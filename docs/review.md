@@ -16,13 +16,15 @@ is `signoff run signoff/tristage_rx.toml` (all four corners, as CI runs it).
 | DR4 | collectors returned to vdd; the loop across two level domains | `vce_max` row (its log lists every device's largest Vce and Vbc) | held: whole run, worst 1.487 V. The pair's return collector hangs from a Thevenin rppd; its bases are translated from lim by `offset_lpf` (a divider onto a two-diode reference); `data_buf` has its rail at vdd - 0.1 V and is cascoded (1.58 V without, see the failures list); `cml_out`'s 0.3 V tail drop is a collector resistor, not the emitter resistor DR4 names (its device stays below 1.5 V) |
 | DR5 | loop gain spread against the filter pole | `loop_pm` row: `benches/loop.sp` (Middlebrook, broken at the pair's input) prints pm_deg, t0_db and fc_mhz at dark, 40 uApp and 1 mApp mean | held: whole run, phase margin 72.3 deg worst (ff_cold), 86 deg at ss_hot. The first cut's pair saturated at the 1 mApp mean (T0 -40.8 dB); the linear mean path (R2-1) removed that |
 | DR6 | noise split incomplete (photodiode 20 ohm, follower) | `noise` row; `benches/blocks/tia_noise.sp` lists each device's share | held: whole run, 1.93 uA worst at 100 C (ff_cold process). First-cut TIA shares at tt, 100 C (tia_noise): R_f 0.80, CE device 1.18, photodiode 20 ohm 0.56, follower 0.25 uA |
-| DR7 | the stretch sensitivity did not add up | `sensitivity` stretch row, from the model | not built yet: the model is stage 3 (`signoff/pending`, key `model`) |
+| DR7 | the stretch sensitivity did not add up | `sensitivity` stretch row: the `model` bench (`benches/model.py`) prints sens_uapp = 2 (Q I_n + off) / opening, with Q = 7.03 at 1e-12, the model's integrated noise, the offset's mean magnitude plus 3 sigma from its own mismatch run, and the PRBS31 eye's opening about the threshold | missed (stretch, gates nothing): 45.8 to 60.9 uApp against 32 (`signoff sim signoff/tristage_rx.toml model`, four corners, model, core extracted); noise and offset alone give 30.0 uApp at tt, and the rest is the PRBS31 eye's closure by the offset loop's 5-6 MHz high-pass (`signoff/pending`, key `stretch_sensitivity`) |
 | DR8 | bandwidth thin at ss_hot | `bandwidth` row | held: the whole run with the core extracted (`signoff run signoff/tristage_rx.toml`, CI on a clean clone): 16.09 GHz at ss_hot against 14 (23.39 tt, 20.04 ss_cold, 31.14 ff_cold); the schematic 17.02 GHz at ss_hot (`signoff sim signoff/tristage_rx.toml ac --corner ss_hot --schematic`). The plan's 15.5 GHz target at ss_hot is reached; the 17 GHz stretch is not (`signoff/pending`, key `stretch_bandwidth_17`) |
 | DR9 | simulation budget | `.ci/run` prints the time of its set-up, of each configuration's sign-off run and in all | benches save only their nodes; the phase span is a 16-point scan then 4 halvings an edge; signoff runs the benches in parallel. CI on a clean clone, 8 cores, empty HOME: 884 s in all, of which `signoff run signoff/tristage_rx.toml` 807 s (its spec check 619 s, the two faults 187 s), gain_cell 14 s, inj_pair 16 s, crossings about 25 s. The start-up bench takes about 4 minutes a corner on one thread |
 | DR10 | a schematic patch stops catching its fault once the block is drawn | the fault `drawn_unbalanced_pair`: a patch on `layout/core.py` (three return-side lim-pair units drawn on the sink side), `build = "python3 layout/core.py"`, fails `spec:offset` in `signoff/tristage_rx.toml`; the same patch fails `lvs` in `signoff/inj_pair.toml` | held: both faults checks passed in the whole run with the core extracted (`signoff run` of both configurations, CI on a clean clone); by hand on a patched copy `signoff sim signoff/tristage_rx.toml offset --corner tt --samples 3` gave -12.1 uA (3 sigma) against +-3 |
 | DR11 | the layout lives in `build/`, which nothing rebuilt | `make test` runs `make layout` before every `signoff run`; the drawn fault carries `build` | held: CI on a clean clone drew the core, then ran every configuration: inj_pair PASS, crossings PASS, tristage_rx OPEN and gain_cell OPEN (each open item on `signoff/pending`) |
+| DR12 | the model bench gets no mismatch models | `benches/model.py`: the front end's offset run writes its own header from signoff's, each mos, res, cap and hbt section with `_mismatch`, `.option seed` over seeds 1 to 16, says so in its log, and stops if every sample gives the same offset | held: at every corner the 16 samples differ (sigma 0.19 to 0.55 uA; `signoff sim signoff/tristage_rx.toml model --corner tt,ss_hot` and `--corner ss_cold,ff_cold`, model, core extracted); the offset it feeds the sensitivity, |mean| + 3 sigma, is 0.65 to 1.69 uA |
 | DR13 | common centroid asked of single-emitter pairs | `layout/core.py`: the lim pair's 4 + 4 units common-centroid over two rows (ABBA over BAAB); the TAS, PFT and mean pairs (Nx=1) and the TIS pair (Nx=4) mirrored about their axis between dummies with every terminal on gnd | held: LVS drops the dummies (`signoff run signoff/inj_pair.toml`: 26 devices and 7 ports match). The cost is the wiring, not the pairs: DR8 |
 | DR14 | an overload figure from bit errors alone breaks Vce | `benches/vce.py` takes `ipp` (`--at ipp=...`); the overload document names each run | held: overload 1.11 mApp with the core extracted, set by Vce (1.4994 V at ss_hot, 2.625 V, 100 C; 1.5019 V at 1.12 mApp), 0 errors at every corner at 1.11 mApp (`signoff sim signoff/tristage_rx.toml vce --corner tt,ss_hot,ss_cold,ff_cold --at vdd=2.625 --at temp=0,100 --at ipp=1.11e-3`; `prbs --corner tt,ss_hot,ss_cold,ff_cold --at ipp=1.11e-3`) |
+| DR15 | a noise slip rarely fails the model's noise row | the planted fault `rf_quarter_width` (`tests/faults/rf_quarter_width.patch`: the TIA's R_f at the dummy's width, four times its value), two `[[fault]]` entries in `signoff/tristage_rx.toml`: one fails the project row `model_bandwidth` (the model's 3-dB bandwidth against the specification's 14 GHz), one the transistors' `bandwidth` row | held by hand at tt on a patched copy (`signoff sim signoff/tristage_rx.toml model --corner tt`, core extracted): model bandwidth 5.66 GHz (the chain's own .ac 5.61), while the model's noise fell to 0.63 uA and its noise row still held (0.86 %), as DR15 expected; the faults check of the whole run runs both entries |
 | DR16 | `process` alone does not move the HBTs | `benches/crossings.toml` (five crossings of hbt against res and cap, by hand, outside CI) and the crossings document; the mended case as the row `vce_max_crossing` of `signoff/crossings.toml` (in CI) | run once on the schematic. Mended: vce_max 1.506 -> 1.497 V with fast HBTs and slow rppd and MIM at 2.625 V (node X lower), kept as a row. Open, listed: chain gain 80.2 dBOhm with slow HBTs and fast rppd and MIM (`signoff/pending`, `crossing_gain`); 11.8 to 13.3 dB of peaking with fast HBTs and slow rppd and MIM, 0 errors at 40 uApp (`crossing_peaking`) |
 | DR17 | a loop inside a cell can't be broken by a deck; an extracted cell's devices are renamed | `benches/loopbreak.py` finds the break by nets (the devices across fb-pd in `tia`, fa-xa and fb-xb in `gain_cell`, y-t1 and vcs-et in `bias_mirror`), counts them by kind and fails on any other count; pytest cases in `tests/test_loopbreak.py` (no device, two devices, another kind, RC-extraction pieces, a break at a port); fa, fb, xa and xb labelled on Metal3 in the drawn gain cell's top cell | held: `cell_loop` finds both cells' breaks in the extracted gain cell (`signoff sim signoff/tristage_rx.toml cell_loop tia_loop --corner ff_cold,ss_hot`, core extracted: no crossover in either cell, largest \|T\| -1.0 dB at ff_cold, -6.9 dB at ss_hot; tia_pm 59.1 and 50.2 deg) |
 | R2-1 | with 1 mApp data the offset loop settles far from mid-eye (lim averages near zero when sliced mid-eye, while holding ref 0.28 V low took most of the pair's range), and the prbs bench, starting from the DC operating point, can't see it | `benches/blocks/loop_data.py` (`signoff sim signoff/tristage_rx.toml blk_loop_data --corner tt`): holds the loop filter's drive, runs three PRBS7 patterns at 1 mApp, and bisects to the drive that the filter would settle to; reports the slice against the eye centre at gain cell 1 and the errors over the last pattern from that state | held for the first cut (its pair saturated at the 1 mApp mean, T0 -40.8 dB). Fixed at the cause: `inj_pair` now has a linear mean path from a low-passed `out`, so ref follows the mean with no drive from lim, and the lim pair only trims mismatch. Settled state (`signoff sim signoff/tristage_rx.toml blk_loop_data --corner tt,ss_hot`, final cells): the slice sits 1.6 % of the eye (7.5 mV of 479 mV) off centre at tt and 2.0 % (10.3 mV of 508 mV) at ss_hot, with 0 errors over the last 127 bits at both; the first cut of the mean path, before the Schottky clamp, gave 5.7 % and 11.3 %. The bisection holds the drive over three patterns while the filter's time constant is microseconds, so the settled figure is indicative (mean lim still moved about 0.3 mV a pattern). The `prbs_1m` row bench itself still starts from the DC operating point (`signoff/pending`, key `prbs_1m_settled`) |
