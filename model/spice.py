@@ -2,7 +2,8 @@
 
 The one format: `wrdata` with `wr_singlescale` and `wr_vecnames` set, real vectors only (a
 complex vector is written as its real and imaginary parts, two vectors). The first line names
-the columns, the first of them `frequency`; every later line holds one number a column. The
+the columns, the first of them `frequency`; every later line holds one number a column. Lines
+starting with '#' before the header are a note (the project's test inputs name their generator). The
 decks write .ac results as re/im pairs and .noise results as spectral densities (V^2/Hz).
 """
 import math
@@ -15,25 +16,30 @@ class SpiceFileError(ValueError):
     """A file that the model can't take as written: its path and line are in the message."""
 
 
-def read_table(path, columns, min_rows=2):
-    """{name: array} of a wrdata file: header names, then rows of floats, frequency rising."""
+def read_table(path, columns, min_rows=2, nonnegative=()):
+    """{name: array} of a wrdata file: header names, then rows of floats, frequency rising (and the
+    columns named in nonnegative never below zero)."""
     path = Path(path)
     if not path.is_file():
         raise SpiceFileError(f"{path}: no such file")
     text = path.read_text()
     lines = text.splitlines()
-    if not lines or not lines[0].strip():
-        raise SpiceFileError(f"{path}:1: empty file, no header")
+    skip = 0                                 # leading '#' lines: a note (ngspice writes none)
+    while skip < len(lines) and lines[skip].startswith("#"):
+        skip += 1
+    head = skip + 1                          # the header's line number
+    if len(lines) == skip or not lines[skip].strip():
+        raise SpiceFileError(f"{path}:{head}: empty file, no header")
     if not text.endswith("\n"):
         raise SpiceFileError(f"{path}:{len(lines)}: the file ends inside a row (cut off)")
-    names = lines[0].split()
+    names = lines[skip].split()
     if names[0].lower() != "frequency":
-        raise SpiceFileError(f"{path}:1: first column is {names[0]!r}, not frequency")
+        raise SpiceFileError(f"{path}:{head}: first column is {names[0]!r}, not frequency")
     missing = [c for c in columns if c not in names]
     if missing:
-        raise SpiceFileError(f"{path}:1: no column {missing} in header {names}")
+        raise SpiceFileError(f"{path}:{head}: no column {missing} in header {names}")
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    for number, line in enumerate(lines[skip + 1:], start=head + 1):
         if not line.strip():
             continue
         words = line.split()
@@ -46,13 +52,16 @@ def read_table(path, columns, min_rows=2):
         bad = [names[k] for k, v in enumerate(row) if not math.isfinite(v)]
         if bad:
             raise SpiceFileError(f"{path}:{number}: {bad} not finite")
+        below = [n for n in nonnegative if row[names.index(n)] < 0]
+        if below:
+            raise SpiceFileError(f"{path}:{number}: density {below[0]} is negative")
         if rows and row[0] <= rows[-1][0]:
             raise SpiceFileError(f"{path}:{number}: frequency {row[0]:g} does not rise (previous {rows[-1][0]:g})")
         rows.append(row)
     if len(rows) < min_rows:
         raise SpiceFileError(f"{path}: {len(rows)} rows, at least {min_rows} expected (truncated?)")
     if rows[0][0] <= 0:
-        raise SpiceFileError(f"{path}:2: frequency {rows[0][0]:g} is not positive")
+        raise SpiceFileError(f"{path}:{head + 1}: frequency {rows[0][0]:g} is not positive")
     data = np.array(rows)
     return {"frequency": data[:, 0], **{c: data[:, names.index(c)] for c in columns}}
 
@@ -65,11 +74,7 @@ def read_ac(path, pairs, min_rows=2):
 
 def read_noise(path, names, min_rows=2):
     """{name: density}, frequency, for power spectral densities S (>= 0, V^2/Hz or A^2/Hz)."""
-    table = read_table(path, names, min_rows)
-    for name in names:
-        negative = np.flatnonzero(table[name] < 0)
-        if negative.size:
-            raise SpiceFileError(f"{path}:{negative[0] + 2}: density {name} is negative")
+    table = read_table(path, names, min_rows, nonnegative=names)
     return table["frequency"], {n: table[n] for n in names}
 
 

@@ -196,11 +196,11 @@ def test_phase_bench_edges_in_both_orders(monkeypatch, capsys, ahead, behind):
     ("empty", r"empty file"),
     ("header_only", r"0 rows"),
     ("truncated", r"5 rows"),
-    ("short_row", r":41: \d values where the header names \d"),
+    ("short_row", r":42: \d values where the header names \d"),
     ("cut_off", r":\d+: the file ends inside a row"),
-    ("garbled", r":61: not a number"),
-    ("falling", r":152: frequency .* does not rise"),
-    ("nan", r":221: .* not finite"),
+    ("garbled", r":62: not a number"),
+    ("falling", r":153: frequency .* does not rise"),
+    ("nan", r":222: .* not finite"),
 ])
 def test_damaged_files_fail(kind, case, words):
     path = CASES / f"{case}_{kind}.txt"
@@ -216,7 +216,7 @@ def test_damaged_files_fail(kind, case, words):
 def test_missing_file_and_column_fail(tmp_path):
     with pytest.raises(spice.SpiceFileError, match="no such file"):
         spice.read_noise(tmp_path / "absent.txt", ["s_out"])
-    with pytest.raises(spice.SpiceFileError, match=r"pole_noise.txt:1: no column \['onoise'\]"):
+    with pytest.raises(spice.SpiceFileError, match=r"pole_noise.txt:2: no column \['onoise'\]"):
         spice.read_noise(CASES / "pole_noise.txt", ["onoise"])
 
 

@@ -162,7 +162,7 @@ after a whole run, not in CI (`python3 docs/datasheet.py --plots BUILD` makes th
   Its last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
   everything that failed is on the pending list; it is not a sign-off.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`).
-- Python 3 with numpy, pytest and gdstk (`.ci/run` installs them); matplotlib only to regenerate
+- Python 3 with numpy, scipy, scikit-rf, pytest and gdstk (`.ci/run` installs them); matplotlib only to regenerate
   the tables' plot and the datasheet's plots (`make datasheet`, by hand).
 - KLayout (`klayout -zz`) for the kit's PCells, the DRC deck and the layout pictures.
 
@@ -171,11 +171,12 @@ after a whole run, not in CI (`python3 docs/datasheet.py --plots BUILD` makes th
 | path | what |
 |---|---|
 | `cells/` | the leaf blocks and `rx_channel.sp` |
-| `benches/` | the row benches (`ac`, `noise`, `offset`, `prbs`, `phase`, `power`, `vce`, `loop`; `fbloop.py` for `tia_loop`, `cell_loop` and `bias_loop`, with `loopbreak.py`, which breaks a loop inside a cell by its nets; `startup.py`; `ac` and `noise` also write their curves into their run folders for the datasheet), the photodiode model, the clock buffer's outputs (`clock.inc`, `chain_held.inc`), the bandgap's vref (`vref.inc`), the PRBS7 stimulus and `rxbench.py` |
+| `benches/` | the row benches (`ac`, `noise`, `offset`, `prbs`, `phase`, `power`, `vce`, `loop`; `fbloop.py` for `tia_loop`, `cell_loop` and `bias_loop`, with `loopbreak.py`, which breaks a loop inside a cell by its nets; `startup.py`; `model.py`, the Python model's bench; `ac` and `noise` also write their curves into their run folders for the datasheet; `power_blocks.py`, the power bench's run with a supply ammeter a block, for the datasheet), the photodiode model, the clock buffer's outputs (`clock.inc`, `chain_held.inc`), the bandgap's vref (`vref.inc`), the PRBS7 stimulus and `rxbench.py` |
 | `benches/blocks/` | each block's first-cut bench, the block alone (`levels.py`: every npn's Vce and Vbc in the tia, gain_cell, bias_mirror and retimer benches, from a walk of the netlist), and the drawn blocks' own row benches |
 | `benches/crossings.toml` | the process crossings, run by hand outside CI |
 | `signoff/` | the configuration, the locked limits (a copy), the drawn blocks' own configurations (`gain_cell.toml`, `inj_pair.toml`), the kept process-crossing row (`crossings.toml`) and the pending list |
 | `layout/` | `core.py` (the drawn core), `kit_pcells.py` (the kit's PCells through KLayout), `render.py` (the pictures in `docs/img/`) |
 | `tables/` | npn13G2 fT and gm/IC tables and their generator |
 | `docs/` | the datasheet (`datasheet.md`, its generator `datasheet.py` and its inputs `datasheet.toml`), design-review table (`review.md`), design failures (`failures.md`), the process crossings (`crossings.md`, its generator `crossings.py`), overload (`overload.md`), records of attempts at a missed row (`attempts/`), the layout pictures (`img/`), this table's generator (`results.py`) |
-| `tests/` | pytest cases of the benches' own parts |
+| `model/` | the Python model (numpy, scipy, scikit-rf): block runs on signoff's header and netlist, the chain's equations, noise, the PRBS31 eye, BER and sensitivity; `docs/model.md` describes it |
+| `tests/` | pytest cases of the benches' own parts and the model's known-answer cases (their inputs in `tests/cases/`, written by `tests/cases/make_cases.py`); the planted faults (`tests/faults/`) |
