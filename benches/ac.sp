@@ -8,7 +8,8 @@
 .include chain_held.inc
 Vctl ctl 0 dc 0 ac 1                               ; photocurrent control: dark, 1 A/V ac
 Xdut pd ckin_p ckin_n doutp doutn vref vdd 0 rx_channel
-Ilatch 0 xdut.xopen.sn dc 2m                  ; holds the slave latch in a state (sn high): its op also has a metastable balance
+Ilatchn 0 xdut.xopen.sn dc 3m                 ; 3 mA into sn and out of sp, more than the slave latch's 4 mA tail can
+Ilatchp xdut.xopen.sp 0 dc 3m                 ; balance: its one operating point has sn high
 .control
 op
 let latch = v(xdut.xopen.sp) - v(xdut.xopen.sn)

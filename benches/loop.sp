@@ -11,7 +11,8 @@
 .include chain_held.inc
 Vctl ctl 0 dc 0                                    ; mean photocurrent, stepped below
 Xdut pd ckin_p ckin_n doutp doutn vref lpp lpn cp cn vdd 0 rx_open
-Ilatch 0 xdut.sn dc 2m                  ; holds the slave latch in a state (sn high): its op also has a metastable balance
+Ilatchn 0 xdut.sn dc 3m                 ; 3 mA into sn and out of sp, more than the slave latch's 4 mA tail can
+Ilatchp xdut.sp 0 dc 3m                 ; balance: its one operating point has sn high
 Vtp xp lpp dc 0 ac 0.5                             ; voltage injection, true side
 Vtn xn lpn dc 0 ac -0.5                            ; voltage injection, complement
 Vap xp cp dc 0                                     ; ammeter into the pair, true side

@@ -105,11 +105,16 @@ from versions of the cells that were changed afterwards.
 - **The held-clock decks (ac, noise, offset, loop) left the holding slave latch at its metastable
   balance** (sp - sn 0.17 mV; `signoff sim signoff/tristage_rx.toml ac --corner tt` and `loop`,
   schematic). Cause: with the clock held the slave latch holds, and gmin stepping lands on the
-  balanced solution (a nodeset did too). Fix: each deck drives a current into sn and stops with an
-  error unless |sp - sn| >= 0.1 V after its operating point; 1 mA left it balanced in `noise` at tt,
-  100 C (sp - sn 44 mV), 2 mA holds it at every run tried (-0.43 to -0.46 V: ac tt, ss_cold,
-  ff_cold; noise tt and ss_hot at 100 C; loop tt and ss_hot; offset ff_cold, two samples). The
-  figures moved by at most 0.5 % (ac ss_cold 20.04 -> 19.95 GHz, extracted core).
+  balanced solution (a nodeset did too). Fix: each deck stops with an error unless |sp - sn| >=
+  0.1 V after its operating point, and sets the state with currents: 1 mA into sn left `noise` at
+  tt, 100 C balanced (sp - sn 44 mV); 2 mA into sn held every single run tried but left 2 of the
+  120 offset samples of the whole run near balance (+60 and +78 mV: tt sample 27, ff_cold sample 13,
+  core extracted); 3 mA into sn and 3 mA out of sp, more than the latch's 4 mA tail can balance,
+  leave it one operating point (sp - sn -0.72 to -0.78 V over 30 offset samples at tt, ss_hot and
+  ff_cold, and in ac, noise and loop). This deep state saturates the slave's hold device and moves
+  the chain's small-signal figures through the shared bias net by up to 0.3 % (ac at tt, core
+  extracted: 23.39 GHz metastable or with 2 mA, 23.47 GHz now); the latch's real state toggles
+  with data, so neither is the exact figure.
 - **cml_out's tail at about 1.7 V at 2.625 V, 100 C** (DR4; the review's estimate, which the
   design followed without a run of the plain tail). Fix: a 75 ohm resistor in the sink's
   collector drops 0.3 V (DR4 asks for the drop in the emitter resistor; the collector resistor
