@@ -112,8 +112,8 @@ from versions of the cells that were changed afterwards.
   core extracted); 3 mA into sn and 3 mA out of sp, more than the latch's 4 mA tail can balance,
   leave it one operating point (sp - sn -0.72 to -0.78 V over 30 offset samples at tt, ss_hot and
   ff_cold, and in ac, noise and loop). This deep state saturates the slave's hold device and moves
-  the chain's small-signal figures through the shared bias net by up to 0.3 % (ac at tt, core
-  extracted: 23.39 GHz metastable or with 2 mA, 23.47 GHz now); the latch's real state toggles
+  the chain's small-signal figures by up to 0.3 % (ac at tt, core extracted: 23.39 GHz metastable
+  or with 2 mA, 23.47 GHz now; vcs and lim have the same DC levels in both, the path was not traced); the latch's real state toggles
   with data, so neither is the exact figure.
 - **cml_out's tail at about 1.7 V at 2.625 V, 100 C** (DR4; the review's estimate, which the
   design followed without a run of the plain tail). Fix: a 75 ohm resistor in the sink's
