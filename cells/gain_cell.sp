@@ -22,12 +22,12 @@
 * 2.375 V 0 C; vcs - 0.4 V = 0.68 V): vdd-independent, so the limiting swing does not grow at
 * 2.625 V. PFT sinks stay resistors (fa = out - Vbe, 0.55 V low at 2.375 V 0 C).
 * Supply current: ~11.3 mA at tt.
-* Chain (ac bench, schematic): 88.0 dBOhm / 25.3 GHz tt, 84.3 / 17.0 ss_hot, 87.6 / 21.3 ss_cold,
-* 90.2 / 34.0 GHz ff_cold (3.7 dB peaking there).
+* Chain (ac bench, schematic): 91.4 dBOhm / 23.1 GHz tt, 87.6 / 16.0 ss_hot, 91.6 / 19.3 ss_cold,
+* 93.4 / 31.0 GHz ff_cold (4.2 dB peaking there); 84.1 dBOhm with slow HBTs and fast rppd (crossings).
 .subckt gain_cell ip in op on vcs vdd gnd
 * --- TAS (transadmittance) pair: collectors are the X nodes
-XQ1 xa ip t1 gnd npn13G2 Nx=1 ; TAS, 0.62 mA (PTAT tail): Nx=1 halves Cbc/Ccs at X against Nx=2; fT 257 GHz at 0.5 mA (table)
-XQ2 xb in t1 gnd npn13G2 Nx=1 ; TAS, matched unit instance of XQ1
+XQ1 xa ip t1 gnd npn13G2 Nx=2 ; TAS, 0.66 mA (PTAT tail): Nx=2 for gm (Nx=1's emitter and base resistance cost 2.4 dB at slow HBTs)
+XQ2 xb in t1 gnd npn13G2 Nx=2 ; TAS, matched unit instance of XQ1
 XRR vdd nr gnd rppd w=1e-6 l=8.96e-6 ; 2.37 kohm: 0.68 mA (tt) into XQR; the Widlar sink takes only its log, +-6 % over 2.375..2.625 V
 XQR nr nr gnd gnd npn13G2 Nx=1 ; reference diode of the PTAT sink: 0.69 mA in Nx=1 against XQS's 1.32 mA in Nx=4, 1:2.1 density;
 *   with its series drop the Widlar difference is 31 mV at tt (measured on R_E), 31.4 mV at ss_hot
@@ -38,12 +38,12 @@ XRE es gnd gnd rppd w=12e-6 l=0.80e-6 ; R_E 23.2 ohm (24.8 ss_hot, 21.5 ff_cold,
 XCNR nr gnd cap_cmim w=25.8e-6 l=25.8e-6 ; 1 pF: holds the Widlar base against t1's edge (via XQS Cbc), so the tail does not surge; filters vdd (67 MHz with XRR)
 * --- X nodes: load, bleed, R_F
 XRX1 vdd xa gnd rppd w=2e-6 l=2.83e-6 ; X load ~400 ohm: with the bleed, X at vdd - 0.8 V at a low impedance (small X swing in limiting); sets X
-*   between TAS Vce and TAS Vbc: cell 1 Vce 1.471 V, cell 2 Vbc 0.393 V (ss_hot, 2.625 V, 100 C, vce bench)
+*   between TAS Vce and TAS Vbc: cell 1 Vce 1.417 V, cell 2 Vbc 0.389 V (ss_hot, 2.625 V, 100 C, vce bench)
 XRX2 vdd xb gnd rppd w=2e-6 l=2.83e-6 ; X load, matched to XRX1
-XRB1 xa gnd gnd rppd w=1e-6 l=10.4e-6 ; X bleed ~2.7 kohm (0.65 mA): with the load sets X at vdd - 0.8 V and lowers the X impedance
-XRB2 xb gnd gnd rppd w=1e-6 l=10.4e-6 ; X bleed, matched to XRB1
-XRF1 fa xa gnd rppd w=2e-6 l=9.07e-6 ; R_F 1.2 kohm: the TIS stage's transimpedance, gain ~ gm(TAS) R_F; 0.7 mA DC (I_F R_F = Vbe, DR1)
-XRF2 fb xb gnd rppd w=2e-6 l=9.07e-6 ; R_F, matched to XRF1
+XRB1 xa gnd gnd rppd w=1e-6 l=13.1e-6 ; X bleed ~3.4 kohm (0.5 mA): with the load and R_F's DC sets X at vdd - 0.8 V
+XRB2 xb gnd gnd rppd w=1e-6 l=13.1e-6 ; X bleed, matched to XRB1
+XRF1 fa xa gnd rppd w=2e-6 l=7.5e-6 ; R_F 1.0 kohm: more TIS-PFT loop gain, so X's pole rises (bandwidth for the Nx=2 TAS); 0.8 mA DC (I_F R_F = Vbe, DR1)
+XRF2 fb xb gnd rppd w=2e-6 l=7.5e-6 ; R_F, matched to XRF1
 * --- TIS (transimpedance) pair: bases at X, collectors are the outputs
 XQ3 op xa t2 gnd npn13G2 Nx=4 ; TIS, 3.25 mA (0.81 mA/emitter, fT ~290 GHz, table): drives cell 2's load (data_buf ~24 fF, lim wires, offset_lpf)
 XQ4 on xb t2 gnd npn13G2 Nx=4 ; TIS, matched unit instance of XQ3
@@ -51,7 +51,7 @@ XQT t2 vcs et gnd npn13G2 Nx=10 ; TIS tail from vcs, 14 units: 7 mA nominal, 6.5
 *   larger swing (TIS Vbc) at 2.625 V; t2 = X - Vbe >= 0.74 V (ss_cold) against vcs 1.08 V: Vbc <= 0.34 V
 XRET et gnd gnd rppd w=9.33e-6 l=0.5e-6 ; ~21.4 ohm = 300 ohm x 0.5 mA / 7 mA (vcs contract); l at the rppd minimum 0.5 um, w sets the value
 XCN1 xa on cap_cmim w=3.6e-6 l=3.6e-6 ; 19.4 fF, 2.6 x the TIS Cbc, xa to the opposite output: neutralises the Miller Cbc; sized between ss_hot
-*   bandwidth and ff_cold peaking (chain 17.0 GHz, 3.7 dB)
+*   bandwidth and ff_cold peaking (chain 16.0 GHz, 4.2 dB)
 XCN2 xb op cap_cmim w=3.6e-6 l=3.6e-6 ; 19.4 fF neutralisation, matched to XCN1
 * --- CML loads from the common rail
 XRL1 rail op gnd rppd w=8e-6 l=1.38e-6 ; load 53.5 ohm (58.1 ss_hot, 49.1 ff_cold, measured): 0.35 V a side at 6.5 mA; holds cell 2's TAS Vbc at 100 C
@@ -60,6 +60,6 @@ XRCM vdd rail gnd rppd w=4e-6 l=0.98e-6 ; 81 ohm: 6.5 (TIS) + 0.9 (PFT) mA put t
 * --- PFT emitter followers: sense the outputs, drive R_F back into X (negative feedback)
 XQ5 rail op fa gnd npn13G2 Nx=1 ; PFT, 0.4 mA: small input C on the output; collector at rail, so Vce = 0.15 V + Vbe, not 0.75 V + Vbe
 XQ6 rail on fb gnd npn13G2 Nx=1 ; PFT, matched unit instance of XQ5
-XRP1 fa gnd gnd rppd w=2e-6 l=6.17e-6 ; PFT sink 827 ohm: 1.1 mA (0.4 PFT + 0.7 R_F); a resistor, as fa = out - Vbe is 0.55 V at 2.375 V, 0 C
-XRP2 fb gnd gnd rppd w=2e-6 l=6.17e-6 ; PFT sink, matched to XRP1
+XRP1 fa gnd gnd rppd w=2e-6 l=5.5e-6 ; PFT sink ~740 ohm: 1.2 mA (0.4 PFT + 0.8 R_F); a resistor, as fa = out - Vbe is 0.55 V at 2.375 V, 0 C
+XRP2 fb gnd gnd rppd w=2e-6 l=5.5e-6 ; PFT sink, matched to XRP1
 .ends gain_cell

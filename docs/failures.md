@@ -258,15 +258,28 @@ Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell be
   high in limiting while the TIA's larger R_f takes `ref` lower at the 1 mApp mean. Fix: node X
   lower (X load 400 ohm): 1.497 V; the case is kept as the row `vce_max_crossing` of
   `signoff/crossings.toml`.
-- **Open: chain gain 80.2 dBOhm with slow HBTs and fast rppd and MIM** (`signoff sim
-  benches/crossings.toml ac --corner xb_hbtw_rcb_2375`), against 83. Cause: the gain cell's
-  TIS-PFT loop gain is about 0.7, so its gain follows the rppd corner about squared and the
-  HBTs' emitter resistance, not a resistor ratio. Not mended.
-- **Open: 11.8-13.3 dB of chain peaking with fast HBTs and slow rppd and MIM** (`ac --corner
+- **Chain gain 80.2 dBOhm with slow HBTs and fast rppd and MIM** (`signoff sim
+  benches/crossings.toml ac --corner xb_hbtw_rcb_2375`, schematic), against 83. Cause, stage by
+  stage against ss_hot (hand-run copies of the schematic decks; the attempts' record of this
+  item): the TIA loses 1.67 dB (its R_f is an rppd), each cell 1.2 dB, most of it in the TAS
+  device, whose single emitter's own resistance does not scale as its current follows the rppd
+  corner. Fix: TAS Nx 1 -> 2 (TAS stage 5.79 -> 8.24 dB at (b)), and R_F 1.2 -> 1.0 kohm to buy back
+  X's bandwidth (bleed 2.7 -> 3.4 kohm and PFT sinks 827 -> 740 ohm hold node X and the PFT
+  current): 84.08 dBOhm at (b) 2.375 V, 85.45 at 2.625 V; ss_hot 87.58 dBOhm / 15.18 GHz,
+  extracted (`signoff sim signoff/tristage_rx.toml ac --corner ss_hot`; schematic 16.02 GHz).
+- **The offset loop's margin 57.9 deg at ff_cold after that fix** (`signoff sim
+  signoff/tristage_rx.toml loop --corner ff_cold`, extracted), against 60. Cause: the lim loop
+  runs through both cells, and their 3.1 dB more gain raised its crossover to 3.4-4.0 MHz. Fix:
+  offset_lpf's floating capacitor 68 -> 97 pF (pole 5.5 -> 3.8 kHz): 66.3 deg, 2.45-2.89 MHz.
+- **11.8-13.3 dB of chain peaking with fast HBTs and slow rppd and MIM** (`ac --corner
   xc_hbtb_rcw_2375,xc_hbtb_rcw_2625`; 0 errors at 40 uApp). Cause: the 19.4 fF cross-coupled MIM
   capacitor is 2.6 x the TIS Cbc, a negative capacitance at X scaled by the TIS gain, which
   follows the rppd corner while the MIM does not follow the HBT. Not mended: 13.5 fF gives 2.9 dB
-  there but 13.0 GHz at the opposite crossing.
+  there but 13.0 GHz at the opposite crossing. With the cells of the gain fix above: 9.9 and
+  11.6 dB, extracted (`signoff sim benches/crossings.toml ac --corner
+  xc_hbtb_rcw_2375,xc_hbtb_rcw_2625`); no row limits peaking, and the rows it puts at risk hold
+  there, extracted: cell_pm 74.9 / 60.8 deg, tia_pm 50.2 / 49.2 deg (`cell_loop tia_loop`), 0
+  errors at 40 uApp and at 1 mApp (`prbs --at ipp=40e-6`, `--at ipp=1e-3`).
 - **The retimer block bench read data_buf's input pair from the output to the tail** (1.52 V at
   ff_cold, `blk_retimer_tran`), a bench fault left from before the cascode. Fix: each device of
   the cascoded pair judged across its own terminals (1.29 V at ff_cold).
@@ -276,6 +289,15 @@ Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell be
   out by hand, so the list went stale when the cell changed. Fix: one bench walks the netlist
   (benches/blocks/levels.py, for all five listing benches): 1.212 V (bias_mirror's Q2) and 0.353 V
   (data_buf's cascode XQCP) at tt, same run; every other device within 0.2 mV of the old list.
+
+## Offset bench
+- **Offset row not measured at tt: 1 or 2 of 30 samples stop** at the bench's check that the
+  holding slave latch is in a state (sp - sn about 0.07 V), after "temperature limiting function
+  received NaN" in the operating point (`signoff sim signoff/tristage_rx.toml offset --corner
+  tt`): sample 27 on the committed cells (extracted), samples 25 and 26 with the crossing gain
+  fix (extracted), sample 4 with it on the schematic; ss_hot, ss_cold and ff_cold ran all 30.
+  Cause: the operating point of some mismatch draws lands on the latch's metastable balance
+  despite the 2 mA hold. Not mended.
 
 ## Departures from the architecture's plan (each stated beside its devices too)
 - Gain cell node X at vdd - 0.78 V (tt), not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C).
