@@ -5,7 +5,10 @@ ss_cold all wcs, ff_cold all bcs), and the kit's `process` key alone moves only 
 sections (design review DR16). The crossings below move them apart. They run once, by hand and
 outside CI, from `benches/crossings.toml`: the same cells and benches as
 `signoff/tristage_rx.toml`, these corners, and no rows (each figure is read here against the
-locked limit). Every figure is schematic (ngspice on the kit's models, the chain all
+locked limit). `benches/crossings.toml` now simulates the drawn core extracted, as the chain's
+configuration does (`--schematic` for the schematic); the section "Rerun on the present cells"
+holds runs of both kinds. Every figure in the sections "Runs", "What they showed" and "Tables" is
+schematic (ngspice on the kit's models, the chain all
 transistors, estimated wire loads between blocks), from the cells as they stood then (the gain cell's TIS tail resistor XRET still
 at l = 0.39 um), run before the benches' clock and vref got their source impedances (design review FC1) and before
 the core was drawn; the kept row `vce_max_crossing` runs in CI on the present benches with the
@@ -40,15 +43,15 @@ those runs' logs.
 
 | crossing | finding | against | status |
 |---|---|---|---|
-| (b) both supplies | chain transimpedance 80.2 dBOhm (2.375 V) and 81.3 dBOhm (2.625 V); each gain cell 12.4 dB against 14.2 dB at ss_hot (`blk_gain_cell_ac`) | `gain` row, at least 83 | missed, not mended (below) |
-| (c) both supplies | chain peaking 11.8 dB (2.375 V) and 13.3 dB (2.625 V), bandwidth 34-36 GHz; each gain cell 7.9-9.0 dB of peaking alone; `prbs` at 40 uApp 0 errors with a 538-560 mV eye at `d` | no row (the `cell_pm` stability row of the lock is the one at risk) | not mended (below) |
+| (b) both supplies | chain transimpedance 80.2 dBOhm (2.375 V) and 81.3 dBOhm (2.625 V); each gain cell 12.4 dB against 14.2 dB at ss_hot (`blk_gain_cell_ac`) | `gain` row, at least 83 | missed then; mended since (TAS Nx=2, R_F 1.0 kohm): rerun below |
+| (c) both supplies | chain peaking 11.8 dB (2.375 V) and 13.3 dB (2.625 V), bandwidth 34-36 GHz; each gain cell 7.9-9.0 dB of peaking alone; `prbs` at 40 uApp 0 errors with a 538-560 mV eye at `d` | no row (the `cell_pm` stability row of the lock is the one at risk) | a figure with no limit: the rows at risk hold there (rerun below) |
 | (c) 2.625 V | the chain's largest Vce 1.506 V at 100 C (gain cell 1's TAS device on the `out` side), with the X load at 390 ohm (node X about 8 mV higher than now) | `vce_max` row, at most 1.5 | mended: node X 15 mV lower in all (gain cell's X load 383 -> 400 ohm), 1.497 V; at the locked corners 1.471 V worst (ss_hot) |
 | (b) 2.625 V | `blk_gain_cell_dc` (fixed 0.3 V overdrive at cell 2's nominal input level) gives TAS Vbc 0.407 V at 100 C; the chain's vce bench there gives 0.397 V at most | the level plan's Vbc <= 0.4 V | the chain holds it; the block bench's stand-in input is harsher than the chain |
 | all | `blk_retimer_tran` read data_buf's input pair across the cascode too (output to tail), 1.52 V even at ff_cold | the retimer bench's own Vce | mended in the bench: the input pair and cascodes are judged across their own terminals, 1.15-1.32 V at the crossings |
 | all | `blk_retimer_dc` kept that fault at these runs: its vce_max_v below (1.30-1.38 V) is data_buf's input device and cascode read together, and its vbc_max_v leaves the cascodes out | the retimer bench's own Vce | mended since (the bench walks the netlist): at tt 1.212 V and 0.353 V (`signoff sim signoff/tristage_rx.toml blk_retimer_dc --corner tt`, schematic); not rerun at the crossings |
 | all | every other block bench and the chain's `prbs` at 40 uApp worked at every crossing: 0 errors, TIA 22-35 GHz, bias copy error under 1.9 % | | met |
 
-**Why (b) and (c) are not mended here.** In each gain cell the TIS-PFT loop gain is about 0.7,
+**Why (b) and (c) were not mended in these runs** (the rerun below has what changed). In each gain cell the TIS-PFT loop gain is about 0.7,
 so the cell's gain is nearly the open-loop gm(TAS) Z_X gm(TIS) R_L, not the resistor ratio
 gm(TAS) R_F that a high loop gain would give: the rppd corner enters about squared, and both
 pairs run where the HBT's emitter resistance, not VT, sets gm. Slow HBTs with low resistors
@@ -64,6 +67,35 @@ capacitor (tried) kept 8.2 or 5.9 dB at (c) and cost ss_hot 2.9 or 4.5 GHz. Sizi
 (b), (c) and the 16 GHz ss_hot target together; the leads are a gain cell whose gain is a
 resistor ratio (more TIS-PFT loop gain, with the limiting X swing clamped rather than held down
 by a low X impedance) and a neutralisation that follows Cbc.
+
+## Rerun on the present cells
+
+On the cells after the gain fix (gain cell: TAS Nx 1 -> 2, R_F 1.2 -> 1.0 kohm with the bleed
+and PFT sinks that hold node X; offset_lpf's capacitor 68 -> 97 pF; the attempts' record of the
+crossing gain has each step), the benches' present clock and vref, and the core drawn
+(`make layout`). Before it, on the cells as they stood with the present benches and drawing:
+`ac` at (b) 80.17 / 81.34 dBOhm and at (c) 10.95 / 12.52 dB of peaking, extracted (11.74 /
+13.94 schematic); at (c) extracted `cell_loop` 83.1 / 66.2 deg, `tia_loop` 54.3 / 54.8 deg,
+`prbs` 0 errors at 40 uApp and at 1 mApp (2.375 / 2.625 V each).
+
+    signoff sim benches/crossings.toml ac --corner xb_hbtw_rcb_2375,xb_hbtw_rcb_2625,xc_hbtb_rcw_2375,xc_hbtb_rcw_2625 -j 2 [--schematic]
+    signoff sim benches/crossings.toml cell_loop tia_loop --corner xc_hbtb_rcw_2375,xc_hbtb_rcw_2625
+    signoff sim benches/crossings.toml prbs --corner xc_hbtb_rcw_2375,xc_hbtb_rcw_2625 --at ipp=40e-6   (and --at ipp=1e-3)
+    signoff sim signoff/crossings.toml vce --corner xc_hbtb_rcw_2625 --at vdd=2.625 --at temp=0,100
+
+| crossing | ac: zt_dbohm / f3db_ghz / peaking_db, extracted | the same, schematic | at (c), extracted: cell_pm / tia_pm (deg); prbs 40 uApp and 1 mApp: errors, eye_d_mv |
+|---|---|---|---|
+| `xb_hbtw_rcb_2375` | 84.08 / 14.50 / 0.01 | 84.08 / 15.08 / 0.01 | |
+| `xb_hbtw_rcb_2625` | 85.45 / 15.71 / 0.06 | 85.45 / 16.39 / 0.05 | |
+| `xc_hbtb_rcw_2375` | 95.50 / 28.26 / 9.92 | 95.50 / 31.33 / 10.99 | 74.9 / 50.2; 0, 540.0; 0, 526.2 |
+| `xc_hbtb_rcw_2625` | 96.63 / 30.21 / 11.63 | 96.62 / 33.74 / 12.96 | 60.8 / 49.2; 0, 554.2; 0, 552.2 |
+
+Against the locked limits: the `gain` row's 83 is met at both (b) crossings; at (c) no row limits
+peaking, and the rows that peaking puts at risk are met (cell_pm and tia_pm at least 45 deg,
+0 errors). The bandwidth at (b), 2.375 V, is 14.50 GHz extracted against the `bandwidth` row's 14
+(not a row here). The `vce_max_crossing` row (extracted): 1.4311 V at 0 C and 1.4567 V at
+100 C (1.4312 and 1.4983 V on the cells before, same run); its largest Vbc, 0.404 V at 100 C, is
+the TIA's cascode XQ2, over the level plan's 0.4 V by 4 mV (0.400 V on the cells before).
 
 ## Tables
 
