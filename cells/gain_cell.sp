@@ -7,14 +7,14 @@
 * Polarity: NON-inverting. ip above in -> TAS Q1 takes more -> xa falls -> TIS Q3 takes less
 * -> op rises. So out > ref (DC) gives g1p > g1n and limp > limn.
 *
-* Levels (tt, 2.5 V): X nodes xa/xb at vdd - 0.78 V (blk_gain_cell_dc, tt; fed from vdd by RX, DC also out through
+* Levels (tt, 2.5 V): X nodes xa/xb at vdd - 0.76 V (the ac bench's operating point, tt; fed from vdd by RX, DC also out through
 * R_F and the bleed RB); rail at vdd - 0.6 V; op/on at vdd - 0.74 V, 0.35 V per side when limiting
 * (6.5 mA vcs tail x 53.5 ohm load: vref / R_set x R_L, so it tracks the rppd corner);
 * TIS tail t2 = X - Vbe (0.75 V at 2.375 V / 0 C); PFT emitters fa/fb = out - Vbe;
 * I_F R_F = X - (out - Vbe) = Vbe (DC in R_F, DR1), Vce(TIS) = Vbe at balance.
-* X sits about 0.12 V above the plan's vdd - 0.9 V (a departure): there the cell-1 TAS Vbc is
+* X sits about 0.14 V above the plan's vdd - 0.9 V (a departure): there the cell-1 TAS Vbc is
 * 2 Vbe(0 C) - (2.375 - 0.9) = 0.385 V at balance, no room for the X swing in limiting; at
-* vdd - 0.78 V the worst TAS/TIS Vbc stays below 0.4 V (blk_gain_cell_dc; the chain's vce bench).
+* vdd - 0.76 V the worst TAS/TIS Vbc stays below 0.4 V (the chain's vce bench).
 *
 * Tails. TAS: a Widlar (Vbe-difference) sink, current proportional to VT / R_E, so gm(TAS) x R_F
 * holds over temperature and the rppd corner; its base sits at a low-density Vbe, so it works with t1 down to ~0.5 V
@@ -22,8 +22,8 @@
 * 2.375 V 0 C; vcs - 0.4 V = 0.68 V): vdd-independent, so the limiting swing does not grow at
 * 2.625 V. PFT sinks stay resistors (fa = out - Vbe, 0.55 V low at 2.375 V 0 C).
 * Supply current: ~11.3 mA at tt.
-* Chain (ac bench, schematic): 91.4 dBOhm / 23.1 GHz tt, 87.6 / 16.0 ss_hot, 91.6 / 19.3 ss_cold,
-* 93.4 / 31.0 GHz ff_cold (4.2 dB peaking there); 84.1 dBOhm with slow HBTs and fast rppd (crossings).
+* Chain (ac bench, schematic): 91.1 dBOhm / 23.2 GHz tt, 87.2 / 16.1 ss_hot, 91.3 / 19.4 ss_cold,
+* 93.1 / 31.1 GHz ff_cold (4.1 dB peaking there); 83.7 dBOhm with slow HBTs and fast rppd (crossings).
 .subckt gain_cell ip in op on vcs vdd gnd
 * --- TAS (transadmittance) pair: collectors are the X nodes
 XQ1 xa ip t1 gnd npn13G2 Nx=2 ; TAS, 0.66 mA (PTAT tail): Nx=2 for gm (Nx=1's emitter and base resistance cost 2.4 dB at slow HBTs)
@@ -37,10 +37,10 @@ XRE es gnd gnd rppd w=12e-6 l=0.80e-6 ; R_E 23.2 ohm (24.8 ss_hot, 21.5 ff_cold,
 *   the same rppd as R_F, so gm(TAS) x R_F is a resistor ratio
 XCNR nr gnd cap_cmim w=25.8e-6 l=25.8e-6 ; 1 pF: holds the Widlar base against t1's edge (via XQS Cbc), so the tail does not surge; filters vdd (67 MHz with XRR)
 * --- X nodes: load, bleed, R_F
-XRX1 vdd xa gnd rppd w=2e-6 l=2.83e-6 ; X load ~400 ohm: with the bleed, X at vdd - 0.8 V at a low impedance (small X swing in limiting); sets X
-*   between TAS Vce and TAS Vbc: cell 1 Vce 1.417 V, cell 2 Vbc 0.389 V (ss_hot, 2.625 V, 100 C, vce bench)
-XRX2 vdd xb gnd rppd w=2e-6 l=2.83e-6 ; X load, matched to XRX1
-XRB1 xa gnd gnd rppd w=1e-6 l=13.1e-6 ; X bleed ~3.4 kohm (0.5 mA): with the load and R_F's DC sets X at vdd - 0.8 V
+XRX1 vdd xa gnd rppd w=2e-6 l=2.65e-6 ; X load ~377 ohm: with the bleed, X at vdd - 0.76 V at a low impedance (small X swing in limiting); sets X
+*   between TAS Vce and TAS Vbc: cell 1 Vce 1.445 V (ss_hot, 2.625 V, 100 C), cell 1 Vbc 0.390 V (ss_cold, 2.375 V, 0 C), vce bench
+XRX2 vdd xb gnd rppd w=2e-6 l=2.65e-6 ; X load, matched to XRX1
+XRB1 xa gnd gnd rppd w=1e-6 l=13.1e-6 ; X bleed ~3.4 kohm (0.5 mA): with the load and R_F's DC sets X at vdd - 0.76 V
 XRB2 xb gnd gnd rppd w=1e-6 l=13.1e-6 ; X bleed, matched to XRB1
 XRF1 fa xa gnd rppd w=2e-6 l=7.5e-6 ; R_F 1.0 kohm: more TIS-PFT loop gain, so X's pole rises (bandwidth for the Nx=2 TAS); 0.8 mA DC (I_F R_F = Vbe, DR1)
 XRF2 fb xb gnd rppd w=2e-6 l=7.5e-6 ; R_F, matched to XRF1
@@ -51,7 +51,7 @@ XQT t2 vcs et gnd npn13G2 Nx=10 ; TIS tail from vcs, 14 units: 7 mA nominal, 6.5
 *   larger swing (TIS Vbc) at 2.625 V; t2 = X - Vbe >= 0.74 V (ss_cold) against vcs 1.08 V: Vbc <= 0.34 V
 XRET et gnd gnd rppd w=9.33e-6 l=0.5e-6 ; ~21.4 ohm = 300 ohm x 0.5 mA / 7 mA (vcs contract); l at the rppd minimum 0.5 um, w sets the value
 XCN1 xa on cap_cmim w=3.6e-6 l=3.6e-6 ; 19.4 fF, 2.6 x the TIS Cbc, xa to the opposite output: neutralises the Miller Cbc; sized between ss_hot
-*   bandwidth and ff_cold peaking (chain 16.0 GHz, 4.2 dB)
+*   bandwidth and ff_cold peaking (chain 16.1 GHz, 4.1 dB)
 XCN2 xb op cap_cmim w=3.6e-6 l=3.6e-6 ; 19.4 fF neutralisation, matched to XCN1
 * --- CML loads from the common rail
 XRL1 rail op gnd rppd w=8e-6 l=1.38e-6 ; load 53.5 ohm (58.1 ss_hot, 49.1 ff_cold, measured): 0.35 V a side at 6.5 mA; holds cell 2's TAS Vbc at 100 C

@@ -71,8 +71,8 @@ by a low X impedance) and a neutralisation that follows Cbc.
 ## Rerun on the present cells
 
 On the cells after the gain fix (gain cell: TAS Nx 1 -> 2, R_F 1.2 -> 1.0 kohm with the bleed
-and PFT sinks that hold node X; offset_lpf's capacitor 68 -> 97 pF; the attempts' record of the
-crossing gain has each step), the benches' present clock and vref, and the core drawn
+and PFT sinks that hold node X, X load 400 -> 377 ohm; offset_lpf's capacitor 68 -> 97 pF; the
+attempts' record of the crossing gain has each step), the benches' present clock and vref, and the core drawn
 (`make layout`). Before it, on the cells as they stood with the present benches and drawing:
 `ac` at (b) 80.17 / 81.34 dBOhm and at (c) 10.95 / 12.52 dB of peaking, extracted (11.74 /
 13.94 schematic); at (c) extracted `cell_loop` 83.1 / 66.2 deg, `tia_loop` 54.3 / 54.8 deg,
@@ -85,15 +85,15 @@ crossing gain has each step), the benches' present clock and vref, and the core 
 
 | crossing | ac: zt_dbohm / f3db_ghz / peaking_db, extracted | the same, schematic | at (c), extracted: cell_pm / tia_pm (deg); prbs 40 uApp and 1 mApp: errors, eye_d_mv |
 |---|---|---|---|
-| `xb_hbtw_rcb_2375` | 84.08 / 14.50 / 0.01 | 84.08 / 15.08 / 0.01 | |
-| `xb_hbtw_rcb_2625` | 85.45 / 15.71 / 0.06 | 85.45 / 16.39 / 0.05 | |
-| `xc_hbtb_rcw_2375` | 95.50 / 28.26 / 9.92 | 95.50 / 31.33 / 10.99 | 74.9 / 50.2; 0, 540.0; 0, 526.2 |
-| `xc_hbtb_rcw_2625` | 96.63 / 30.21 / 11.63 | 96.62 / 33.74 / 12.96 | 60.8 / 49.2; 0, 554.2; 0, 552.2 |
+| `xb_hbtw_rcb_2375` | 83.67 / 14.59 / 0.01 | 83.67 / 15.14 / 0.00 | |
+| `xb_hbtw_rcb_2625` | 85.03 / 15.81 / 0.06 | 85.04 / 16.47 / 0.05 | |
+| `xc_hbtb_rcw_2375` | 95.21 / 28.32 / 9.57 | 95.21 / 31.36 / 10.53 | 83.6 / 50.4; 0, 538.6; 0, 525.2 |
+| `xc_hbtb_rcw_2625` | 96.30 / 30.32 / 11.25 | 96.30 / 33.81 / 12.54 | 65.6 / 49.7; 0, 553.1; 0, 551.0 |
 
 Against the locked limits: the `gain` row's 83 is met at both (b) crossings; at (c) no row limits
 peaking, and the rows that peaking puts at risk are met (cell_pm and tia_pm at least 45 deg,
-0 errors). The bandwidth at (b), 2.375 V, is 14.50 GHz extracted against the `bandwidth` row's 14
-(not a row here). The `vce_max_crossing` row (extracted): 1.4311 V at 0 C and 1.4567 V at
+0 errors). The bandwidth at (b), 2.375 V, is 14.59 GHz extracted against the `bandwidth` row's 14
+(not a row here). The `vce_max_crossing` row (extracted): 1.4310 V at 0 C and 1.4849 V at
 100 C (1.4312 and 1.4983 V on the cells before, same run); its largest Vbc, 0.404 V at 100 C, is
 the TIA's cascode XQ2, over the level plan's 0.4 V by 4 mV (0.400 V on the cells before).
 

@@ -271,14 +271,21 @@ Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell be
   signoff/tristage_rx.toml loop --corner ff_cold`, extracted), against 60. Cause: the lim loop
   runs through both cells, and their 3.1 dB more gain raised its crossover to 3.4-4.0 MHz. Fix:
   offset_lpf's floating capacitor 68 -> 97 pF (pole 5.5 -> 3.8 kHz): 66.3 deg, 2.45-2.89 MHz.
+- **Cell 1's TAS Vbc 0.423 V at 2.375 V, 0 C after those fixes** (`signoff sim
+  signoff/tristage_rx.toml vce --corner ss_cold --at vdd=2.375 --at temp=0`, extracted; 0.413 V
+  on the cells before them, the same run), under the 1 mApp edge, against the level plan's 0.4 V.
+  Fix: X load 400 -> 377 ohm (l 2.83 -> 2.65 um), node X about 30 mV higher, spending Vce that
+  the two-emitter TAS had freed: 0.390 V there; cell 1's TAS Vce 1.445 V at ss_hot, 2.625 V,
+  100 C (1.417 before this step); `vce_max_crossing` 1.4849 V; the chain at (b) 83.67 / 85.03
+  dBOhm and 15.25 GHz at ss_hot, extracted.
 - **11.8-13.3 dB of chain peaking with fast HBTs and slow rppd and MIM** (`ac --corner
   xc_hbtb_rcw_2375,xc_hbtb_rcw_2625`; 0 errors at 40 uApp). Cause: the 19.4 fF cross-coupled MIM
   capacitor is 2.6 x the TIS Cbc, a negative capacitance at X scaled by the TIS gain, which
   follows the rppd corner while the MIM does not follow the HBT. Not mended: 13.5 fF gives 2.9 dB
-  there but 13.0 GHz at the opposite crossing. With the cells of the gain fix above: 9.9 and
-  11.6 dB, extracted (`signoff sim benches/crossings.toml ac --corner
+  there but 13.0 GHz at the opposite crossing. With the cells of the gain fix above: 9.6 and
+  11.3 dB, extracted (`signoff sim benches/crossings.toml ac --corner
   xc_hbtb_rcw_2375,xc_hbtb_rcw_2625`); no row limits peaking, and the rows it puts at risk hold
-  there, extracted: cell_pm 74.9 / 60.8 deg, tia_pm 50.2 / 49.2 deg (`cell_loop tia_loop`), 0
+  there, extracted: cell_pm 83.6 / 65.6 deg, tia_pm 50.4 / 49.7 deg (`cell_loop tia_loop`), 0
   errors at 40 uApp and at 1 mApp (`prbs --at ipp=40e-6`, `--at ipp=1e-3`).
 - **The retimer block bench read data_buf's input pair from the output to the tail** (1.52 V at
   ff_cold, `blk_retimer_tran`), a bench fault left from before the cascode. Fix: each device of
@@ -300,7 +307,7 @@ Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell be
   despite the 2 mA hold. Not mended.
 
 ## Departures from the architecture's plan (each stated beside its devices too)
-- Gain cell node X at vdd - 0.78 V (tt), not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C).
+- Gain cell node X at vdd - 0.76 V (tt), not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C).
 - Gain cell tails: a Vbe-difference TAS tail and a vcs TIS tail; the PFT sinks are resistors
   (a vcs sink has no headroom there at 2.375 V, 0 C).
 - TIA follower pull-down is a resistor, not a vcs sink (it must sink the 1 mA peak with its

@@ -137,13 +137,69 @@ signoff/tristage_rx.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold`, extracted):
 The offset bench's stop at tt is not this attempt's: the cells as they stood (a copy of the
 committed project, `make layout`, the same command at tt) stop the same way at sample 27, and
 this attempt's schematic (`--schematic`) at sample 4. Every sample that ran is within the row's
-3 uA. It stays a failing case of the bench, written down here and in the failures list's "Process
-crossings" section.
+3 uA. It stays a failing case of the bench, written down here and in the failures list's "Offset
+bench" section.
 
-Kept: every locked row that ran holds at the four locked corners, and the `gain` row's 83 dBOhm
+Every locked row that ran holds at the four locked corners, and the `gain` row's 83 dBOhm
 holds at both (b) crossings. What it costs: the chain's bandwidth at ss_hot 16.10 -> 15.18 GHz
 extracted (the row's 14 holds; the stretch row's 17 was missed already), the cell's own
 bandwidth row (gain_cell configuration, pending) 22.84 -> 20.75 GHz at ss_hot, extracted
 (schematic 25.38 -> 22.87 GHz, `signoff sim signoff/gain_cell.toml gain_cell_load --corner
 ss_hot,tt,ff_cold --schematic`: 22.87 / 33.04 / 43.93 GHz, 15.88 / 18.13 / 19.29 dB), and 0.3 deg
-of tia_pm at ss_hot (49.8 -> 49.5 deg).
+of tia_pm at ss_hot (49.8 -> 49.5 deg). Not kept, for the level plan (no row): the vce bench at
+the low supply, cold (`signoff sim signoff/tristage_rx.toml vce --corner ss_cold --at vdd=2.375
+--at temp=0`, extracted) gives gain cell 1's TAS device (the `out` side) a Vbc of 0.423 V against
+the plan's 0.4 V, under the 1 mApp edge; the cells as they stood give 0.413 V in the same run (a
+copy of the committed project), so the plan was already missed there, and this attempt adds
+10 mV. Its Vce at 2.625 V fell 54 mV, which leaves room to raise node X.
+
+## Attempt 3: attempt 2, with node X 30 mV higher
+Attempt 2's cells, and the X load XRX1/XRX2 l 2.83 -> 2.65 um (400 -> about 377 ohm): node X
+rises about 30 mV (1.713 -> 1.743 V at tt, schematic, the `ac` deck's operating point), which lowers every TAS device's Vbc and raises its Vce by as much (the
+balance the X load was set for, moved by the Vce that the two-emitter TAS freed). `make layout`;
+`signoff run signoff/gain_cell.toml`: DRC and LVS pass; the cell's rows, extracted: gain 15.68 /
+17.94 / 19.11 dB, bandwidth 20.98 / 29.68 / 38.78 GHz at ss_hot / tt / ff_cold. The runs are
+attempt 1's commands (`signoff sim signoff/tristage_rx.toml BENCH --corner
+tt,ss_hot,ss_cold,ff_cold`, `signoff sim benches/crossings.toml BENCH --corner ...`, with the
+`--at` shown), and `signoff sim signoff/crossings.toml vce` for its row:
+
+| run | corner | schematic | extracted |
+|---|---|---|---|
+| `ac` (zt_dbohm / f3db_ghz / peaking_db) | xb_hbtw_rcb_2375 | 83.67 / 15.14 / 0.00 | 83.67 / 14.59 / 0.01 |
+| | xb_hbtw_rcb_2625 | 85.04 / 16.47 / 0.05 | 85.03 / 15.81 / 0.06 |
+| | xc_hbtb_rcw_2375 | 95.21 / 31.36 / 10.53 | 95.21 / 28.32 / 9.57 |
+| | xc_hbtb_rcw_2625 | 96.30 / 33.81 / 12.54 | 96.30 / 30.32 / 11.25 |
+| | tt | 91.06 / 23.18 / 2.24 | 91.06 / 21.77 / 2.29 |
+| | ss_hot | 87.18 / 16.08 / 0.57 | 87.18 / 15.25 / 0.63 |
+| | ss_cold | 91.27 / 19.37 / 2.05 | 91.27 / 18.27 / 2.11 |
+| | ff_cold | 93.07 / 31.07 / 4.05 | 93.07 / 28.97 / 4.02 |
+| `gain_cell_load` (gain_db / f3db_ghz), gain_cell configuration | ss_hot, tt, ff_cold | 15.68 / 23.12; 17.94 / 33.37; 19.11 / 44.35 | 15.68 / 20.98; 17.94 / 29.68; 19.11 / 38.78 |
+| `noise --at temp=100` (irms_ua) | tt, ss_hot, ss_cold, ff_cold | | 1.822, 1.634, 1.634, 1.918 |
+| `vce --at vdd=2.625 --at temp=0,100` (vce_max_v / vbc_max_v) | tt 0 C / 100 C | | 1.396 / 0.378; 1.437 / 0.372 |
+| | ss_hot (and ss_cold) 0 C / 100 C | | 1.441 / 0.386; 1.450 / 0.395 |
+| | ff_cold 0 C / 100 C | | 1.349 / 0.388; 1.421 / 0.383 |
+| `vce --at vdd=2.375 --at temp=0` | ss_cold | | 1.379 / 0.393 (gain cell 1's TAS 0.390; the TIA's input device 0.393) |
+| `vce`, `signoff/crossings.toml` (row `vce_max_crossing`) | xc_hbtb_rcw_2625 at 2.625 V, 0 / 100 C | | 1.4310 / 1.4849 V; largest Vbc 0.404 V, the TIA's cascode XQ2 (0.400 V on the cells before) |
+| `prbs --at ipp=40e-6` (errors / eye_d_mv / eye_d_ps) | tt, ss_hot, ss_cold, ff_cold | | 0 / 570.1 / 39; 0 / 502.1 / 25; 0 / 536.1 / 31; 0 / 577.3 / 32 |
+| `prbs --at ipp=1e-3` | tt, ss_hot, ss_cold, ff_cold | | 0 / 547.8 / 37; 0 / 511.5 / 30; 0 / 522.4 / 35; 0 / 587.6 / 31 |
+| `cell_loop` (pm_deg) | tt, ss_hot, ss_cold, ff_cold | | 180, 180, 180, 180 |
+| `tia_loop` (pm_deg) | tt, ss_hot, ss_cold, ff_cold | | 53.7, 49.4, 55.4, 55.7 |
+| `loop` (pm_deg / fc_mhz, worst case) | tt, ss_hot, ss_cold, ff_cold | | 75.2 / 1.47; 84.4 / 0.51; 75.5 / 1.22; 67.2 / 2.78 |
+| `cell_loop` / `tia_loop`, `benches/crossings.toml` (pm_deg) | xc_hbtb_rcw_2375, xc_hbtb_rcw_2625 | | 83.6 / 50.4; 65.6 / 49.7 |
+| `prbs`, `benches/crossings.toml`, 40 uApp and 1 mApp | xc_hbtb_rcw_2375, xc_hbtb_rcw_2625 | | 0 / 538.6 and 0 / 525.2; 0 / 553.1 and 0 / 551.0 |
+| `offset` (30 samples; ioff_ua range) | ss_hot, ss_cold, ff_cold | | -0.872..0.656 (sigma 0.372); -0.535..0.250 (sigma 0.185); -0.441..0.164 (sigma 0.145) |
+| `offset` | tt | | 29 of 30 samples; sample 26 stops at the bench's latch check, as the cells before do at sample 27 (attempt 2) |
+| `power` (p_mw, 2.5 V, 27 C) | tt, ss_hot, ss_cold, ff_cold | | 151.6, 137.4, 137.4, 168.7 |
+| `prbs --at ipp=100e-6` (row `retime_typ`) | tt | | 0 errors, eye_d_mv 570.5 |
+| `bias_loop` (pm_deg) | tt, ss_hot, ss_cold, ff_cold | | 86.0, 73.4, 80.8, 83.6 |
+
+Kept. Every locked row that ran holds at the four locked corners (offset at tt as on the cells
+before: one sample of 30 stops at the bench's latch check), the `gain` row's 83 dBOhm holds at
+both (b) crossings (83.67 and 85.03 dBOhm, extracted), and the level plan's Vbc holds at the low
+supply, cold. Its costs against the cells before: the chain's bandwidth at ss_hot 16.09 ->
+15.25 GHz extracted (row 14; the stretch row's 17 was missed already); the cell's own bandwidth
+row (gain_cell configuration, pending) 22.84 -> 20.98 GHz at ss_hot, extracted (schematic 25.38
+-> 23.12 GHz); tia_pm at ss_hot 49.8 -> 49.4 deg. `vce_max_crossing` moves the other way,
+1.4983 -> 1.4849 V (its 1.5 holds). Not run with these cells: `phase` (the phase span row, 50
+minutes a run).
+
