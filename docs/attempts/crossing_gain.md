@@ -192,6 +192,7 @@ tt,ss_hot,ss_cold,ff_cold`, `signoff sim benches/crossings.toml BENCH --corner .
 | `power` (p_mw, 2.5 V, 27 C) | tt, ss_hot, ss_cold, ff_cold | | 151.6, 137.4, 137.4, 168.7 |
 | `prbs --at ipp=100e-6` (row `retime_typ`) | tt | | 0 errors, eye_d_mv 570.5 |
 | `bias_loop` (pm_deg) | tt, ss_hot, ss_cold, ff_cold | | 86.0, 73.4, 80.8, 83.6 |
+| `startup` (settle_mv) | tt, ss_hot, ss_cold, ff_cold | | 0.0047, 0.0046, 0.0044, 0.0046 |
 
 Kept. Every locked row that ran holds at the four locked corners (offset at tt as on the cells
 before: one sample of 30 stops at the bench's latch check), the `gain` row's 83 dBOhm holds at
