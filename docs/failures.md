@@ -109,7 +109,8 @@ from versions of the cells that were changed afterwards.
   0.1 V after its operating point, and sets the state with currents: 1 mA into sn left `noise` at
   tt, 100 C balanced (sp - sn 44 mV); 2 mA into sn held every single run tried but left 2 of the
   120 offset samples of the whole run near balance (+60 and +78 mV: tt sample 27, ff_cold sample 13,
-  core extracted); 3 mA into sn and 3 mA out of sp, more than the latch's 4 mA tail can balance,
+  core extracted; with the gain cell's later two-emitter TAS, tt samples 25 and 26, and sample 4 on
+  the schematic); 3 mA into sn and 3 mA out of sp, more than the latch's 4 mA tail can balance,
   leave it one operating point (sp - sn -0.72 to -0.78 V over 30 offset samples at tt, ss_hot and
   ff_cold, and in ac, noise and loop). This deep state saturates the slave's hold device and moves
   the chain's small-signal figures by up to 0.3 % (ac at tt, core extracted: 23.39 GHz metastable
@@ -301,15 +302,6 @@ Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell be
   out by hand, so the list went stale when the cell changed. Fix: one bench walks the netlist
   (benches/blocks/levels.py, for all five listing benches): 1.212 V (bias_mirror's Q2) and 0.353 V
   (data_buf's cascode XQCP) at tt, same run; every other device within 0.2 mV of the old list.
-
-## Offset bench
-- **Offset row not measured at tt: 1 or 2 of 30 samples stop** at the bench's check that the
-  holding slave latch is in a state (sp - sn about 0.07 V), after "temperature limiting function
-  received NaN" in the operating point (`signoff sim signoff/tristage_rx.toml offset --corner
-  tt`): sample 27 on the committed cells (extracted), samples 25 and 26 with the crossing gain
-  fix (extracted), sample 4 with it on the schematic; ss_hot, ss_cold and ff_cold ran all 30.
-  Cause: the operating point of some mismatch draws lands on the latch's metastable balance
-  despite the 2 mA hold. Not mended.
 
 ## Departures from the architecture's plan (each stated beside its devices too)
 - Gain cell node X at vdd - 0.76 V (tt), not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C).
