@@ -25,7 +25,7 @@ is `signoff run signoff/tristage_rx.toml` (all four corners, as CI runs it).
 | DR13 | common centroid asked of single-emitter pairs | `layout/core.py`: the lim pair's 4 + 4 units common-centroid over two rows (ABBA over BAAB); the TAS, PFT and mean pairs (Nx=1) and the TIS pair (Nx=4) mirrored about their axis between dummies with every terminal on gnd | held: LVS drops the dummies (`signoff run signoff/inj_pair.toml`: 26 devices and 7 ports match). The cost is the wiring, not the pairs: DR8 |
 | DR14 | an overload figure from bit errors alone breaks Vce | `benches/vce.py` takes `ipp` (`--at ipp=...`); the overload document names each run | held: overload 1.11 mApp with the core extracted, set by Vce (1.4994 V at ss_hot, 2.625 V, 100 C; 1.5019 V at 1.12 mApp), 0 errors at every corner at 1.11 mApp (`signoff sim signoff/tristage_rx.toml vce --corner tt,ss_hot,ss_cold,ff_cold --at vdd=2.625 --at temp=0,100 --at ipp=1.11e-3`; `prbs --corner tt,ss_hot,ss_cold,ff_cold --at ipp=1.11e-3`) |
 | DR15 | a noise slip rarely fails the model's noise row | the planted fault `rf_quarter_width` (`tests/faults/rf_quarter_width.patch`: the TIA's R_f at the dummy's width, four times its value), two `[[fault]]` entries in `signoff/tristage_rx.toml`: one fails the project row `model_bandwidth` (the model's 3-dB bandwidth against the specification's 14 GHz), one the transistors' `bandwidth` row | held by hand at tt on a patched copy (`signoff sim signoff/tristage_rx.toml model --corner tt`, core extracted): model bandwidth 5.66 GHz (the chain's own .ac 5.61), while the model's noise fell to 0.63 uA and its noise row still held (0.86 %), as DR15 expected; the faults check of the whole run runs both entries |
-| DR16 | `process` alone does not move the HBTs | `benches/crossings.toml` (five crossings of hbt against res and cap, by hand, outside CI) and the crossings document; the mended case as the row `vce_max_crossing` of `signoff/crossings.toml` (in CI) | run once on the schematic. Mended: vce_max 1.506 -> 1.497 V with fast HBTs and slow rppd and MIM at 2.625 V (node X lower), kept as a row. Open, listed: chain gain 80.2 dBOhm with slow HBTs and fast rppd and MIM (`signoff/pending`, `crossing_gain`); 11.8 to 13.3 dB of peaking with fast HBTs and slow rppd and MIM, 0 errors at 40 uApp (`crossing_peaking`) |
+| DR16 | `process` alone does not move the HBTs | `benches/crossings.toml` (crossings of hbt against res and cap, run by hand outside CI, the drawn core extracted) and the crossings document; the mended case as the row `vce_max_crossing` of `signoff/crossings.toml` (in CI); the attempts' record of the crossing gain | held. Mended: vce_max 1.506 -> 1.497 V with fast HBTs and slow rppd and MIM at 2.625 V (node X lower), kept as a row. Chain gain with slow HBTs and fast rppd and MIM: 80.2 -> 83.67 dBOhm at 2.375 V and 85.03 at 2.625 V (`signoff sim benches/crossings.toml ac --corner xb_hbtw_rcb_2375,xb_hbtw_rcb_2625`, extracted), by two-emitter TAS devices and a 1.0 kohm R_F (third of three recorded attempts), at the cost of 0.84 GHz of the chain's bandwidth at ss_hot. Peaking with fast HBTs and slow rppd and MIM, 9.6 and 11.3 dB, has no row; the rows it puts at risk hold there: cell_pm 83.6 and 65.6 deg, tia_pm 50.4 and 49.7 deg, 0 errors at 40 uApp and 1 mApp (`cell_loop`, `tia_loop`, `prbs` of `benches/crossings.toml` at xc_hbtb_rcw_2375 and xc_hbtb_rcw_2625, extracted) |
 | DR17 | a loop inside a cell can't be broken by a deck; an extracted cell's devices are renamed | `benches/loopbreak.py` finds the break by nets (the devices across fb-pd in `tia`, fa-xa and fb-xb in `gain_cell`, y-t1 and vcs-et in `bias_mirror`), counts them by kind and fails on any other count; pytest cases in `tests/test_loopbreak.py` (no device, two devices, another kind, RC-extraction pieces, a break at a port); fa, fb, xa and xb labelled on Metal3 in the drawn gain cell's top cell | held: `cell_loop` finds both cells' breaks in the extracted gain cell (`signoff sim signoff/tristage_rx.toml cell_loop tia_loop --corner ff_cold,ss_hot`, core extracted: no crossover in either cell, largest \|T\| -1.0 dB at ff_cold, -6.9 dB at ss_hot; tia_pm 59.1 and 50.2 deg) |
 | R2-1 | with 1 mApp data the offset loop settles far from mid-eye (lim averages near zero when sliced mid-eye, while holding ref 0.28 V low took most of the pair's range), and the prbs bench, starting from the DC operating point, can't see it | `benches/blocks/loop_data.py` (`signoff sim signoff/tristage_rx.toml blk_loop_data --corner tt`): holds the loop filter's drive, runs three PRBS7 patterns at 1 mApp, and bisects to the drive that the filter would settle to; reports the slice against the eye centre at gain cell 1 and the errors over the last pattern from that state | held for the first cut (its pair saturated at the 1 mApp mean, T0 -40.8 dB). Fixed at the cause: `inj_pair` now has a linear mean path from a low-passed `out`, so ref follows the mean with no drive from lim, and the lim pair only trims mismatch. Settled state (`signoff sim signoff/tristage_rx.toml blk_loop_data --corner tt,ss_hot`, final cells): the slice sits 1.6 % of the eye (7.5 mV of 479 mV) off centre at tt and 2.0 % (10.3 mV of 508 mV) at ss_hot, with 0 errors over the last 127 bits at both; the first cut of the mean path, before the Schottky clamp, gave 5.7 % and 11.3 %. The bisection holds the drive over three patterns while the filter's time constant is microseconds, so the settled figure is indicative (mean lim still moved about 0.3 mV a pattern). The `prbs_1m` row bench itself still starts from the DC operating point (`signoff/pending`, key `prbs_1m_settled`) |
 | FC1 | the bench clock and vref were ideal voltage sources | `benches/clock.inc` and `benches/chain_held.inc` (every chain bench's clock: prbs, power, phase, vce, loop_data through `rxbench.py`; ac, noise, offset, loop held): each side a clock buffer's output behind 50 ohm with 15 fF of wire, 10 ps edges; `benches/vref.inc`: vref behind 5 kohm, an unbuffered bandgap core's order of output resistance (the mirror draws only a base current from it, about 0.1 uA) | mended. `signoff sim signoff/tristage_rx.toml BENCH --corner tt`, schematic, before -> after: prbs at 40 uApp 0 -> 0 errors, eye at d 577.5 -> 561.8 mV, 39 -> 39 ps, output margin 305.7 -> 305.9 mV; prbs at 1 mApp 0 -> 0 errors, eye at d 572.0 -> 554.6 mV, 39 -> 39 ps, margin 304.2 -> 303.9 mV; ac 87.754 -> 87.769 dBOhm, 21.06 -> 20.90 GHz (20.98 GHz with the clock's 50 ohm alone), peaking 2.19 -> 2.17 dB; loop pm_deg 79.97 / 79.62 / 78.39 -> 79.98 / 79.63 / 78.39 deg at dark / 40 uApp / 1 mApp mean, t0_db and fc_mhz unchanged to 0.01 dB and 1 kHz. Also noise 1.833 -> 1.831 uA (tt, 100 C), power 151.53 -> 151.49 mW, offset (nominal, no mismatch sample) -0.009 -> -0.009 uA. After only: phase span 343.1 deg at tt (337.5 in the whole run before), vce_max 1.4873 V at ss_hot, 2.625 V, 100 C (1.487 before). Block benches (`benches/blocks/retimer_*`) keep their own ideal clock |

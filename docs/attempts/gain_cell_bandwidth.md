@@ -37,3 +37,11 @@ Best: 22.84 GHz at ss_hot (attempt 2), the committed drawing. The row's basis (t
 about 25 GHz of this cell) was set before the cells' last resizing; with the cell at 22.84 GHz the
 chain has 16.10 GHz at ss_hot, extracted (`signoff sim signoff/tristage_rx.toml ac --corner
 ss_hot`), against its 14. The row stays as set and stays on the pending list.
+
+## Since
+The cell then took two-emitter TAS devices, a 1.0 kohm R_F and a 377 ohm X load, for the gain
+row at the slow-HBT, fast-resistor process crossing (the attempts' record of the crossing gain,
+attempt 3). That cost this row 1.9 GHz: 20.98 GHz at ss_hot, extracted (`signoff run
+signoff/gain_cell.toml`; schematic 23.12 GHz), with the chain at 15.25 GHz at ss_hot against its
+14 (`signoff sim signoff/tristage_rx.toml ac --corner ss_hot`, extracted). The three attempts
+above were made on the cell before that change; none has been made on the present cell.
