@@ -22,8 +22,9 @@ between the loop's driving side and the break's far side, and a shunt current It
 side, with an ammeter Va into the far side; Tv = -v(drive)/v(x), Ti = i(Vt)/i(Va),
 T = (Tv Ti - 1)/(Tv + Ti + 2), exact whatever the impedances at the break. A differential
 break injects +-0.5 on its two sides. Every loop at dark and at the 1 mApp mean (0.5 mA).
-The margin of a case is 180 deg plus T's phase (unwrapped from 1 MHz) at each frequency where
-|T| falls through 0 dB, the least of them; pm_deg is the least over loops and cases. Where |T|
+The margin of a case is 180 deg less the size of T's phase (unwrapped from 1 MHz, 0 for negative
+feedback) at each frequency where |T| falls through 0 dB: its distance from -1, lagging or
+leading, the least of them; pm_deg is the least over loops and cases. Where |T|
 stays below 0 dB at every frequency (swept to 1 THz) T can't reach -1 at any phase: the case is
 printed with its largest |T| and a margin of 180 deg. A loop whose T at its largest is not
 negative feedback (phase beyond +-90 deg) fails the bench. Below a few MHz the offset loop,
@@ -139,7 +140,7 @@ def margins(f, t):
     for n in np.nonzero((db[:-1] >= 0) & (db[1:] < 0))[0]:
         a = db[n] / (db[n] - db[n + 1])
         lf = np.log10(f[n]) + a * (np.log10(f[n + 1]) - np.log10(f[n]))
-        out.append((10 ** lf, 180 + np.degrees(ph[n] + a * (ph[n + 1] - ph[n]))))
+        out.append((10 ** lf, 180 - abs(np.degrees(ph[n] + a * (ph[n + 1] - ph[n])))))
     if not out and db[top] >= 0:
         raise SystemExit(f"|T| is above 0 dB and never falls through it in the sweep ({f[0]:.3g} to {f[-1]:.3g} Hz): "
                          "no crossover to take a margin from")

@@ -52,7 +52,8 @@ foreach imean 0 20e-6 0.5e-3
   if t0_db gt 0
     meas ac fc_hz when tdb=0 fall=1
     meas ac ph_c find tph at=fc_hz
-    let pm_deg = 180 + ph_c
+*   the margin: T's distance from -1 at the crossover, lagging or leading
+    let pm_deg = 180 - abs(ph_c)
     let fc_mhz = fc_hz / 1e6
     print pm_deg t0_db fc_mhz
   else

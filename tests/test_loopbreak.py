@@ -136,3 +136,24 @@ def test_loop_gain_above_unity_over_the_whole_sweep_fails():
     f, t = one_pole_loop(100, [1e11])
     with pytest.raises(SystemExit, match="never falls through"):
         fbloop.margins(f, t)
+
+
+def test_leading_phase_at_crossover_is_no_more_than_180_deg():
+    # T = 1.2 e^(j 60 deg) / (1 + s/p): |T| = 1 where f = 0.663 p, phase +26.4 deg there; its
+    # distance from -1 is 153.6 deg (leading), not 180 + 26.4 = 206.4
+    f, t = one_pole_loop(1.2, [1e9])
+    t = t * np.exp(1j * np.radians(60))
+    _, _, cross, _ = fbloop.margins(f, t)
+    (fc, pm), = cross
+    lead = 60 - np.degrees(np.arctan(fc / 1e9))
+    assert lead > 0
+    assert pm == pytest.approx(180 - lead, abs=0.5)
+
+
+def test_lagging_past_minus_180_is_a_negative_margin():
+    # three equal poles and a gain of 20: the phase at |T| = 1 is past -180 deg, so the margin is negative
+    f, t = one_pole_loop(20, [1e8, 1e8, 1e8])
+    _, _, cross, _ = fbloop.margins(f, t)
+    (fc, pm), = cross
+    assert pm == pytest.approx(180 - 3 * np.degrees(np.arctan(fc / 1e8)), abs=0.5)
+    assert pm < 0

@@ -303,6 +303,14 @@ Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell be
   (benches/blocks/levels.py, for all five listing benches): 1.212 V (bias_mirror's Q2) and 0.353 V
   (data_buf's cascode XQCP) at tt, same run; every other device within 0.2 mV of the old list.
 
+## Loop benches
+- **A margin over 180 deg** (`cell_loop` at ff_cold, the whole run, core extracted: each gain
+  cell's TIS-PFT loop at the 1 mApp mean crosses 0 dB at 8.4 MHz with T's phase leading by 19 deg,
+  printed as a 199 deg margin; the row's figure stayed 180 from the other cases). Cause: the
+  margin was 180 deg plus T's phase, which counts only a lagging phase towards -1. Fix: 180 deg
+  less the size of the phase, the distance from -1 either way (161 deg there), in `fbloop.py` and
+  `loop.sp`, with pytest cases for a leading and a past-180 lagging crossover.
+
 ## Departures from the architecture's plan (each stated beside its devices too)
 - Gain cell node X at vdd - 0.76 V (tt), not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C).
 - Gain cell tails: a Vbe-difference TAS tail and a vcs TIS tail; the PFT sinks are resistors
