@@ -356,7 +356,7 @@ def model_runs(model, corners):
     return "; ".join(model_source(r, [c for c in CORNERS if c in corners and model[c][3] == r]) for r in runs)
 
 
-def model_overlay(build, ax, key, scale):
+def model_overlay(build, ax, key, scale, where="tt"):
     """Draws the model's tt curve of one kind (key of model_parts) on ax, dashed; the caption's words."""
     model = read_model(build)
     if "tt" not in model:
@@ -365,9 +365,9 @@ def model_overlay(build, ax, key, scale):
     if part is None:
         return f" The model's curve: its run at tt wrote no {key} curve."
     f, y = part
-    ax.plot(np.asarray(f) / 1e9, scale(y), color="tab:purple", ls="--", label="model, tt")
+    ax.plot(np.asarray(f) / 1e9, scale(y), color="tab:purple", ls="--", label=f"model, {where}")
     ax.legend(fontsize=8)
-    return f" Dashed: the model at tt (model; {model_source(model['tt'][3], ['tt'])})."
+    return f" Dashed: the model at {where} (model; {model_source(model['tt'][3], ['tt'])})."
 
 
 # ---- the table -------------------------------------------------------------------------------------
@@ -490,8 +490,9 @@ def plot_noise(build):
     ax.set_ylabel("input noise current density (pA/sqrt(Hz))")
     ax.set_title("Input-referred noise current, 100 C (dotted: output noise / |Z_T(1 GHz)|)", fontsize=9)
     ax.set_xlim(0.01, 18.75)
+    ax.set_ylim(3, 300)
     ax.legend(fontsize=8)
-    overlay = model_overlay(build, ax, "in", lambda x: np.asarray(x) * 1e12)
+    overlay = model_overlay(build, ax, "in", lambda x: np.asarray(x) * 1e12, "tt at 27 C, the model's own corner")
     return save(fig, "ds_noise.png"), (
         "Input-referred noise current density at 100 C, the noise row's condition: solid, the output noise at "
         "`lim` over |Z_T(f)|; dotted, over |Z_T(1 GHz)|, what the row integrates to 18.75 GHz (below about "
@@ -579,7 +580,10 @@ def plot_model(build):
             ax.set_ylabel("input-referred at the BER 1e-12 photocurrent (uA)")
         ax.set_xlabel("sampling phase (UI)")
         ax.set_title("Model: PRBS31 eye, tt")
-        out.append((save(fig, "ds_model_eye.png"), f"The model's PRBS31 eye, model; {src}."))
+        at = f" at {float(curves['eye_ipp_a']) * 1e6:.1f} uApp, the photocurrent where its BER curve falls through 1e-12" if "eye_ipp_a" in curves else ""
+        out.append((save(fig, "ds_model_eye.png"), f"The model's PRBS31 eye (2^20 bits through its Z_T(f), the offset loop's "
+                    f"low-frequency cutoff included, without noise){at}, two unit intervals; colour: log of the bits in "
+                    f"each level bin; model; {src}."))
     ber = parts["ber"]
     if ber is None:
         out.append((None, f"The model's BER against photocurrent: {folder}/model_curves.npz has no ipp_a and ber."))

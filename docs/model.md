@@ -59,37 +59,39 @@ edges and histogram at ipp_ber12_uapp and the BER curve, for the datasheet.
 
 Model figures from the block runs with the core extracted (gain_cell and inj_pair from their
 extracted netlists, every other block from its schematic); the chain's figures beside them are
-the transistors' own .noise and .ac in the same bench run (extracted core), at the corner's
-temperature. Runs: `signoff sim signoff/tristage_rx.toml model --corner tt,ss_hot` (tt, ss_hot)
-and `signoff sim signoff/tristage_rx.toml model --corner ss_cold,ff_cold` (ss_cold, ff_cold).
+the transistors' own .noise and .ac in the same bench run (extracted core), at the corner's own
+temperature (the noise row's 100 C is the `noise` bench's). Run: the whole run, `signoff run
+signoff/tristage_rx.toml` (CI on a clean clone, verdict PASS), its `model` bench at each corner.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| integrated noise current, model / chain .noise, uA rms | 2.004 / 1.976 | 1.766 / 1.755 | 1.921 / 1.897 | 1.982 / 1.945 |
-| noise_err_pct | 1.38 | 0.67 | 1.28 | 1.91 |
-| the model's noise shares: TIA / cell 1 / cell 2, uA rms | 1.854 / 0.753 / 0.105 | 1.603 / 0.729 / 0.142 | 1.769 / 0.742 / 0.110 | 1.841 / 0.730 / 0.083 |
-| transimpedance at 1 GHz, model / chain .ac, dBOhm | 87.973 / 87.974 | 84.243 / 84.240 | 87.573 / 87.572 | 90.286 / 90.286 |
-| 3-dB bandwidth, model / chain .ac, GHz | 23.40 / 23.39 | 16.10 / 16.09 | 19.95 / 20.04 | 31.15 / 31.14 |
-| largest \|Z_T\| difference from the chain's .ac, 1 kHz .. 10 GHz / 10 .. 50 GHz, dB | 0.009 / 0.015 | 0.010 / 0.014 | 0.010 / 0.106 | 0.018 / 0.016 |
-| low-frequency 3-dB cutoff of Z_T (flow_mhz), MHz | 5.80 | 5.36 | 4.79 | 6.56 |
-| lim loop: \|T\| at 1 kHz, crossover | 221, 1.19 MHz | 86, 0.42 MHz | 202, 0.95 MHz | 369, 2.31 MHz |
-| offset over 16 seeds: mean, sigma, \|mean\| + 3 sigma, uA | -0.031, 0.282, 0.879 | 0.052, 0.545, 1.687 | -0.054, 0.285, 0.909 | -0.070, 0.194, 0.652 |
-| PRBS31 eye, 2^20 bits from the all-ones state: inner opening, its centre off the threshold, opening about the threshold | 68.6 %, +8.7 %, 51.2 % | 74.8 %, +6.6 %, 61.6 % | 63.2 %, +7.8 %, 47.6 % | 68.0 %, +10.0 %, 48.0 % |
-| the same record with Z_T flat below 100 MHz / with only the part below 100 MHz | 91.6 % / 74.8 % | 92.6 % / 80.7 % | 84.7 % / 76.8 % | 95.9 % / 69.9 % |
-| 2^20 bits from state 0x1234567: inner opening, about the threshold | 83.7 %, 81.1 % | 86.6 %, 84.7 % | 77.4 %, 75.2 % | 86.5 %, 83.6 % |
-| sensitivity 2 (Q I_n + off) / opening, Q = 7.034 (stretch row: at most 32) | 58.5 uApp | 45.8 uApp | 60.6 uApp | 60.9 uApp |
-| photocurrent where the BER curve falls through 1e-12 | 45.2 uApp | 36.6 uApp | 47.3 uApp | 47.9 uApp |
+| integrated noise current, model / chain .noise, uA rms | 1.894 / 1.877 | 1.644 / 1.632 | 1.745 / 1.732 | 1.962 / 1.906 |
+| noise_err_pct (row `model_noise`, at most 10) | 0.92 | 0.74 | 0.72 | 2.91 |
+| the model's noise shares: TIA / cell 1 / cell 2, uA rms | 1.806 / 0.567 / 0.067 | 1.547 / 0.551 / 0.092 | 1.657 / 0.542 / 0.066 | 1.879 / 0.560 / 0.054 |
+| transimpedance at 1 GHz, model / chain .ac, dBOhm | 91.06 / 91.06 | 87.18 / 87.17 | 91.25 / 91.27 | 93.05 / 93.07 |
+| 3-dB bandwidth, model / chain .ac, GHz (project row `model_bandwidth`, at least 14) | 22.01 / 21.91 | 15.26 / 15.24 | 18.68 / 18.39 | 28.85 / 29.23 |
+| largest \|Z_T\| difference from the chain's .ac, 1 kHz .. 10 GHz / 10 .. 50 GHz, dB | 0.027 / 0.115 | 0.040 / 0.112 | 0.120 / 0.353 | 0.028 / 0.402 |
+| low-frequency 3-dB cutoff of Z_T (flow_mhz), MHz | 5.38 | 5.09 | 4.42 | 6.00 |
+| lim loop: \|T\| at 1 kHz, crossover | 325, 1.24 MHz | 123, 0.43 MHz | 312, 1.05 MHz | 535, 2.36 MHz |
+| offset over 16 seeds: mean, sigma, \|mean\| + 3 sigma, uA | -0.048, 0.206, 0.667 | -0.015, 0.370, 1.126 | -0.056, 0.196, 0.643 | -0.071, 0.152, 0.528 |
+| PRBS31 eye, 2^20 bits from the all-ones state: inner opening, its centre off the threshold, opening about the threshold | 65.1 %, +8.5 %, 48.2 % | 76.0 %, +6.7 %, 62.7 % | 72.0 %, +8.0 %, 55.9 % | 67.3 %, +10.1 %, 47.1 % |
+| the same record with Z_T flat below 100 MHz / with only the part below 100 MHz | 87.8 % / 75.0 % | 92.7 % / 81.0 % | 92.8 % / 76.8 % | 94.7 % / 69.9 % |
+| 2^20 bits from state 0x1234567: inner opening, about the threshold | 80.4 %, 78.1 % | 87.0 %, 85.5 % | 85.9 %, 83.5 % | 85.8 %, 83.3 % |
+| sensitivity 2 (Q I_n + off) / opening, Q = 7.034 (stretch row: at most 32) | 58.1 uApp | 40.5 uApp | 46.2 uApp | 60.8 uApp |
+| photocurrent where the BER curve falls through 1e-12 | 44.6 uApp | 32.3 uApp | 36.3 uApp | 47.2 uApp |
 
-The model's noise agrees with the transistors' within 2 % at every corner (row `model_noise`,
-at most 10 %), and its Z_T with the chain's .ac within 0.11 dB from 1 kHz to 50 GHz, so the split
-into blocks, the zero source impedance of the cells and the loop's T hold.
+The model's noise agrees with the transistors' within 3 % at every corner (row `model_noise`,
+at most 10 %), and its Z_T with the chain's .ac within 0.12 dB to 10 GHz and 0.40 dB to 50 GHz,
+so the split into blocks, the zero source impedance of the cells and the loop's T hold. Above
+10 GHz part of the difference is the chain's slave latch, which the chain's decks hold in a state
+by currents (the failures list) and which the model's cell runs leave out.
 
 The sensitivity misses the stretch row's 32 uApp at every corner, and the eye, not the noise, is
-why: with no ISI the same I_n and offset would give 2 (Q I_n + off) = 30.0 uApp at tt and 28.2
+why: with no ISI the same I_n and offset would give 2 (Q I_n + off) = 28.0 uApp at tt and 25.4
 uApp at ss_hot. Most of the closure is baseline wander: the mean path and the lim loop make Z_T a
-high-pass with its 3-dB corner at 5.8 MHz (tt), and the 2^20 bits after PRBS31's all-ones state
+high-pass with its 3-dB corner at 4.4 to 6.0 MHz, and the 2^20 bits after PRBS31's all-ones state
 are strongly unbalanced (8780 more zeros than ones, against 618 from state 0x1234567). That part
-of the response alone leaves 74.8 % of the eye at tt, the fast response alone 91.6 %, and the
-whole eye's centre sits 8.7 % of the swing off the threshold. A link run on PRBS31 passes through that
-stretch once a period (every 86 ms at 25 Gb/s), so the bench keeps it; a lower cutoff (a slower
-mean path) is what would open the eye.
+of the response alone leaves 70 to 81 % of the eye, the fast response alone 88 to 95 %, and the
+whole eye's centre sits 7 to 10 % of the swing off the threshold. A link run on PRBS31 passes
+through that stretch once a period (every 86 ms at 25 Gb/s), so the bench keeps it; a lower
+cutoff (a slower mean path and loop) is what would open the eye.

@@ -6,7 +6,26 @@ most 1.5 V at 2.625 V, 0 and 100 C (design review DR14). The `vce` bench takes t
 as its parameter `ipp` (`--at ipp=...`; 1 mApp when unset, as the `vce_max` row runs it). Each
 table says whether its figures are schematic or have the core extracted.
 
-**Overload: 1.11 mApp** (extracted core: gain_cell and inj_pair from their extracted netlists,
+**Overload: 1.12 mApp** (extracted core: gain_cell and inj_pair from their extracted netlists,
+every other block from its schematic), set by Vce: inj_pair's mean-pair device XQ5, at ss_hot (the
+same at ss_cold, whose process is the same), 2.625 V, 100 C. These runs are on the present cells
+(the gain cell with two-emitter TAS devices); the tables after them are of the cells before that.
+
+| run (extracted core, present cells) | corner | figure |
+|---|---|---|
+| `signoff sim signoff/tristage_rx.toml vce --corner ss_hot --at vdd=2.625 --at temp=100 --at ipp=1.2e-3,1.4e-3,1.6e-3,2e-3` | ss_hot | vce_max_v 1.5265, 1.6047, 1.6747, 1.7642: over |
+| `signoff sim signoff/tristage_rx.toml vce --corner ss_hot --at vdd=2.625 --at temp=100 --at ipp=1.05e-3,1.1e-3,1.15e-3,1.175e-3` | ss_hot | vce_max_v 1.4696, 1.4887, 1.5077, 1.5171 |
+| `signoff sim signoff/tristage_rx.toml vce --corner ss_hot --at vdd=2.625 --at temp=100 --at ipp=1.12e-3,1.13e-3` | ss_hot | vce_max_v 1.4963 (1.12 mApp), 1.5001 (1.13 mApp): over |
+| `signoff sim signoff/tristage_rx.toml vce --corner tt,ss_hot,ss_cold,ff_cold --at vdd=2.625 --at temp=0,100 --at ipp=1.12e-3` | all four, 0 and 100 C | vce_max_v 1.4963 worst (ss_hot and ss_cold, 100 C); tt 1.4444 / 1.4649, ss 1.4911 / 1.4963, ff_cold 1.3951 / 1.4474 (0 / 100 C) |
+| `signoff sim signoff/tristage_rx.toml prbs --corner tt,ss_hot,ss_cold,ff_cold --at ipp=1.12e-3` | all four | 0 errors at each; eye at `d` 515.6 mV (ss_hot) to 590.5 mV (ff_cold) |
+
+The level plan's Vbc <= 0.4 V, which is not part of the overload figure, holds at 1 mApp (0.395 V
+at most, the whole run's `vce_max` row) and at 1.05 mApp (0.4002 V), not past it: 0.415 V at
+1.10 mApp and 0.432 V at 1.12 mApp, the TIA's cascode XQ2 (ss_hot, 2.625 V, 100 C, the runs above).
+
+## The cells before the two-emitter TAS
+
+Overload was 1.11 mApp (extracted core: gain_cell and inj_pair from their extracted netlists,
 every other block from its schematic), set by Vce: gain cell 1's TAS device on the `out` side,
 at ss_hot (the same at ss_cold, whose process is the same), 2.625 V, 100 C. The schematic gave the
 same 1.11 mApp (second table).
