@@ -165,14 +165,19 @@ def tia(env, op):
     d = op["dark"]
     body = ["Vctl ctl 0 dc 0 ac 1",
             f"Vcp cp 0 dc {d['lpp']:.9g} ac 0", f"Vcn cn 0 dc {d['lpn']:.9g} ac 0",
-            "Xdut pd ckin_p ckin_n doutp doutn vref lpp lpn cp cn vdd 0 rx_open"]
+            "Xdut pd ckin_p ckin_n doutp doutn vref lpp lpn cp cn vdd 0 rx_open",
+            # the clock is held: the holding slave latch is set in a state as the chain's decks set it
+            "Ilatchn 0 xdut.sn dc 3m", "Ilatchp xdut.sp 0 dc 3m"]
     x = {"x": ("xdut.ref", "xdut.out")}
-    control = [f"ac {SWEEP}", *ac_lines(x, "tia_ac.txt"),
+    control = ["op", "let latch = v(xdut.sp) - v(xdut.sn)", 'echo "slave_latch_v = $&latch"',
+               f"ac {SWEEP}", *ac_lines(x, "tia_ac.txt"),
                "alter Vctl acmag = 0", "alter Vcp acmag = 0.5", "alter Vcn acmag = -0.5",
                f"ac {SWEEP}", *ac_lines(x, "tia_inj.txt"),
                "alter Vcp acmag = 0", "alter Vcn acmag = 0", "alter Vctl acmag = 1",
                *noise_lines("xdut.ref", "xdut.out", "Vctl", "tia_noise.txt")]
-    folder, _ = run(env, "tia", deck(env, "TIA with its real load", body, control, channel=True))
+    folder, log = run(env, "tia", deck(env, "TIA with its real load", body, control, channel=True))
+    if abs(spice.read_printed(log, ["slave_latch_v"], "model/tia/tia.log")["slave_latch_v"]) < 0.1:
+        raise BlockError("model/tia: the holding slave latch is not in a state (sp - sn below 0.1 V)")
     f1, ztia = spice.read_ac(folder / "tia_ac.txt", ["x"], ROWS)
     f2, zc = spice.read_ac(folder / "tia_inj.txt", ["x"], ROWS)
     f3, s = spice.read_noise(folder / "tia_noise.txt", ["s_out"], ROWS)
