@@ -124,7 +124,7 @@ and `signoff sim signoff/tristage_rx.toml phase --corner tt --schematic`, the sa
 |---|---|---|---|
 | transimpedance at 1 GHz (dBOhm) | tt / ss_hot / ss_cold / ff_cold | 91.06 / 87.17 / 91.26 / 93.07 | 91.06 / 87.17 / 91.27 / 93.07 |
 | 3-dB bandwidth (GHz) | tt / ss_hot / ss_cold / ff_cold | 23.37 / 16.05 / 19.53 / 31.49 | 21.91 / 15.24 / 18.39 / 29.23 |
-| clock-phase span at 100 uApp (deg) | tt | PHASE_SCH | 343.12 |
+| clock-phase span at 100 uApp (deg) | tt | 343.12 | 343.12 |
 
 ## Overload
 

@@ -31,5 +31,5 @@ is `signoff run signoff/tristage_rx.toml` (all four corners, as CI runs it).
 | FC1 | the bench clock and vref were ideal voltage sources | `benches/clock.inc` and `benches/chain_held.inc` (every chain bench's clock: prbs, power, phase, vce, loop_data through `rxbench.py`; ac, noise, offset, loop held): each side a clock buffer's output behind 50 ohm with 15 fF of wire, 10 ps edges; `benches/vref.inc`: vref behind 5 kohm, an unbuffered bandgap core's order of output resistance (the mirror draws only a base current from it, about 0.1 uA) | mended. `signoff sim signoff/tristage_rx.toml BENCH --corner tt`, schematic, before -> after: prbs at 40 uApp 0 -> 0 errors, eye at d 577.5 -> 561.8 mV, 39 -> 39 ps, output margin 305.7 -> 305.9 mV; prbs at 1 mApp 0 -> 0 errors, eye at d 572.0 -> 554.6 mV, 39 -> 39 ps, margin 304.2 -> 303.9 mV; ac 87.754 -> 87.769 dBOhm, 21.06 -> 20.90 GHz (20.98 GHz with the clock's 50 ohm alone), peaking 2.19 -> 2.17 dB; loop pm_deg 79.97 / 79.62 / 78.39 -> 79.98 / 79.63 / 78.39 deg at dark / 40 uApp / 1 mApp mean, t0_db and fc_mhz unchanged to 0.01 dB and 1 kHz. Also noise 1.833 -> 1.831 uA (tt, 100 C), power 151.53 -> 151.49 mW, offset (nominal, no mismatch sample) -0.009 -> -0.009 uA. After only: phase span 343.1 deg at tt (337.5 in the whole run before), vce_max 1.4873 V at ss_hot, 2.625 V, 100 C (1.487 before). Block benches (`benches/blocks/retimer_*`) keep their own ideal clock |
 | FC2 | thin margins at ss_hot before extraction | `ac` row at every corner with the core extracted; `signoff sim signoff/tristage_rx.toml ac --corner C --schematic` for the schematic | held: the schematic reached 17.02 GHz at ss_hot after offset_lpf's resistor body was kept off `lim` by a 10 kohm head and the neutralisation set to 19.4 fF (failures list, "Bandwidth before drawing"); the two-emitter TAS devices (the crossing gain) brought it to 16.05 GHz, schematic, and the whole run (`signoff run signoff/tristage_rx.toml`, CI on a clean clone, core extracted) has 15.24 GHz at ss_hot against 14, with 87.17 dBOhm against 83 |
 | FC3 | no phase-margin row for the TIA, the gain cells' TIS-PFT loop and the bias mirror; no start-up | rows `tia_pm`, `cell_pm`, `bias_pm` (`benches/fbloop.py`: Middlebrook's two injections at a break placed by nets, the chain around it, dark and 1 mApp mean) and `startup` (`benches/startup.py`); planted fault `miller_tenth` (the mirror's Miller capacitor a tenth of its size) fails `bias_pm` | met at the four corners, the whole run (`signoff run signoff/tristage_rx.toml`, CI on a clean clone, core extracted): tia_pm 53.7 (tt), 49.4 (ss_hot), 55.4 (ss_cold), 55.7 (ff_cold) deg; cell_pm: no crossover in either cell at tt, ss_hot and ss_cold (largest \|T\| below 0 dB, printed as 180 deg); at ff_cold, 1 mApp mean, each cell's \|T\| reaches +0.15 dB at 7.5 MHz, where the offset loop shows in T, and crosses 0 dB at 8.4 MHz with T's phase leading by 19 deg: 160.8 deg (an earlier run of the same cells printed 199 deg there, a margin over 180 that the bench no longer gives: failures list, "Loop benches"); bias_pm 86.0 (tt), 73.4 (ss_hot, loop 2), 80.8 (ss_cold), 83.6 (ff_cold) deg; startup settle_mv 0.0047 mV at most (3 us). The faults check passed with `miller_tenth` (same run) |
-| FC4 | prbs_1m starts from the DC operating point; the loop settled under data was seen at tt and ss_hot only | `signoff sim signoff/tristage_rx.toml blk_loop_data --corner C`, one corner at a time | measured at the four corners (schematic, with the FC1 clock and vref): slice -1.56 % of the eye (7.5 of 479 mV) at tt, +2.29 % (11.7 of 508 mV) ss_hot, -0.90 % (4.6 of 513 mV) ss_cold, -4.40 % (19.5 of 443 mV) ff_cold; 0 errors over the last 127 bits at each; 699, 884, 656 and 610 s a corner on one thread. Met by these runs, made by hand; not a row and not in CI, because the four corners take about 47 CPU-minutes, a single corner longer than the whole run takes |
+| FC4 | prbs_1m starts from the DC operating point; the loop settled under data was seen at tt and ss_hot only | `signoff sim signoff/tristage_rx.toml blk_loop_data --corner C`, one corner at a time | measured at the four corners (schematic, with the FC1 clock and vref): slice -1.56 % of the eye (7.5 of 479 mV) at tt, +2.29 % (11.7 of 508 mV) ss_hot, -0.90 % (4.6 of 513 mV) ss_cold, -4.40 % (19.5 of 443 mV) ff_cold; 0 errors over the last 127 bits at each; 699, 884, 656 and 610 s a corner on one thread. Met by these runs, made by hand on the cells before the gain cell's two-emitter TAS devices (not rerun since); not a row and not in CI, because the four corners take about 47 CPU-minutes, a single corner longer than the whole run takes |
 | FC5 | project files spoke of things outside the project; block benches list every device line by line; cells carry their history | `git grep` for the words, by hand; `benches/blocks/levels.py` (one bench walks the netlist for the tia, gain_cell, bias_mirror and retimer levels: `signoff sim signoff/tristage_rx.toml blk_tia_dc` and the like); each cell's text read against the house style | done: the words mended; the five listing decks (about 5,100 lines) replaced by `levels.py`, whose figures equal the old decks' at tt (and blk_retimer_tran's at ss_hot), except blk_retimer_dc, whose old listing read data_buf's input device across its cascode (failures list, "Process crossings"); each cell begins with a title, each device's comment gives a reason, and the history went to the failures list (a comment-stripped diff of every cell and row deck against the earlier text is empty) |
