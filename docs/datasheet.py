@@ -302,11 +302,11 @@ def bench_is_deck(bench):
 # ---- the model bench (its file's keys may change: only read_model and model_parts know them) -----
 
 MODEL_FIGURES = [  # (figure, unit, printed name, row of the locked limits or None)
-    ("Model: integrated noise against the transistors' .noise", "%", "noise_err_pct", "model_noise"),
+    ("Model: integrated noise against the transistors' .noise, same corner and temperature", "%", "noise_err_pct", "model_noise"),
     ("Model: sensitivity at BER 1e-12", "uApp", "sens_uapp", "sensitivity"),
     ("Model: transimpedance at 1 GHz", "dBOhm", "zt_dbohm", None),
     ("Model: 3-dB bandwidth", "GHz", "f3db_ghz", None),
-    ("Model: input noise current, 0 to 18.75 GHz", "uA", "irms_ua", None),
+    ("Model: input noise current, 0 to 18.75 GHz, at each corner's own temperature", "uA", "irms_ua", None),
 ]
 
 

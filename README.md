@@ -62,14 +62,14 @@ corners and samples that the row names; Where names the corner.
 | whole channel at 2.5 V and 27 C | at most 200 | 168.73 | mW | ff_cold temp=27 vdd=2.5 | 137.37 | 168.73 | met on the schematic |
 | largest collector-emitter voltage of any npn13G2 at 2.625 V, 0 and 100 C | at most 1.5 | 1.4503 | V | ss_hot temp=100 vdd=2.625 | 1.3491 | 1.4503 | met on the schematic |
 | offset loop broken-loop phase margin | at least 60 | 67.206 | deg | ff_cold | 67.206 | 85.248 | met on the schematic |
-| model integrated noise current against the transistors' .noise | at most 10 | 2.9149 | % | ff_cold | 0.71705 | 2.9149 | met on the schematic |
+| model integrated noise current against the transistors' .noise | at most 10 | 2.5765 | % | ff_cold | 0.64767 | 2.5765 | met on the schematic |
 | TIA shunt-feedback loop phase margin, worst of dark and the 1 mApp mean | at least 45 | 49.431 | deg | ss_hot | 49.431 | 55.749 | met on the schematic |
-| gain cell TIS-PFT feedback loop phase margin, worst of both cells in the chain | at least 45 | 180 | deg | tt | 180 | 180 | met on the schematic |
+| gain cell TIS-PFT feedback loop phase margin, worst of both cells in the chain | at least 45 | 160.76 | deg | ff_cold | 160.76 | 180 | met on the schematic |
 | bias mirror feedback loops phase margin, worst of its loops | at least 45 | 73.418 | deg | ss_hot | 73.418 | 85.988 | met on the schematic |
 | channel from a 100 ns supply ramp with no operating point: largest distance of vcs, ref, out, lim, the loop filter outputs and d from the operating point at 3 us | at most 10 | 0.0047 | mV | tt | 0.0044 | 0.0047 | met on the schematic |
-| model sensitivity at BER 1e-12 | at most 32 | 60.839 | uApp | ff_cold | 40.476 | 60.839 | missed on the schematic (stretch) |
+| model sensitivity at BER 1e-12 | at most 32 | 60.41 | uApp | ff_cold | 40.219 | 60.41 | missed on the schematic (stretch) |
 | chain bandwidth, limiter core extracted | at least 17 | 15.241 | GHz | ss_hot | 15.241 | 29.233 | missed on the schematic (stretch) |
-| the model's chain 3-dB bandwidth, from the block .ac runs, against the specification's 14 GHz | at least 14 | 15.262 | GHz | ss_hot | 15.262 | 28.852 | met on the schematic |
+| the model's chain 3-dB bandwidth, from the block .ac runs, against the specification's 14 GHz | at least 14 | 15.246 | GHz | ss_hot | 15.246 | 29.088 | met on the schematic |
 
 **`signoff run signoff/crossings.toml`**, verdict PASS. Figures: extracted core, as the chain's rows, at a process crossing that the locked corners do not hold (Status as for the chain).
 
@@ -146,12 +146,12 @@ runs of the chain's own noise and ac decks, at the corner's temperature; core ex
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| integrated noise current, model / transistors, uA | 1.894 / 1.877 | 1.644 / 1.632 | 1.745 / 1.732 | 1.962 / 1.906 |
-| noise_err_pct (at most 10) | 0.92 | 0.74 | 0.72 | 2.91 |
+| integrated noise current, model / transistors, uA | 1.899 / 1.877 | 1.643 / 1.632 | 1.751 / 1.732 | 1.955 / 1.906 |
+| noise_err_pct (at most 10) | 1.13 | 0.65 | 1.07 | 2.58 |
 | transimpedance at 1 GHz, model / transistors, dBOhm | 91.06 / 91.06 | 87.18 / 87.17 | 91.25 / 91.27 | 93.05 / 93.07 |
-| 3-dB bandwidth, model / transistors, GHz | 22.01 / 21.91 | 15.26 / 15.24 | 18.68 / 18.39 | 28.85 / 29.23 |
+| 3-dB bandwidth, model / transistors, GHz | 21.95 / 21.91 | 15.25 / 15.24 | 18.40 / 18.39 | 29.09 / 29.23 |
 | offset \|mean\| + 3 sigma, 16 seeds, model, uA | 0.667 | 1.126 | 0.643 | 0.528 |
-| sensitivity at BER 1e-12, model (stretch: at most 32), uApp | 58.1 | 40.5 | 46.2 | 60.8 |
+| sensitivity at BER 1e-12, model (stretch: at most 32), uApp | 59.0 | 40.2 | 48.2 | 60.4 |
 
 The sensitivity is missed because the offset loop's 4.4 to 6.0 MHz high-pass lets a long PRBS31
 record wander (the model document, "Figures"); noise and offset alone would give 25 to 29 uApp.

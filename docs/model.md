@@ -65,33 +65,33 @@ signoff/tristage_rx.toml` (CI on a clean clone, verdict PASS), its `model` bench
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| integrated noise current, model / chain .noise, uA rms | 1.894 / 1.877 | 1.644 / 1.632 | 1.745 / 1.732 | 1.962 / 1.906 |
-| noise_err_pct (row `model_noise`, at most 10) | 0.92 | 0.74 | 0.72 | 2.91 |
-| the model's noise shares: TIA / cell 1 / cell 2, uA rms | 1.806 / 0.567 / 0.067 | 1.547 / 0.551 / 0.092 | 1.657 / 0.542 / 0.066 | 1.879 / 0.560 / 0.054 |
+| integrated noise current, model / chain .noise, uA rms | 1.899 / 1.877 | 1.643 / 1.632 | 1.751 / 1.732 | 1.955 / 1.906 |
+| noise_err_pct (row `model_noise`, at most 10) | 1.13 | 0.65 | 1.07 | 2.58 |
+| the model's noise shares: TIA / cell 1 / cell 2, uA rms | 1.811 / 0.567 / 0.067 | 1.545 / 0.552 / 0.092 | 1.664 / 0.542 / 0.066 | 1.873 / 0.560 / 0.054 |
 | transimpedance at 1 GHz, model / chain .ac, dBOhm | 91.06 / 91.06 | 87.18 / 87.17 | 91.25 / 91.27 | 93.05 / 93.07 |
-| 3-dB bandwidth, model / chain .ac, GHz (project row `model_bandwidth`, at least 14) | 22.01 / 21.91 | 15.26 / 15.24 | 18.68 / 18.39 | 28.85 / 29.23 |
-| largest \|Z_T\| difference from the chain's .ac, 1 kHz .. 10 GHz / 10 .. 50 GHz, dB | 0.027 / 0.115 | 0.040 / 0.112 | 0.120 / 0.353 | 0.028 / 0.402 |
-| low-frequency 3-dB cutoff of Z_T (flow_mhz), MHz | 5.38 | 5.09 | 4.42 | 6.00 |
+| 3-dB bandwidth, model / chain .ac, GHz (project row `model_bandwidth`, at least 14) | 21.95 / 21.91 | 15.25 / 15.24 | 18.40 / 18.39 | 29.09 / 29.23 |
+| largest \|Z_T\| difference from the chain's .ac, 1 kHz .. 10 GHz / 10 .. 50 GHz, dB | 0.037 / 0.049 | 0.005 / 0.016 | 0.057 / 0.038 | 0.033 / 0.159 |
+| low-frequency 3-dB cutoff of Z_T (flow_mhz), MHz | 5.38 | 5.08 | 4.43 | 6.00 |
 | lim loop: \|T\| at 1 kHz, crossover | 325, 1.24 MHz | 123, 0.43 MHz | 312, 1.05 MHz | 535, 2.36 MHz |
 | offset over 16 seeds: mean, sigma, \|mean\| + 3 sigma, uA | -0.048, 0.206, 0.667 | -0.015, 0.370, 1.126 | -0.056, 0.196, 0.643 | -0.071, 0.152, 0.528 |
-| PRBS31 eye, 2^20 bits from the all-ones state: inner opening, its centre off the threshold, opening about the threshold | 65.1 %, +8.5 %, 48.2 % | 76.0 %, +6.7 %, 62.7 % | 72.0 %, +8.0 %, 55.9 % | 67.3 %, +10.1 %, 47.1 % |
-| the same record with Z_T flat below 100 MHz / with only the part below 100 MHz | 87.8 % / 75.0 % | 92.7 % / 81.0 % | 92.8 % / 76.8 % | 94.7 % / 69.9 % |
-| 2^20 bits from state 0x1234567: inner opening, about the threshold | 80.4 %, 78.1 % | 87.0 %, 85.5 % | 85.9 %, 83.5 % | 85.8 %, 83.3 % |
-| sensitivity 2 (Q I_n + off) / opening, Q = 7.034 (stretch row: at most 32) | 58.1 uApp | 40.5 uApp | 46.2 uApp | 60.8 uApp |
-| photocurrent where the BER curve falls through 1e-12 | 44.6 uApp | 32.3 uApp | 36.3 uApp | 47.2 uApp |
+| PRBS31 eye, 2^20 bits from the all-ones state: inner opening, its centre off the threshold, opening about the threshold | 64.5 %, +8.5 %, 47.6 % | 75.7 %, +6.7 %, 63.1 % | 69.3 %, +7.8 %, 53.8 % | 67.4 %, +10.1 %, 47.3 % |
+| the same record with Z_T flat below 100 MHz / with only the part below 100 MHz | 87.2 % / 75.0 % | 93.2 % / 81.0 % | 90.6 % / 76.8 % | 95.0 % / 69.9 % |
+| 2^20 bits from state 0x1234567: inner opening, about the threshold | 79.8 %, 77.5 % | 87.6 %, 85.9 % | 83.5 %, 81.3 % | 86.2 %, 83.7 % |
+| sensitivity 2 (Q I_n + off) / opening, Q = 7.034 (stretch row: at most 32) | 59.0 uApp | 40.2 uApp | 48.2 uApp | 60.4 uApp |
+| photocurrent where the BER curve falls through 1e-12 | 45.3 uApp | 32.3 uApp | 37.7 uApp | 47.0 uApp |
 
-The model's noise agrees with the transistors' within 3 % at every corner (row `model_noise`,
-at most 10 %), and its Z_T with the chain's .ac within 0.12 dB to 10 GHz and 0.40 dB to 50 GHz,
-so the split into blocks, the zero source impedance of the cells and the loop's T hold. Above
-10 GHz part of the difference is the chain's slave latch, which the chain's decks hold in a state
-by currents (the failures list) and which the model's cell runs leave out.
+The model's noise agrees with the transistors' within 2.6 % at every corner (row `model_noise`,
+at most 10 %), and its Z_T with the chain's .ac within 0.06 dB to 10 GHz and 0.16 dB to 50 GHz,
+so the split into blocks, the zero source impedance of the cells and the loop's T hold. The TIA
+run holds the slave latch in a state as the chain's decks do (the failures list); the cell runs
+have no latch.
 
 The sensitivity misses the stretch row's 32 uApp at every corner, and the eye, not the noise, is
 why: with no ISI the same I_n and offset would give 2 (Q I_n + off) = 28.0 uApp at tt and 25.4
 uApp at ss_hot. Most of the closure is baseline wander: the mean path and the lim loop make Z_T a
 high-pass with its 3-dB corner at 4.4 to 6.0 MHz, and the 2^20 bits after PRBS31's all-ones state
 are strongly unbalanced (8780 more zeros than ones, against 618 from state 0x1234567). That part
-of the response alone leaves 70 to 81 % of the eye, the fast response alone 88 to 95 %, and the
+of the response alone leaves 70 to 81 % of the eye, the fast response alone 87 to 95 %, and the
 whole eye's centre sits 7 to 10 % of the swing off the threshold. A link run on PRBS31 passes
 through that stretch once a period (every 86 ms at 25 Gb/s), so the bench keeps it; a lower
 cutoff (a slower mean path and loop) is what would open the eye.
