@@ -18,7 +18,7 @@ is `signoff run signoff/tristage_rx.toml` (all four corners, as CI runs it).
 | DR6 | noise split incomplete (photodiode 20 ohm, follower) | `noise` row; `benches/blocks/tia_noise.sp` lists each device's share; the model's noise shares by block (`model` bench) | held: the whole run (`signoff run signoff/tristage_rx.toml`, CI on a clean clone, core extracted), 1.915 uA worst at 100 C (ff_cold process). The model's shares at each corner's own temperature, same run: TIA 1.55 to 1.87, cell 1 0.54 to 0.57, cell 2 0.05 to 0.09 uA (the plan: cells 0.6). First-cut TIA shares at tt, 100 C (tia_noise): R_f 0.80, CE device 1.18, photodiode 20 ohm 0.56, follower 0.25 uA |
 | DR7 | the stretch sensitivity did not add up | `sensitivity` stretch row: the `model` bench (`benches/model.py`) prints sens_uapp = 2 (Q I_n + off) / opening, with Q = 7.03 at 1e-12, the model's integrated noise, the offset's mean magnitude plus 3 sigma from its own mismatch run, and the PRBS31 eye's opening about the threshold | missed (stretch, gates nothing): 40.2 to 60.4 uApp against 32 (the whole run's `model` bench, `signoff run signoff/tristage_rx.toml`, CI on a clean clone, four corners, model, core extracted); noise and offset alone give 25.4 to 28.7 uApp, and the rest is the PRBS31 eye's closure by the offset loop's 4.4 to 6.0 MHz high-pass (`signoff/pending`, key `stretch_sensitivity`) |
 | DR8 | bandwidth thin at ss_hot | `bandwidth` row | held: the whole run (`signoff run signoff/tristage_rx.toml`, CI on a clean clone, core extracted): 15.24 GHz at ss_hot against 14 (21.91 tt, 18.39 ss_cold, 29.23 ff_cold); the schematic 16.05 GHz at ss_hot (`signoff sim signoff/tristage_rx.toml ac --corner ss_hot --schematic`). The two-emitter TAS devices that hold the gain row at the slow-HBT, fast-resistor crossing took 0.85 GHz (16.09 GHz before). The plan's 15.5 GHz target at ss_hot is missed by 0.26 GHz; the 17 GHz stretch is missed (`signoff/pending`, key `stretch_bandwidth_17`) |
-| DR9 | simulation budget | `.ci/run` prints the time of its set-up, of each configuration's sign-off run and in all | benches save only their nodes; the phase span is a 16-point scan then 4 halvings an edge; signoff runs the benches in parallel. CI on a clean clone, 8 cores, empty HOME: 1179 s in all, of which `signoff run signoff/tristage_rx.toml` 1085 s (its spec check 750 s with the model bench at four corners, the four faults 333 s), gain_cell 16 s, inj_pair 20 s, crossings 31 s. The start-up bench takes about 4 minutes a corner on one thread, the model bench 2 to 3.5 |
+| DR9 | simulation budget | `.ci/run` prints the time of its set-up, of each configuration's sign-off run and in all | benches save only their nodes; the phase span is a 16-point scan then 4 halvings an edge; signoff runs the benches in parallel. CI on a clean clone, 8 cores, empty HOME: 1025 s in all, of which `signoff run signoff/tristage_rx.toml` 954 s (its spec check 675 s with the model bench at four corners, the four faults 278 s), gain_cell 10 s, inj_pair 15 s, crossings 23 s. The start-up bench takes about 4 minutes a corner on one thread, the model bench 2 to 3.5 |
 | DR10 | a schematic patch stops catching its fault once the block is drawn | the fault `drawn_unbalanced_pair`: a patch on `layout/core.py` (three return-side lim-pair units drawn on the sink side), `build = "python3 layout/core.py"`, fails `spec:offset` in `signoff/tristage_rx.toml`; the same patch fails `lvs` in `signoff/inj_pair.toml` | held: both faults checks passed in the whole run (`signoff run signoff/tristage_rx.toml`, CI on a clean clone, core extracted) and in `signoff run signoff/inj_pair.toml` |
 | DR11 | the layout lives in `build/`, which nothing rebuilt | `make test` runs `make layout` before every `signoff run`; the drawn fault carries `build` | held: CI on a clean clone drew the core, then ran every configuration: inj_pair PASS, crossings PASS, tristage_rx OPEN and gain_cell OPEN (each open item on `signoff/pending`) |
 | DR12 | the model bench gets no mismatch models | `benches/model.py`: the front end's offset run writes its own header from signoff's, each mos, res, cap and hbt section with `_mismatch`, `.option seed` over seeds 1 to 16, says so in its log, and stops if every sample gives the same offset | held: at every corner the 16 samples differ (sigma 0.15 to 0.37 uA; the whole run's `model` bench, `signoff run signoff/tristage_rx.toml`, CI on a clean clone, model, core extracted); the offset it feeds the sensitivity, \|mean\| + 3 sigma, is 0.53 to 1.13 uA |
