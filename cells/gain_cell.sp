@@ -21,9 +21,9 @@
 * (cell 1, 1 mApp, 100 C) where a vcs sink saturates. TIS: a vcs sink (t2 = X - Vbe >= 0.74 V at
 * 2.375 V 0 C; vcs - 0.4 V = 0.68 V): vdd-independent, so the limiting swing does not grow at
 * 2.625 V. PFT sinks stay resistors (fa = out - Vbe, 0.55 V low at 2.375 V 0 C).
-* Supply current: ~11.3 mA at tt.
-* Chain (ac bench, schematic): 91.1 dBOhm / 23.2 GHz tt, 87.2 / 16.1 ss_hot, 91.3 / 19.4 ss_cold,
-* 93.1 / 31.1 GHz ff_cold (4.1 dB peaking there); 83.7 dBOhm with slow HBTs and fast rppd (crossings).
+* Supply current: ~12.0 mA at tt (power_blocks bench, 29.9 mW at 2.5 V).
+* Chain (ac bench, schematic): 91.1 dBOhm / 23.4 GHz tt, 87.2 / 16.1 ss_hot, 91.3 / 19.5 ss_cold,
+* 93.1 / 31.5 GHz ff_cold (3.8 dB peaking there); 83.7 dBOhm with slow HBTs and fast rppd (crossings).
 .subckt gain_cell ip in op on vcs vdd gnd
 * --- TAS (transadmittance) pair: collectors are the X nodes
 XQ1 xa ip t1 gnd npn13G2 Nx=2 ; TAS, 0.66 mA (PTAT tail): Nx=2 for gm (Nx=1's emitter and base resistance cost 2.4 dB at slow HBTs)
@@ -51,7 +51,7 @@ XQT t2 vcs et gnd npn13G2 Nx=10 ; TIS tail from vcs, 14 units: 7 mA nominal, 6.5
 *   larger swing (TIS Vbc) at 2.625 V; t2 = X - Vbe >= 0.74 V (ss_cold) against vcs 1.08 V: Vbc <= 0.34 V
 XRET et gnd gnd rppd w=9.33e-6 l=0.5e-6 ; ~21.4 ohm = 300 ohm x 0.5 mA / 7 mA (vcs contract); l at the rppd minimum 0.5 um, w sets the value
 XCN1 xa on cap_cmim w=3.6e-6 l=3.6e-6 ; 19.4 fF, 2.6 x the TIS Cbc, xa to the opposite output: neutralises the Miller Cbc; sized between ss_hot
-*   bandwidth and ff_cold peaking (chain 16.1 GHz, 4.1 dB)
+*   bandwidth and ff_cold peaking (chain 16.1 GHz, 3.8 dB, schematic)
 XCN2 xb op cap_cmim w=3.6e-6 l=3.6e-6 ; 19.4 fF neutralisation, matched to XCN1
 * --- CML loads from the common rail
 XRL1 rail op gnd rppd w=8e-6 l=1.38e-6 ; load 53.5 ohm (58.1 ss_hot, 49.1 ff_cold, measured): 0.35 V a side at 6.5 mA; holds cell 2's TAS Vbc at 100 C

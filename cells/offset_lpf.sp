@@ -20,7 +20,7 @@
 .subckt offset_lpf ip in op on vdd gnd
 XRI1 ip ia gnd rppd w=1e-6 l=40e-6 ; 10.4 kohm head of the series resistor: 2.9 fF at lim (1 GHz, tt); keeps the body's 107 fF off lim
 XRI2 in ib gnd rppd w=1e-6 l=40e-6 ; head, matched to XRI1
-XRS1 ia op gnd rppd w=1e-6 l=1498e-6 ; body of the 400 kohm series: with XRB1 sets the pole and the 0.6 divider (high R keeps C at 68 pF)
+XRS1 ia op gnd rppd w=1e-6 l=1498e-6 ; body of the 400 kohm series: with XRB1 sets the pole and the 0.6 divider (high R keeps C under 100 pF)
 XRS2 ib on gnd rppd w=1e-6 l=1498e-6 ; body, matched to XRS1
 XRB1 op ref2 gnd rppd w=1e-6 l=2308e-6 ; 600 kohm to the 2 Vbe_d reference: DC translation by divider; 0.6 keeps op <= 3 Vbe - 0.6 V at 2.625 V 100 C
 XRB2 on ref2 gnd rppd w=1e-6 l=2308e-6 ; 600 kohm, matched to XRB1

@@ -3,7 +3,7 @@
 
 The offset loop's state settled under 1 mApp PRBS7 data (second review of the plan, R2-1).
 
-The loop filter (68 pF floating across ~430 kohm, a pole near 5.5 kHz) holds the lim pair's
+The loop filter (97 pF floating across ~430 kohm, a pole near 3.8 kHz) holds the lim pair's
 drive D = lpp - lpn for tens of microseconds, so over a few patterns it is a held voltage. For a held D (ideal sources on
 the pair's bases cp, cn of rx_open, at the common mode of the DC operating point), a transient
 of NPAT PRBS7 patterns at 1 mApp (from the operating point at the mean) gives the average of
