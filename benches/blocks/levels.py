@@ -146,14 +146,10 @@ AMPLITUDES = [("a01", 0.1), ("a06", 0.6)]
 STEP = 0.5e-12
 
 
-def prbs7_new_bit(seed=0x7F):
-    """PRBS7, x^7 + x^6 + 1, Fibonacci register, output = the new bit: 127 bits."""
-    state, bits = seed, []
-    for _ in range(127):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
+def prbs7_new_bit():
+    """The chain's PRBS7 (rxbench.prbs7, x^7 + x^6 + 1) as its register's new bits: 7 bits later."""
+    bits = rxbench.prbs7()
+    return bits[7:] + bits[:7]
 
 
 def bit_source(seq, edge=10e-12):
