@@ -24,7 +24,7 @@ is `signoff run signoff/tristage_rx.toml` (all four corners, as CI runs it).
 | DR12 | the model bench gets no mismatch models | `benches/model.py`: the front end's offset run writes its own header from signoff's, each mos, res, cap and hbt section with `_mismatch`, `.option seed` over seeds 1 to 16, says so in its log, and stops if every sample gives the same offset | held: at every corner the 16 samples differ (sigma 0.15 to 0.37 uA; the whole run's `model` bench, `signoff run signoff/tristage_rx.toml`, CI on a clean clone, model, core extracted); the offset it feeds the sensitivity, \|mean\| + 3 sigma, is 0.53 to 1.13 uA |
 | DR13 | common centroid asked of single-emitter pairs | `layout/core.py`: the lim pair's 4 + 4 units common-centroid over two rows (ABBA over BAAB); the TAS, PFT and mean pairs (Nx=1) and the TIS pair (Nx=4) mirrored about their axis between dummies with every terminal on gnd | held: LVS drops the dummies (`signoff run signoff/inj_pair.toml`: 26 devices and 7 ports match). The cost is the wiring, not the pairs: DR8 |
 | DR14 | an overload figure from bit errors alone breaks Vce | `benches/vce.py` takes `ipp` (`--at ipp=...`); the overload document names each run | held: overload 1.12 mApp with the core extracted, set by Vce (inj_pair's XQ5, 1.4963 V at ss_hot, 2.625 V, 100 C; 1.5001 V at 1.13 mApp), 0 errors at every corner at 1.12 mApp (`signoff sim signoff/tristage_rx.toml vce --corner tt,ss_hot,ss_cold,ff_cold --at vdd=2.625 --at temp=0,100 --at ipp=1.12e-3`; `prbs --corner tt,ss_hot,ss_cold,ff_cold --at ipp=1.12e-3`); 1.11 mApp on the cells before the two-emitter TAS |
-| DR15 | a noise slip rarely fails the model's noise row | the planted fault `rf_quarter_width` (`tests/faults/rf_quarter_width.patch`: the TIA's R_f at the dummy's width, four times its value), two `[[fault]]` entries in `signoff/tristage_rx.toml`: one fails the project row `model_bandwidth` (the model's 3-dB bandwidth against the specification's 14 GHz), one the transistors' `bandwidth` row | held by hand at tt on a patched copy (`signoff sim signoff/tristage_rx.toml model --corner tt`, core extracted): model bandwidth 5.66 GHz (the chain's own .ac 5.61), while the model's noise fell to 0.63 uA and its noise row still held (0.86 %), as DR15 expected; the faults check of the whole run passed with both entries (4 of 4 faults) |
+| DR15 | a noise slip rarely fails the model's noise row | the planted fault `rf_quarter_width` (`tests/faults/rf_quarter_width.patch`: the TIA's R_f at the dummy's width, four times its value), two `[[fault]]` entries in `signoff/tristage_rx.toml`: one fails the project row `model_bandwidth` (the model's 3-dB bandwidth against the specification's 14 GHz), one the transistors' `bandwidth` row | held by hand at tt on a patched copy of the present cells (`signoff sim signoff/tristage_rx.toml model --corner tt`, core extracted): model bandwidth 5.68 GHz (the chain's own .ac 5.67), while the model's noise fell to 0.59 uA and its noise row still held (0.85 %), as DR15 expected; the faults check of the whole run passed with both entries (4 of 4 faults) |
 | DR16 | `process` alone does not move the HBTs | `benches/crossings.toml` (crossings of hbt against res and cap, run by hand outside CI, the drawn core extracted) and the crossings document; the mended case as the row `vce_max_crossing` of `signoff/crossings.toml` (in CI); the attempts' record of the crossing gain | held. Mended: vce_max 1.506 -> 1.497 V with fast HBTs and slow rppd and MIM at 2.625 V (node X lower), kept as a row. Chain gain with slow HBTs and fast rppd and MIM: 80.2 -> 83.67 dBOhm at 2.375 V and 85.03 at 2.625 V (`signoff sim benches/crossings.toml ac --corner xb_hbtw_rcb_2375,xb_hbtw_rcb_2625`, extracted), by two-emitter TAS devices and a 1.0 kohm R_F (third of three recorded attempts), at the cost of 0.84 GHz of the chain's bandwidth at ss_hot. Peaking with fast HBTs and slow rppd and MIM, 9.6 and 11.3 dB, has no row; the rows it puts at risk hold there: cell_pm 83.6 and 65.6 deg, tia_pm 50.4 and 49.7 deg, 0 errors at 40 uApp and 1 mApp (`cell_loop`, `tia_loop`, `prbs` of `benches/crossings.toml` at xc_hbtb_rcw_2375 and xc_hbtb_rcw_2625, extracted) |
 | DR17 | a loop inside a cell can't be broken by a deck; an extracted cell's devices are renamed | `benches/loopbreak.py` finds the break by nets (the devices across fb-pd in `tia`, fa-xa and fb-xb in `gain_cell`, y-t1 and vcs-et in `bias_mirror`), counts them by kind and fails on any other count; pytest cases in `tests/test_loopbreak.py` (no device, two devices, another kind, RC-extraction pieces, a break at a port); fa, fb, xa and xb labelled on Metal3 in the drawn gain cell's top cell | held: `cell_loop` finds both cells' breaks in the extracted gain cell (`signoff sim signoff/tristage_rx.toml cell_loop tia_loop --corner ff_cold,ss_hot`, core extracted: no crossover in either cell, largest \|T\| -1.0 dB at ff_cold, -6.9 dB at ss_hot; tia_pm 59.1 and 50.2 deg) |
 | R2-1 | with 1 mApp data the offset loop settles far from mid-eye (lim averages near zero when sliced mid-eye, while holding ref 0.28 V low took most of the pair's range), and the prbs bench, starting from the DC operating point, can't see it | `benches/blocks/loop_data.py` (`signoff sim signoff/tristage_rx.toml blk_loop_data --corner tt`): holds the loop filter's drive, runs three PRBS7 patterns at 1 mApp, and bisects to the drive that the filter would settle to; reports the slice against the eye centre at gain cell 1 and the errors over the last pattern from that state | held for the first cut (its pair saturated at the 1 mApp mean, T0 -40.8 dB). Fixed at the cause: `inj_pair` now has a linear mean path from a low-passed `out`, so ref follows the mean with no drive from lim, and the lim pair only trims mismatch. Settled state (`signoff sim signoff/tristage_rx.toml blk_loop_data --corner tt,ss_hot`, final cells): the slice sits 1.6 % of the eye (7.5 mV of 479 mV) off centre at tt and 2.0 % (10.3 mV of 508 mV) at ss_hot, with 0 errors over the last 127 bits at both; the first cut of the mean path, before the Schottky clamp, gave 5.7 % and 11.3 %. The bisection holds the drive over three patterns while the filter's time constant is microseconds, so the settled figure is indicative (mean lim still moved about 0.3 mV a pattern). The `prbs_1m` row bench itself starts from the DC operating point; the settled state at the four corners is FC4's |
