@@ -1,12 +1,15 @@
-* ac: chain transimpedance and bandwidth
-* TIA plus limiter transimpedance and 3-dB bandwidth, offset loop closed, at dark.
-* zt_dbohm: |v(limp,limn) / photocurrent| at 1 GHz; f3db_ghz: first frequency above 1 GHz where
-* it falls 3 dB below that; peaking_db: the largest rise above it. Small signal at the operating
-* point in the dark, with the clock source off (held at its DC level).
+* ac: chain transimpedance, bandwidth and low cutoff
+* TIA plus limiter transimpedance, its 3-dB bandwidth, peaking and low-frequency cutoff, offset
+* loop closed, at a mean photocurrent imean (default dark; rows set 20 uA and 0.5 mA, the 40 uApp
+* and 1 mApp means). zt_dbohm: |v(limp,limn) / photocurrent| at 1 GHz; f3db_ghz: first frequency
+* above 1 GHz where it falls 3 dB below that; peaking_db: the largest rise above it; flow_khz:
+* the last frequency below 1 GHz where it is 3 dB below (the DC restore's high-pass). Small signal
+* at the operating point, with the clock source off (held at its DC level).
+.param imean=0
 .include ../cells/rx_channel.sp
 .include photodiode.inc
 .include chain_held.inc
-Vctl ctl 0 dc 0 ac 1                               ; photocurrent control: dark, 1 A/V ac
+Vctl ctl 0 dc {imean} ac 1                         ; photocurrent control: mean imean, 1 A/V ac
 Xdut pd ckin_p ckin_n doutp doutn vref vdd 0 rx_channel
 Ilatchn 0 xdut.xopen.sn dc 3m                 ; 3 mA into sn and out of sp, more than the slave latch's 4 mA tail can
 Ilatchp xdut.xopen.sp 0 dc 3m                 ; balance: its one operating point has sn high
@@ -19,7 +22,7 @@ if abs(latch) lt 0.1
   quit 1
 end
 save v(xdut.xopen.limp) v(xdut.xopen.limn) v(xdut.xopen.sp) v(xdut.xopen.sn)
-ac dec 40 1e8 100e9
+ac dec 40 10 100e9
 let zt = abs(v(xdut.xopen.limp) - v(xdut.xopen.limn))
 let zdb = db(zt)
 wrdata zt_curve.txt zt                            ; |Z_T(f)| (ohm) for the datasheet's plot
@@ -29,6 +32,14 @@ meas ac f3db_hz when zdb=lim3 fall=1 from=1e9
 let f3db_ghz = f3db_hz / 1e9
 meas ac zpk max zdb from=1e9 to=100e9
 let peaking_db = zpk - zt_dbohm
-print zt_dbohm f3db_ghz peaking_db
+* the low cutoff: |Z_T| must start below lim3 at 10 Hz, or the cutoff lies below the sweep
+let z10 = zdb[0]
+if z10 ge lim3
+  echo "error: |Z_T| at 10 Hz is within 3 dB of its 1 GHz value: the low cutoff is below the sweep"
+  quit 1
+end
+meas ac flow_hz when zdb=lim3 rise=last to=1e9
+let flow_khz = flow_hz / 1e3
+print zt_dbohm f3db_ghz peaking_db flow_khz
 .endc
 .end
