@@ -9,10 +9,10 @@
 .include ../cells/rx_channel.sp
 .include photodiode.inc
 .include chain_held.inc
+.include latch_held.inc
 Vctl ctl 0 dc {imean} ac 1                         ; photocurrent control: mean imean, 1 A/V ac
 Xdut pd ckin_p ckin_n doutp doutn vref vdd 0 rx_channel
-Ilatchn 0 xdut.xopen.sn dc 3m                 ; 3 mA into sn and out of sp, more than the slave latch's 4 mA tail can
-Ilatchp xdut.xopen.sp 0 dc 3m                 ; balance: its one operating point has sn high
+Xhold xdut.xopen.sp xdut.xopen.sn latch_held         ; the slave latch held in one state (latch_held.inc)
 .control
 op
 let latch = v(xdut.xopen.sp) - v(xdut.xopen.sn)

@@ -12,10 +12,10 @@ Each feedback amplifier's own loop, broken inside its cell with the whole channe
 The loops pass through no port, so the bench rewrites the cell it reads from $SIGNOFF_NETLIST
 (loopbreak.py): the devices across the break are found by nets, never by name, and moved onto a
 new net that comes out as a port of the cell and of rx_open. The offset loop stays closed (as in
-rx_channel); the clock is held (chain_held.inc) and the holding slave latch is set in a state by
-1 mA into one output (its operating point also has a metastable solution, where gmin stepping
-lands without it; there the TIA's T moved 0.1 dB and 0.8 deg near its crossover); the bench
-fails when the latch is not in a state (|sp - sn| < 0.1 V). The photodiode model is the specification's.
+rx_channel); the clock is held (chain_held.inc) and the holding slave latch is set in a state as
+every held-clock deck sets it (latch_held.inc; its operating point also has a metastable solution,
+where gmin stepping lands without it); the bench fails when the latch is not in a state
+(|sp - sn| < 0.1 V). The photodiode model is the specification's.
 
 Middlebrook's two injections at each break, as the loop bench does them: a series voltage Vt
 between the loop's driving side and the break's far side, and a shunt current It into the far
@@ -73,12 +73,12 @@ def deck(bench, env):
              f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
              f".include {rxbench.HERE.parent}/cells/rx_channel.sp",
              f".include {rxbench.HERE}/photodiode.inc", f".include {rxbench.HERE}/chain_held.inc",
+             f".include {rxbench.HERE}/latch_held.inc",
              cell_text,
-             # the slave latch holds (clock held, ckin_p high): its operating point has a metastable
-             # solution besides its two states, where gmin stepping lands (also with a nodeset, or with
-             # 0.1 or 0.3 mA here, at tt or ss_hot); 1 mA into sn (75 mV on its 75 ohm load, a quarter
-             # of the 0.3 V swing, on a net that feeds only cml_out) sets the state sn high
-             parent_text.replace(".ends rx_open_brk", "Ilatch 0 sn dc 1m\n.ends rx_open_brk"),
+             # the slave latch holds (clock held, ckin_p high): set in one state as every held-clock
+             # deck sets it (latch_held.inc)
+             parent_text,
+             "Xhold xdut.sp xdut.sn latch_held",
              "Vctl ctl 0 dc 0",
              " ".join(["Xdut pd ckin_p ckin_n doutp doutn vref lpp lpn lpp lpn vdd 0", *outs, "rx_open_brk"])]
     # the measured loops: (tag, [(sign, drive net, far net, index)])

@@ -9,10 +9,10 @@
 .include ../cells/rx_channel.sp
 .include photodiode.inc
 .include chain_held.inc
+.include latch_held.inc
 Vctl ctl 0 dc 0                                    ; mean photocurrent, stepped below
 Xdut pd ckin_p ckin_n doutp doutn vref lpp lpn cp cn vdd 0 rx_open
-Ilatchn 0 xdut.sn dc 3m                 ; 3 mA into sn and out of sp, more than the slave latch's 4 mA tail can
-Ilatchp xdut.sp 0 dc 3m                 ; balance: its one operating point has sn high
+Xhold xdut.sp xdut.sn latch_held         ; the slave latch held in one state (latch_held.inc)
 Vtp xp lpp dc 0 ac 0.5                             ; voltage injection, true side
 Vtn xn lpn dc 0 ac -0.5                            ; voltage injection, complement
 Vap xp cp dc 0                                     ; ammeter into the pair, true side

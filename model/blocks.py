@@ -109,7 +109,7 @@ def deck(env, title, body, control, seed=None, channel=False):
     lines = [f"* model: {title}", header(env, seed), f".include {env['SIGNOFF_NETLIST']}"]
     if channel:
         lines += [f".include {ROOT}/cells/rx_channel.sp", f".include {BENCHES}/photodiode.inc",
-                  f".include {BENCHES}/chain_held.inc"]
+                  f".include {BENCHES}/chain_held.inc", f".include {BENCHES}/latch_held.inc"]
     else:
         lines += [f".include {BENCHES}/photodiode.inc", f".include {BENCHES}/vref.inc", "Vdd vdd 0 {vdd}"]
     return "\n".join([*lines, *body, ".control", "set wr_singlescale", "set wr_vecnames",
@@ -167,7 +167,7 @@ def tia(env, op):
             f"Vcp cp 0 dc {d['lpp']:.9g} ac 0", f"Vcn cn 0 dc {d['lpn']:.9g} ac 0",
             "Xdut pd ckin_p ckin_n doutp doutn vref lpp lpn cp cn vdd 0 rx_open",
             # the clock is held: the holding slave latch is set in a state as the chain's decks set it
-            "Ilatchn 0 xdut.sn dc 3m", "Ilatchp xdut.sp 0 dc 3m"]
+            "Xhold xdut.sp xdut.sn latch_held"]
     x = {"x": ("xdut.ref", "xdut.out")}
     control = ["op", "let latch = v(xdut.sp) - v(xdut.sn)", 'echo "slave_latch_v = $&latch"',
                f"ac {SWEEP}", *ac_lines(x, "tia_ac.txt"),
