@@ -311,6 +311,23 @@ Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell be
   less the size of the phase, the distance from -1 either way (161 deg there), in `fbloop.py` and
   `loop.sp`, with pytest cases for a leading and a past-180 lagging crossover.
 
+## ngspice's temperature-limiter message
+- **"The temperature limiting function received NaN" in every deck** (each row deck's log, e.g.
+  `signoff sim signoff/tristage_rx.toml ac --corner tt`, once, before the operating point's gmin
+  stepping). Traced: ngspice prints it from its self-heating limiter (DEVlimitlog, used by the
+  HICUM model behind npn13G2) when the thermal node's rise of the present or the previous Newton
+  iterate is NaN; it then sets that rise to 0 and iterates on. It belongs to no one device: in the
+  ac deck at tt (extracted core) with the self-heating of every npn13G2 instance line switched off
+  (`selft=0`) but one, 62 of the 76 lines each print it alone; switching off any single line
+  leaves it printed; with every line off it is gone. With a `.nodeset` of all 480 node voltages at
+  the converged solution it is still printed, on the first iterate, so it comes from the
+  iteration's start, not from any device's bias or power. Harmless: the operating point reached
+  from the nodeset equals the one reached without it to 1.8 uV over all 1089 saved values, no
+  saved value is NaN, and zt_dbohm, f3db_ghz, peaking_db and flow_khz are equal to every printed
+  digit (runs by hand on the ac deck's own `run.sp` and netlist, with signoff's start-up file).
+  Not mended: the self-heating stays on in every device (the start-up bench needs it, and the
+  rows are judged with it).
+
 ## Departures from the architecture's plan (each stated beside its devices too)
 - Gain cell node X at vdd - 0.76 V (tt), not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C).
 - Gain cell tails: a Vbe-difference TAS tail and a vcs TIS tail; the PFT sinks are resistors
