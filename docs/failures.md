@@ -226,6 +226,13 @@ Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell be
   GHz at ss_hot, still under 25, and the chain's ff_cold peaking 3.9 -> 5.7 dB (`signoff sim
   signoff/gain_cell.toml gain_cell_load --corner ss_hot,tt,ff_cold`; `signoff sim
   signoff/tristage_rx.toml ac --corner ss_hot,ff_cold,tt`, extracted). Not kept: 19.4 fF stays.
+- **Where the cell row's limits came from** (signoff/gain_cell.toml, rows `gain` and `bandwidth`):
+  they were set from the cells before their last resizing (schematic 14.1 dB / 27.7 GHz at ss_hot,
+  the chain then 14.85 GHz at ss_hot): the drawing might cost at most 0.5 dB and 10 %, and the chain
+  then needed about 25 GHz of this cell. After the two-emitter TAS devices and the 1.0 kohm R_F
+  (section "Process crossings"): schematic 15.68 dB / 23.1 GHz at ss_hot, extracted 21.0 GHz, with
+  the chain at 15.3 GHz, extracted, against its 14 (`signoff run signoff/gain_cell.toml`;
+  `signoff run signoff/tristage_rx.toml`).
 
 ## Start-up transient
 - **'timestep too small' in cml_out's sink near 70 ns of the supply ramp** (`signoff sim
