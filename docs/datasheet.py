@@ -466,7 +466,7 @@ def plot_zt(build):
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("|Z_T| (dBOhm)")
     ax.set_title("Transimpedance pd to lim, offset loop closed, dark")
-    ax.set_xlim(0.1, 100)
+    ax.set_xlim(1e-6, 100)      # from 1 kHz, so the DC restore's low cutoff shows
     ax.set_ylim(60, 100)
     ax.legend()
     overlay = model_overlay(build, ax, "zt", lambda z: 20 * np.log10(np.abs(z)))
