@@ -6,14 +6,18 @@ TIA with its whole real load (Z_tia, the lim pair's drive to it, its .noise); ea
 with its real load (H1, H2, the loop filter's H_lpf, their .noise); a mismatch run of the front
 end at the 40 uApp mean over a fixed list of seeds (its own header: the kit's _mismatch
 sections); the whole chain's .noise and .ac (benches/noise.sp and ac.sp) to compare.
-From them (model/chain.py, noise.py, eye.py): Z_T = Z_tia H1 H2 / (1 + T), the integrated noise
-current, the offset |mean| + 3 sigma, Q at BER 1e-12, a PRBS31 eye through Z_T (2^20 bits from the
-all-ones state), the sensitivity 2 (Q I_n + off) / opening with the eye's opening about the
-slicer's threshold, and the BER against photocurrent (mean over the bits) with the photocurrent
-where it is 1e-12. Figures are the model's, at this corner's
-temperature (irms_chain_ua is the transistors' .noise at the same conditions).
+From them (model/chain.py, noise.py, eye.py, lowfreq.py): Z_T = Z_tia H1 H2 / (1 + T), its
+low-frequency cutoff against the chain's .ac (flow_err_pct), the integrated noise current, the
+offset |mean| + 3 sigma, Q at BER 1e-12, a PRBS31 eye through Z_T in the time domain (2^23 bits from
+the all-ones state, after the bits of PRBS31 before it: the part of Z_T below 20 MHz at the bit
+rate, the rest as an FIR), the sensitivity 2 (Q I_n + off) / opening with the eye's opening about
+the slicer's threshold, and the BER against photocurrent (mean over the bits) with the photocurrent
+where it is 1e-12. Figures are the model's, at this corner's temperature (irms_chain_ua is the
+transistors' .noise at the same conditions, flow_chain_khz the chain's .ac, dark).
 Writes model_curves.npz in its run folder for the datasheet. Exits non-zero on any failed
-simulation, unread file or closed eye.
+simulation, unread file, inverted eye, or a time-domain response more than 0.5 % of the swing off
+the FFT of the same bits; a closed eye or a BER that never reaches 1e-12 leaves a line saying so
+and no sensitivity figure.
 """
 import sys
 import time
@@ -23,16 +27,21 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import blocks, chain, eye, noise  # noqa: E402
+from model import blocks, chain, eye, lowfreq, noise  # noqa: E402
 from model.spice import SpiceFileError  # noqa: E402
 
 SEEDS = list(range(1, 17))            # the offset's mismatch samples
 BER_TARGET = 1e-12
-NBITS = 1 << 20                       # PRBS31 record
+NBITS = 1 << 23                       # PRBS31 record: 335 us, a hundred time constants of a 50 kHz cutoff
 SPU = 16                              # samples a bit (2.5 ps)
+MAX_LATENCY = 8                       # bits of delay searched for the eye
 IPPS = np.arange(10e-6, 200.5e-6, 1e-6)     # BER curve, A peak-to-peak
 OTHER_SEED = 0x1234567                # a second record, printed for comparison only
-SPLIT_HZ = 100e6                      # between the low-frequency cutoff (~6 MHz) and the roll-off; Z_T flat there
+PRE_MIN, PRE_MAX = 1 << 16, 1 << 23   # bits of PRBS31 before the record, for the slow part to settle
+START_TOL = 1e-4                      # of the swing: what may be left of the slow part's start from rest
+CHECK_BITS, CHECK_SPU = 1 << 20, 4    # the split against the periodic FFT (the whole response) on one record
+CHECK_TOL = 5e-3                      # of the swing: largest difference allowed
+HIST_EDGES = np.linspace(-0.8, 0.8, 161)    # the eye's histogram, of the swing
 
 
 START = time.monotonic()
@@ -81,7 +90,7 @@ def main():
     if not np.allclose(fa[:n], f[:n], rtol=1e-9):
         raise SystemExit("model: the chain's .ac grid is not the blocks'")
     err_db = 20 * np.log10(np.abs(zt[:n] / zt_chain[:n]))
-    for lo, hi in ((1e3, 1e6), (1e6, 1e8), (1e8, 1e10), (1e10, 5e10)):
+    for lo, hi in ((f[0], 1e3), (1e3, 1e6), (1e6, 1e8), (1e8, 1e10), (1e10, 5e10)):
         band = (f[:n] >= lo) & (f[:n] < hi)
         say(f"|Z_T| model against the chain's .ac, {lo:.0e} .. {hi:.0e} Hz: largest difference {np.max(np.abs(err_db[band])):.3f} dB")
 
@@ -95,38 +104,45 @@ def main():
     off = (abs(off_mean) + 3 * off_sigma) * 1e-6
     q = noise.q_of_ber(BER_TARGET)
 
+    flow_khz = chain.f3db_low(f, zt) / 1e3
     figures = {
         "noise_err_pct": noise.err_pct(i_n, i_chain),
         "irms_ua": i_n * 1e6,
         "irms_chain_ua": i_chain * 1e6,
         "zt_dbohm": 20 * np.log10(zt_mid),
         "f3db_ghz": chain.f3db(f, zt) / 1e9,
-        "flow_mhz": chain.f3db_low(f, zt) / 1e6,
         "zt_chain_dbohm": zt_chain_ac["zt_dbohm"],
         "f3db_chain_ghz": zt_chain_ac["f3db_ghz"],
+        "flow_khz": flow_khz,
+        "flow_chain_khz": zt_chain_ac["flow_khz"],
+        "flow_err_pct": noise.err_pct(flow_khz, zt_chain_ac["flow_khz"]),
         "off_mean_ua": off_mean,
         "off_sigma_ua": off_sigma,
         "off_ua": off * 1e6,
         "q": q,
-        "bits": NBITS,
     }
     show(figures)
     curves = dict(f_hz=f, zt_re=zt.real, zt_im=zt.imag, in_a2hz=s_out / np.abs(zt) ** 2, chain_f_hz=fn,
                   chain_sout_v2hz=s_chain, model_sout_v2hz=s_out, chain_zt_re=zt_chain[:n].real,
                   chain_zt_im=zt_chain[:n].imag)
     try:
-        eye_figures, eye_curves = eyes(zt, zt_mid, f, q, i_n, off)
+        eye_figures, eye_curves = eyes(f, zt, zt_mid, q, i_n, off)
     except NoSensitivity as why:
-        # the model's own result, not a failed run: the rows on these figures stay unmeasured
-        say(f"no eye figures and no sensitivity: {why}")
-        eye_figures, eye_curves = {}, {}
+        # the model's own result, not a failed run: the rows on the missing figures stay unmeasured
+        say(f"no sensitivity: {why.args[0]}")
+        eye_figures, eye_curves = why.figures, why.curves
     np.savez(folder / "model_curves.npz", **curves, **eye_curves)
     say(f"curves written to {folder / 'model_curves.npz'}")
     show(eye_figures)
 
 
 class NoSensitivity(Exception):
-    """The eye is closed, or the BER does not reach the target in the photocurrents swept."""
+    """The eye is closed, or the BER does not reach the target in the photocurrents swept; with the
+    figures and curves that were made."""
+
+    def __init__(self, why, figures, curves):
+        super().__init__(why)
+        self.figures, self.curves = figures, curves
 
 
 def show(figures):
@@ -134,54 +150,93 @@ def show(figures):
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}", flush=True)
 
 
-def eyes(zt, zt_mid, f, q, i_n, off):
-    """The PRBS31 eye through Z_T / Z_T(1 GHz), the sensitivity and the BER against photocurrent."""
-    bits = eye.prbs31(NBITS)
-    grid = np.fft.rfftfreq(NBITS * SPU, eye.UI / SPU)
-    h_grid = eye.on_grid(f, zt / zt_mid, grid)
-    y = eye.waveform_on_grid(bits, h_grid, grid, SPU)
-    e = eye.eye(y, bits, SPU)
+def eyes(f, zt, zt_mid, q, i_n, off):
+    """The PRBS31 eye through Z_T / Z_T(1 GHz) in the time domain (model/lowfreq.py), the
+    sensitivity and the BER against photocurrent: (figures, curves). A closed eye or a BER that
+    does not reach the target leaves its line and no figure for it (NoSensitivity says why)."""
+    h = zt / zt_mid
+    sp = lowfreq.split(f, h, SPU)
+    slow = ", ".join(f"{abs(a) / (2e3 * np.pi):.4g}" for a in sp.s_part.poles)
+    say(f"time domain: a vector fit of Z_T to {lowfreq.F_TOP / 1e6:g} MHz, {sp.n_poles} poles, largest error "
+        f"{100 * sp.fit_err:.4f} % of the midband; the slow part S: its {sp.s_part.poles.size} poles below "
+        f"{lowfreq.F_CUT / 1e6:g} MHz ({slow} kHz) at the bit rate (lfilter); the fast part Z_T / S as an FIR of "
+        f"{sp.fir.shape[0]} bits ({sp.pre} before the bit) at {SPU} phases; left out: the FIR's tail {100 * sp.tail:.4f} %, "
+        f"|S (FIR - Z_T / S)| to {lowfreq.F_CUT / 1e6:g} MHz {100 * sp.lf_err:.4f} % of the swing")
+    check_bits = eye.prbs31(CHECK_BITS)
+    check = lowfreq.split_check(f, h, lowfreq.split(f, h, CHECK_SPU), check_bits, CHECK_SPU)
+    say(f"time domain against the periodic FFT of {CHECK_BITS} bits through Z_T ({CHECK_SPU} samples a bit): "
+        f"largest difference {100 * check:.4f} % of the swing (at most {100 * CHECK_TOL:g})")
+    if not check <= CHECK_TOL:
+        raise SystemExit(f"model: the time-domain split of Z_T is {100 * check:.3f} % of the swing off its FFT")
+    n_pre = min(max(lowfreq.settling(sp.s_part, START_TOL), PRE_MIN), PRE_MAX)
+    left = start_left(sp, n_pre)
+    say(f"record: {NBITS} bits of PRBS31 from the all-ones state, after the {n_pre} bits of it before that state "
+        f"(the slow part from rest at their first: at most {100 * left:.2g} % of the swing left of that at the record)")
+    figures, curves = {"split_err_pct": 100 * check, "bits": NBITS, "preroll_bits": n_pre}, {}
+
+    def record(seed, slow=True):
+        bits = eye.prbs31(NBITS + MAX_LATENCY + sp.pre, seed)
+        return bits, lowfreq.waveform(bits, sp, eye.prbs31_before(n_pre, seed), after=sp.pre, slow=slow)
+
+    bits, y = record(eye.ALL_ONES)
+    rec = bits[:NBITS]
+    near = lowfreq.latencies(sp, MAX_LATENCY)
+    if not near:
+        raise SystemExit(f"model: the response's largest tap lies outside latencies 0 .. {MAX_LATENCY}")
+    e = eye.eye(y, rec, SPU, MAX_LATENCY, near)
     if e["swapped"]:
         raise SystemExit("model: the eye comes out inverted: a block's sign is wrong")
-    if e["opening"] <= 0 or e["opening_thr"] <= 0:
-        raise NoSensitivity(f"the PRBS31 eye is closed (opening {e['opening']:.3f} of the swing, "
-                            f"{e['opening_thr']:.3f} about the threshold)")
-    sens = eye.sensitivity(q, i_n, off, e["opening_thr"])
-    ber = eye.ber_curve(e["samples"], bits, IPPS, i_n, off)
+    rows = y[e["latency"]:e["latency"] + NBITS]
+    hist = np.array([np.histogram(rows[:, p], HIST_EDGES)[0] for p in range(SPU)])
+    del y, rows
+    figures.update(eye_open_pct=100 * e["opening"], eye_centre_pct=100 * e["centre"],
+                   eye_open_thr_pct=100 * e["opening_thr"])
+    say(f"eye (latencies {near} searched, about the FIR's largest tap): inner opening {100 * e['opening']:.2f} % of the swing, best at latency {e['latency']} UI, phase "
+        f"{e['phase'] / SPU:.3f} UI, its centre {100 * e['centre']:+.2f} % off the threshold; about the threshold "
+        f"{100 * e['opening_thr']:.2f} %, best at latency {e['latency_thr']} UI, phase {e['phase_thr'] / SPU:.3f} UI "
+        f"(sensitivity and BER there); ones minus zeros {int(2 * rec.sum()) - NBITS}")
+
+    other, y = record(OTHER_SEED)
+    e_other = eye.eye(y, other[:NBITS], SPU, MAX_LATENCY, near)
+    del y
+    _, y = record(eye.ALL_ONES, slow=False)
+    fast = eye.eye(y, rec, SPU, MAX_LATENCY, near)["opening"]
+    del y
+    restored = lowfreq.restored(bits, sp, eye.prbs31_before(n_pre))
+    slow = eye.eye(restored, rec, 1, MAX_LATENCY, [0])["opening"]
+    say(f"for comparison, {NBITS} bits from state {OTHER_SEED:#x} (ones minus zeros "
+        f"{int(2 * other[:NBITS].sum()) - NBITS}): opening {100 * e_other['opening']:.2f} %, about the threshold "
+        f"{100 * e_other['opening_thr']:.2f} %; the all-ones record through Z_T / S alone (the response above "
+        f"{lowfreq.F_CUT / 1e6:g} MHz: the ISI): {100 * fast:.2f} %, through S alone (the part below, flat above at the "
+        f"midband: the wander): {100 * slow:.2f} %")
+    figures.update(eye_open_fast_pct=100 * fast, eye_open_slow_pct=100 * slow)
+
+    if e["opening_thr"] <= 0:
+        raise NoSensitivity(f"the PRBS31 eye is closed about the threshold (opening {e['opening_thr']:.4f} of the "
+                            f"swing; inner {e['opening']:.4f}): no sensitivity and no BER", figures, curves)
+    figures["sens_uapp"] = eye.sensitivity(q, i_n, off, e["opening_thr"]) * 1e6
+    ber = eye.ber_curve(e["samples"], rec, IPPS, i_n, off)
+    curves.update(ipp_a=IPPS, ber=ber)
+    say(f"BER at 40 uApp {ber[np.argmin(abs(IPPS - 40e-6))]:.3g}, at {IPPS[-1] * 1e6:g} uApp {ber[-1]:.3g}")
     try:
         ipp12 = eye.crossing(IPPS, ber, BER_TARGET)
     except ValueError as why:
-        raise NoSensitivity(str(why))
-    say(f"eye: inner opening best at latency {e['latency']} UI, phase {e['phase'] / SPU:.3f} UI, its centre "
-        f"{100 * e['centre']:+.1f} % of the swing off the threshold; about the threshold best at latency "
-        f"{e['latency_thr']} UI, phase {e['phase_thr'] / SPU:.3f} UI (sensitivity and BER there); BER at 40 uApp "
-        f"{ber[np.argmin(abs(IPPS - 40e-6))]:.3g}")
-    other = eye.prbs31(NBITS, OTHER_SEED)
-    e_other = eye.eye(eye.waveform_on_grid(other, h_grid, grid, SPU), other, SPU)
-    say(f"PRBS31 record: {NBITS} bits from the all-ones state (the run of 31 ones and the unbalanced stretch "
-        f"that follows it), ones minus zeros {int(2 * bits.sum()) - NBITS}; for comparison, {NBITS} bits from state "
-        f"{OTHER_SEED:#x} (ones minus zeros {int(2 * other.sum()) - NBITS}): opening {100 * e_other['opening']:.1f} %, "
-        f"about the threshold {100 * e_other['opening_thr']:.1f} %")
-    fast, slow = (eye.eye(eye.waveform_on_grid(bits, h, grid, SPU), bits, SPU)["opening"]
-                  for h in eye.split(grid, h_grid, SPLIT_HZ))
-    say(f"eye closure split at {SPLIT_HZ / 1e6:g} MHz: opening {100 * fast:.1f} % with Z_T flat below it "
-        f"(the fast response's ISI), {100 * slow:.1f} % with only the part below it (the low-frequency cutoff's wander)")
-
-    hist_edges = np.linspace(-0.8, 0.8, 161) * ipp12
-    columns = np.roll(y, -e["latency"] * SPU).reshape(NBITS, SPU).T * ipp12
-    hist = np.array([np.histogram(c, hist_edges)[0] for c in columns])
-    curves = dict(eye_t_ui=np.arange(SPU) / SPU, eye_lo=e["lo"] * ipp12, eye_hi=e["hi"] * ipp12, eye_ipp_a=ipp12,
-                  eye_hist=hist, eye_v_edges=hist_edges, ipp_a=IPPS, ber=ber)
-    figures = {
-        "sens_uapp": sens * 1e6,
-        "eye_open_pct": 100 * e["opening"],
-        "eye_centre_pct": 100 * e["centre"],
-        "eye_open_thr_pct": 100 * e["opening_thr"],
-        "eye_open_fast_pct": 100 * fast,
-        "eye_open_slow_pct": 100 * slow,
-        "ipp_ber12_uapp": ipp12 * 1e6,
-    }
+        raise NoSensitivity(f"no photocurrent for BER {BER_TARGET:g}: {why}", figures, curves)
+    figures["ipp_ber12_uapp"] = ipp12 * 1e6
+    # the datasheet's eye at that photocurrent, in A
+    curves.update(ipp_a=IPPS, eye_t_ui=np.arange(SPU) / SPU, eye_lo=e["lo"] * ipp12, eye_hi=e["hi"] * ipp12,
+                  eye_hist=hist, eye_v_edges=HIST_EDGES * ipp12, eye_ipp_a=ipp12)
     return figures, curves
+
+
+def start_left(sp, n_pre):
+    """What is left, of the swing, of the slow part's start from rest after n_pre bits."""
+    left = 0.0
+    for a, c in zip(sp.s_part.poles, sp.s_part.coeffs):
+        reach = (1 if a.imag == 0 else 2) * abs(c) / (2 * abs(a.real))
+        left = max(left, reach * np.exp(-abs(a.real) * n_pre * eye.UI))
+    return left
+
 
 if __name__ == "__main__":
     try:

@@ -5,8 +5,9 @@ the chain benches' ngspice() (any sign of a failed simulation stops the bench), 
 results with wrdata (model/spice.py reads them). The wiring of a block with its real load is
 taken from rx_open in cells/rx_channel.sp: the instances kept, the nets held by sources named.
 
-Sweeps: .ac and .noise on one grid, 50 points a decade from 1 kHz (below the mean path's and the
-offset loop's corners) to 300 GHz (past the eye's 200 GHz Nyquist frequency, 16 samples a bit).
+Sweeps: .ac and .noise on one grid, 50 points a decade from 10 Hz (as the ac bench: three decades
+and more below a 30-100 kHz low-frequency cutoff, and below every pole of the restore that the
+time domain must hold) to 300 GHz (past the eye's 200 GHz Nyquist frequency, 16 samples a bit).
 
 Polarity: light is positive everywhere in the model. The TIA's output is taken as v(ref, out)
 (light lowers out below ref), gain cell 1 takes ref on ip, so H1 = v(g1p, g1n) / v(ref, out)
@@ -23,8 +24,8 @@ BENCHES = ROOT / "benches"
 sys.path.append(str(BENCHES))    # rxbench (appended: benches/model.py must not shadow this package)
 import rxbench  # noqa: E402
 
-SWEEP = "dec 50 1e3 3e11"
-ROWS = 8 * 50          # points the sweep must give at least (8 decades)
+SWEEP = "dec 50 10 3e11"
+ROWS = 10 * 50         # points the sweep must give at least (10 decades)
 MEAN_A = 20e-6         # the offset row's 40 uApp mean photocurrent
 NODES = {"out": "xdut.xopen.out", "ref": "xdut.xopen.ref", "g1p": "xdut.xopen.g1p", "g1n": "xdut.xopen.g1n",
          "limp": "xdut.xopen.limp", "limn": "xdut.xopen.limn", "lpp": "xdut.lpp", "lpn": "xdut.lpn",
@@ -267,10 +268,10 @@ def chain_noise(env):
 
 
 def chain_ac(env):
-    """The whole chain's .ac (benches/ac.sp at this corner): zt_dbohm and f3db_ghz, and its Z_T(f) on
-    the model's sweep (loop closed, from 1 kHz), to compare with the model's."""
+    """The whole chain's .ac (benches/ac.sp at this corner, dark): zt_dbohm, f3db_ghz and flow_khz (its
+    low-frequency cutoff), and its Z_T(f) on the model's sweep (loop closed), to compare with the model's."""
     extra = [f"ac {SWEEP}", *ac_lines({"zt": ("xdut.xopen.limp", "xdut.xopen.limn")}, "chain_zt.txt")]
     folder, log = run(env, "chain_ac", chain_deck(env, "ac", ["set wr_singlescale", "set wr_vecnames", *extra]))
-    printed = spice.read_printed(log, ["zt_dbohm", "f3db_ghz"], "model/chain_ac/chain_ac.log")
+    printed = spice.read_printed(log, ["zt_dbohm", "f3db_ghz", "flow_khz"], "model/chain_ac/chain_ac.log")
     f, z = spice.read_ac(folder / "chain_zt.txt", ["zt"], ROWS)
     return printed, f, z["zt"]
