@@ -161,7 +161,7 @@ def eyes(f, zt, zt_mid, q, i_n, off):
         f"{100 * sp.fit_err:.4f} % of the midband; the slow part S: its {sp.s_part.poles.size} poles below "
         f"{lowfreq.F_CUT / 1e6:g} MHz ({slow} kHz) at the bit rate (lfilter); the fast part Z_T / S as an FIR of "
         f"{sp.fir.shape[0]} bits ({sp.pre} before the bit) at {SPU} phases; left out: the FIR's tail {100 * sp.tail:.4f} %, "
-        f"|S (FIR - Z_T / S)| to {lowfreq.F_CUT / 1e6:g} MHz {100 * sp.lf_err:.4f} % of the swing")
+        f"|S (FIR - Z_T / S)| below the FIR grid's first bin {100 * sp.lf_err:.4f} % of the swing")
     check_bits = eye.prbs31(CHECK_BITS)
     check = lowfreq.split_check(f, h, lowfreq.split(f, h, CHECK_SPU), check_bits, CHECK_SPU)
     say(f"time domain against the periodic FFT of {CHECK_BITS} bits through Z_T ({CHECK_SPU} samples a bit): "

@@ -14,9 +14,10 @@ The response H(f) (Z_T over |Z_T(1 GHz)|, on the .ac sweep) is split as H = S H_
   and is applied as an FIR of FIR_BITS bits at each of spu sampling phases.
 
 What the split leaves out is measured at every run: the FIR's tail (the bit response outside its
-window), H_fast taken flat below the FIR grid's first bin, and the change of the slow part within a
-bit (its average stands for it). split_check compares the whole against the periodic FFT of the
-same bits through H.
+window) and the FIR's response below its grid's first bin (1.5 MHz), where the grid held only DC,
+against H_fast there (lf_err). The slow part's change within a bit is left out (its average over
+the bit stands for it): at most 2 pi f T of it, 0.5 % at 20 MHz. split_check compares the whole
+against the periodic FFT of the same bits through H.
 """
 from dataclasses import dataclass
 
@@ -238,7 +239,7 @@ class Split:
     fit_err: float                 # the vector fit's largest error below F_TOP, of the midband
     n_poles: int                   # poles of the fit
     tail: float                    # largest over the phases of sum |bit response| outside the window
-    lf_err: float                  # largest |S (F_p - H_fast) | to F_CUT: the FIR's own response F_p
+    lf_err: float                  # largest |S (F_p - H_fast)| below the FIR grid's first bin
 
 
 def split(f, h, spu, fir_bits=FIR_BITS, pre=PRE_BITS, grid_bits=GRID_BITS, f_cut=F_CUT, f_top=F_TOP):
@@ -251,7 +252,7 @@ def split(f, h, spu, fir_bits=FIR_BITS, pre=PRE_BITS, grid_bits=GRID_BITS, f_cut
     resp = np.roll(resp, pre, axis=0)
     tail = float(np.max(np.sum(np.abs(resp[fir_bits:]), axis=0)))
     fir = resp[:fir_bits].copy()
-    low = f <= f_cut
+    low = f < grid[1]                  # where the grid holds no point of H_fast but DC
     err = np.abs(s_part(f[low])[:, None] * (fir_response(fir, pre, f[low]) - h_fast[low, None] * nrz(f[low], spu)))
     return Split(s_part, fir, pre, fit_err, int(r.poles.size + np.sum(r.poles.imag != 0)), tail, float(err.max()))
 
@@ -270,8 +271,9 @@ def fir_response(fir, pre, f, ui=eye.UI):
 
 
 def nrz(f, spu, ui=eye.UI, edge=eye.EDGE):
-    """What a sample at phase p sees of bits exp(j 2 pi f k T) held a bit each, per unit of H: the
-    rectangle of spu samples (its centre (spu - 1) / 2 samples in), the edges' sinc. (f, spu)."""
+    """What a sample at phase p sees of bits exp(j 2 pi f k T) held a bit each, per unit of H at f:
+    the rectangle of spu samples (its centre (spu - 1) / 2 samples in), the edges' sinc; the held
+    bits' images at f + m / T, about f T / m of it each, left out (under 1e-4 below 2 MHz). (f, spu)."""
     dt = ui / spu
     p = np.arange(spu)
     held = np.sin(np.pi * f * ui) / (spu * np.sin(np.pi * f * dt))

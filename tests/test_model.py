@@ -1,6 +1,8 @@
 """Known-answer cases for the model (model/): a single pole's integrated noise and bandwidth, Q for
 a stated BER, a swapped-polarity eye, the phase and worst-case pickers fed unequal values in both
-orders, and damaged ngspice files that must fail. Inputs: tests/cases (make_cases.py writes them)."""
+orders, damaged ngspice files that must fail, and the time domain: a first-order high-pass's
+baseline shift and time constant under a known ones-density, and its rms wander under random data.
+Inputs: tests/cases (make_cases.py writes them)."""
 import math
 import re
 import sys
@@ -13,10 +15,12 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))             # the package model/ before benches/model.py
-from model import chain, eye, noise, spice  # noqa: E402
+from model import chain, eye, lowfreq, noise, spice  # noqa: E402
 import phase  # noqa: E402
 
 S0, FP = 4e-24, 20e9        # the cases' single pole (make_cases.py)
+FC = 2e6                    # the high-pass case's corner (make_cases.py)
+T = eye.UI
 
 
 def pole_noise():
@@ -284,3 +288,135 @@ def test_wiring_keeps_the_named_blocks_and_their_wires():
     assert "Xinj lpp lpn ref out vcs vdd 0 inj_pair" in lines
     with pytest.raises(blocks.BlockError, match="Xnone"):
         blocks.wiring({"Xnone"})
+
+
+# ---- the time domain (model/lowfreq.py): a first-order high-pass 1 / (1 + fc / jf) behind the pole ----
+
+def highpass():
+    f, h = spice.read_ac(CASES / "highpass_ac.txt", ["x"], 500)
+    return f, h["x"]
+
+
+@pytest.fixture(scope="module")
+def hp_split():
+    f, h = highpass()
+    return f, h, lowfreq.split(f, h, 16)
+
+
+def test_prbs31_runs_backwards():
+    bits = eye.prbs31(100_000, 0x1234567)
+    k = 77_777
+    assert np.array_equal(eye.prbs31_before(k, eye.state(bits, k)), bits[:k])
+    whole = np.concatenate([eye.prbs31_before(5000), eye.prbs31(100)])
+    n = np.arange(31, whole.size)
+    assert np.array_equal(whole[n], whole[n - 31] ^ whole[n - 28])
+
+
+@pytest.mark.parametrize("fc", [1e6, 10.0])      # the second takes the small-pole series
+def test_slow_filter_step_of_a_high_pass(fc):
+    # S = s / (s + wc) = 1 - wc / (s + wc): a unit step from rest gives exp(-wc t), whose average
+    # over bit k is exp(-wc k T) (1 - exp(-wc T)) / (wc T)
+    wc = 2 * np.pi * fc
+    s_part = lowfreq.Slow(np.array([-wc + 0j]), np.array([-wc + 0j]))
+    k = np.arange(5000)
+    exact = np.exp(-wc * k * T) * -np.expm1(-wc * T) / (wc * T)
+    assert np.allclose(lowfreq.slow_filter(np.ones(k.size), s_part), exact, rtol=1e-9, atol=1e-12)
+    # periodic, the level settles to S(0) = 0, within the rounding of exp(-wc T) (1e-16 of 1 - wc T)
+    # over wc T
+    assert np.allclose(lowfreq.slow_filter(np.ones(k.size), s_part, periodic=True), 0, atol=1e-15 / (wc * T))
+
+
+def test_slow_filter_step_of_a_complex_pair():
+    # S = 1 + c / (s - a) + c* / (s - a*): a unit step gives 1 + 2 Re(c (exp(a t) - 1) / a), whose
+    # average over bit k is 1 + 2 Re(c / a ((exp(a (k + 1) T) - exp(a k T)) / (a T) - 1))
+    a, c = complex(-2 * np.pi * 3e6, 2 * np.pi * 5e6), complex(-1e7, 4e6)
+    s_part = lowfreq.Slow(np.array([a]), np.array([c]))
+    k = np.arange(3000)
+    exact = 1 + 2 * (c / a * ((np.exp(a * (k + 1) * T) - np.exp(a * k * T)) / (a * T) - 1)).real
+    assert np.allclose(lowfreq.slow_filter(np.ones(k.size), s_part), exact, rtol=1e-9, atol=1e-12)
+    assert np.allclose(lowfreq.slow_filter(np.ones(k.size), s_part, periodic=True),
+                       1 + 2 * (c / -a).real, rtol=1e-9)
+
+
+def test_high_pass_split_finds_its_corner(hp_split):
+    # one slow pole, at -2 pi fc, with S = s / (s + wc); the rest (the 20 GHz pole) in the FIR
+    f, h, sp = hp_split
+    assert sp.s_part.poles.size == 1
+    assert sp.s_part.poles[0] == pytest.approx(-2 * np.pi * FC, rel=1e-3)
+    assert sp.s_part.coeffs[0] == pytest.approx(-2 * np.pi * FC, rel=1e-3)
+    assert chain.f3db_low(f, h) == pytest.approx(FC / math.sqrt(2 * (1 + (FC / 1e9) ** 2) - 1), rel=5e-3)
+    assert sp.fit_err < 1e-4 and sp.tail < 1e-3 and sp.lf_err < 1e-3
+
+
+def test_high_pass_time_domain_against_the_fft(hp_split):
+    # one period of PRBS31 bits through the split and through the periodic FFT of the whole response
+    f, h, sp = hp_split
+    assert lowfreq.split_check(f, h, sp, eye.prbs31(1 << 16), 16) < 1e-3
+
+
+def test_high_pass_baseline_shift_under_a_known_ones_density(hp_split):
+    # Balanced bits (10...) then 1110 repeated: the mean steps by +1/4 of the swing at the first of
+    # them, and a first-order high-pass returns it as 1/4 exp(-t / tau), tau = 1 / (2 pi fc). The
+    # mean of the samples of each 4-bit period at phase p, 4n bits in, is
+    # 1/4 exp(-(4n + p/16) T / tau) x mean over j = 0..3 of exp(-j T / tau) (the 1110 pattern's own
+    # ripple through the high-pass stays under 3e-4 of the swing).
+    f, h, sp = hp_split
+    tau = 1 / (2 * np.pi * FC)
+    periods = 4096                                                 # 8.2 time constants
+    tail = sp.pre + 4
+    bits = np.array([1, 1, 1, 0] * (periods + tail // 4 + 1), dtype=np.uint8)
+    y = lowfreq.waveform(bits, sp, before=np.array([1, 0] * 8192, dtype=np.uint8), after=bits.size - 4 * periods)
+    for phase in (4, 8, 12):
+        means = y[:, phase].astype(float).reshape(periods, 4).mean(axis=1)
+        n = np.arange(periods)
+        exact = 0.25 * np.exp(-(4 * n + phase / 16) * T / tau) * np.mean(np.exp(-np.arange(4) * T / tau))
+        assert np.max(np.abs(means - exact)) < 5e-4
+        early = means > 0.25 * np.exp(-5)                          # the time constant from the first 5 tau
+        slope = np.polyfit(4 * n[early] * T, np.log(means[early]), 1)[0]
+        assert -1 / slope == pytest.approx(tau, rel=1e-3)
+
+
+def test_high_pass_rms_wander_of_random_data(hp_split):
+    # Random bits +-1/2 (white, T/4 A^2 s at low frequency) through the high-pass's low-pass
+    # complement wc / (s + wc): the baseline moves by sqrt(T/4 x pi fc) = 1/2 sqrt(pi fc T) rms
+    # (0.79 % of the swing at 2 MHz). 2^23 bits hold 4200 time constants: the estimate's own spread
+    # is 0.8 %.
+    _, _, sp = hp_split
+    rng = np.random.default_rng(20251)
+    before, bits = rng.integers(0, 2, 1 << 16, dtype=np.uint8), rng.integers(0, 2, 1 << 23, dtype=np.uint8)
+    wander = (bits - 0.5) - lowfreq.restored(bits, sp, before)[:, 0]
+    assert np.sqrt(np.mean(wander ** 2)) == pytest.approx(0.5 * np.sqrt(np.pi * FC * T), rel=0.03)
+    assert abs(np.mean(wander)) < 1e-3
+
+
+def test_settling_of_a_high_pass(hp_split):
+    # the share of a pole wc with coefficient wc is at most 1/2; it decays as exp(-wc t)
+    _, _, sp = hp_split
+    wc = -sp.s_part.poles[0].real
+    assert lowfreq.settling(sp.s_part, 1e-4) == math.ceil(np.log(0.5 * abs(sp.s_part.coeffs[0]) / wc / 1e-4) / (wc * T))
+
+
+def test_latencies_around_the_largest_tap(hp_split):
+    _, _, sp = hp_split
+    assert lowfreq.latencies(sp, 8) == [0, 1]                # the bit itself: no latency below 0
+
+
+def test_ber_curve_groups_against_the_sum_bit_by_bit():
+    rng = np.random.default_rng(7)
+    bits = rng.integers(0, 2, 4000).astype(np.uint8)
+    samples = np.where(bits == 1, 1, -1) * rng.uniform(0.2, 0.5, bits.size)
+    sigma, off = 2e-6, 0.7e-6
+    for ipp in (30e-6, 60e-6):
+        direct = max(np.mean(np.where(bits == 1, noise.ber_of_q((ipp * samples - s * off) / sigma),
+                                      noise.ber_of_q((-ipp * samples + s * off) / sigma))) for s in (1, -1))
+        assert eye.ber_curve(samples, bits, [ipp], sigma, off)[0] == pytest.approx(direct, rel=1e-3)
+
+
+def test_eye_on_rows_as_on_one_period():
+    f, h = pole_ac()
+    bits = eye.prbs31(4096)
+    y = eye.waveform(bits, f, h)
+    rows = np.concatenate([y.reshape(bits.size, 16)] * 2)
+    flat, two = eye.eye(y, bits, 16), eye.eye(rows, bits, 16, latencies=[0, 1, 2])
+    assert (flat["latency"], flat["phase"]) == (two["latency"], two["phase"])
+    assert flat["opening"] == pytest.approx(two["opening"]) and np.array_equal(flat["samples"], two["samples"])
