@@ -14,7 +14,7 @@ The response H(f) (Z_T over |Z_T(1 GHz)|, on the .ac sweep) is split as H = S H_
   and is applied as an FIR of FIR_BITS bits at each of spu sampling phases.
 
 What the split leaves out is measured at every run: the FIR's tail (the bit response outside its
-window) and the FIR's response below its grid's first bin (1.5 MHz), where the grid held only DC,
+window) and the FIR's response below its grid's first bin (381 kHz), where the grid held only DC,
 against H_fast there (lf_err). The slow part's change within a bit is left out (its average over
 the bit stands for it): at most 2 pi f T of it, 0.5 % at 20 MHz. split_check compares the whole
 against the periodic FFT of the same bits through H.
@@ -31,8 +31,8 @@ F_TOP = 200e6         # the vector fit's top: ten times F_CUT, so the slow poles
 FIT_TOL = 1e-4        # the fit's largest error, of the midband; the first order that meets it is kept
 MAX_POLES = 14
 ITERATIONS = 40
-GRID_BITS = 1 << 14   # the FIR's FFT grid: 655 ns, 1.5 MHz bins
-FIR_BITS = 2048       # the FIR's window: 82 ns, seven time constants of a pole at F_CUT
+GRID_BITS = 1 << 16   # the FIR's FFT grid: 2.6 us, 381 kHz bins
+FIR_BITS = 8192       # the FIR's window: 328 ns, forty time constants of a pole at F_CUT, two of one at 1 MHz
 PRE_BITS = 32         # of them before the bit (the response's precursor, and its linear phase)
 
 
@@ -223,7 +223,8 @@ def bit_response(f, h_fast, spu, grid_bits=GRID_BITS, ui=eye.UI, edge=eye.EDGE):
     grid = np.fft.rfftfreq(n, ui / spu)
     h_grid = np.empty(grid.size, dtype=complex)
     h_grid[1:] = eye.on_grid(f, h_fast, grid[1:])
-    h_grid[0] = h_grid[1].real                      # flat below the first bin: measured by flat_error
+    # DC: the first bin's magnitude (its phase, a delay's, goes to 0 at DC): lf_err measures the rest
+    h_grid[0] = np.copysign(abs(h_grid[1]), h_grid[1].real)
     pulse = np.zeros(n)
     pulse[:spu] = 1.0
     y = np.fft.irfft(np.fft.rfft(pulse) * h_grid * np.sinc(grid * edge), n)

@@ -1,8 +1,8 @@
 # The channel's model
 
 `model/` (numpy, scipy, scikit-rf) builds the channel's small-signal response, noise, offset and
-ISI from block runs at one corner, and `benches/model.py` (bench `model`, rows `model_noise` and
-the stretch row `sensitivity`) runs it: `signoff sim signoff/tristage_rx.toml model --corner tt`.
+ISI from block runs at one corner, and `benches/model.py` (bench `model`, rows `model_noise`,
+the project rows `model_bandwidth` and `model_flow`, and the stretch row `sensitivity`) runs it: `signoff sim signoff/tristage_rx.toml model --corner tt`.
 Every block run is an ngspice deck on signoff's header and netlist, so gain_cell and inj_pair are
 their extracted netlists and every other block its schematic, as in the chain's rows. The model's
 own pytest cases are `tests/test_model.py` (inputs in `tests/cases`, written by
@@ -10,7 +10,8 @@ own pytest cases are `tests/test_model.py` (inputs in `tests/cases`, written by
 
 ## Block runs (`model/blocks.py`)
 
-All sweeps: 50 points a decade, 1 kHz to 300 GHz. Light is positive throughout: the TIA's output
+All sweeps: 50 points a decade, 10 Hz to 300 GHz (the ac bench's start: three decades and more
+below a 30 to 100 kHz low-frequency cutoff). Light is positive throughout: the TIA's output
 is v(ref, out), H1 = v(g1p, g1n) / v(ref, out), H2 = v(limp, limn) / v(g1p, g1n).
 
 | run | circuit | gives |
@@ -28,29 +29,68 @@ cell's input noise current already flows into the real output impedance of the b
 of the cell itself adds only its voltage noise: nothing is counted twice, and H1 and H2 need no
 source impedance because the loaded voltage is what the run before measured.
 
-## Equations (`model/chain.py`, `model/noise.py`, `model/eye.py`)
+## Equations (`model/chain.py`, `model/noise.py`, `model/eye.py`, `model/lowfreq.py`)
 
 - Lim loop: with x = v(ref, out), x = Z_tia I + Z_c u, lim = H1 H2 x, u = H_lpf lim, so
   T = -Z_c H_lpf H1 H2 (positive at low frequency: the bench fails otherwise) and
   Z_T = Z_tia H1 H2 / (1 + T).
-- Midband: |Z_T(1 GHz)|; bandwidth: the first frequency above 1 GHz where |Z_T| is 3 dB below it.
+- Midband: |Z_T(1 GHz)|; bandwidth: the first frequency above 1 GHz where |Z_T| is 3 dB below it;
+  low-frequency cutoff (flow_khz): the last frequency below 1 GHz where it is 3 dB below it (dB
+  linear in log f between points, as the ac bench's `meas`); flow_err_pct = 100 |flow - flow_chain|
+  / flow_chain, flow_chain the ac bench's own flow_khz in the same run (dark, sweep from 10 Hz).
 - Output noise: S_out = (S_tia |H1 H2|^2 + S_c1 |H2|^2 + S_c2) / |1 + T|^2 (every source is inside
   the lim loop); I_n = sqrt(integral 0..18.75 GHz of S_out df) / |Z_T(1 GHz)|, S_out flat below
-  1 kHz and a power law between points; noise_err_pct = 100 |I_n - I_n,chain| / I_n,chain.
+  10 Hz and a power law between points; noise_err_pct = 100 |I_n - I_n,chain| / I_n,chain.
 - Offset: off = |mean| + 3 sigma over the 16 samples.
 - Q: BER = 0.5 erfc(Q / sqrt 2); Q(1e-12) = 7.034.
-- Eye: 2^20 bits of PRBS31 (x^31 + x^28 + 1) from the all-ones state, 16 samples a bit, through
-  Z_T / |Z_T(1 GHz)| by FFT with the stimulus's 12 ps edges (sinc(f t_edge)); Z_T goes onto the
-  FFT grid (24 kHz apart) with magnitude and unwrapped phase each linear in frequency between the
-  .ac points (scikit-rf `Network.interpolate`, polar). The record is periodic. The inner opening
-  min(ones) - max(zeros) and its centre are taken at the best latency and phase; the opening
-  about the slicer's threshold, 2 min(min(ones), -max(zeros)), at the phase where it is largest.
+- Response in the time domain (`model/lowfreq.py`): H = Z_T / |Z_T(1 GHz)| on the sweep is split
+  as H = S H_fast.
+  - S(s) = 1 + sum_i c_i / (s - a_i) holds the poles of H below 20 MHz. A vector fit (Gustavsen
+    and Semlyen, relaxed; starting poles real and even in log f; orders 1, 2, ... until the largest
+    error below 200 MHz is 1e-4 of the midband, else the best of 14) gives H ~ d + sum r_i / (s - a_i);
+    c_i = r_i / D for the poles below 20 MHz, D = d + sum over the others of r / (0 - a), the fit's
+    level between the two sets.
+  - H_fast = H / S at the sweep's own points, so S H_fast is H wherever the sweep is: the fit only
+    decides how the response is shared, not what it is.
+  - S at the bit rate: the bits' values u_k = b_k - 1/2 (held a bit each) through each pole,
+    z' = a z + u, exact for a held input (zero-order hold): z_{k+1} = e z_k + (e - 1) / a u_k,
+    e = exp(aT), by `scipy.signal.lfilter`; the bit's restored value is the average over the bit of
+    S u, v_k = u_k + sum_i Re(m_i c_i (z_k (e - 1) / (aT) + u_k T (e - 1 - aT) / (aT)^2)), m_i = 2
+    for a complex pair. From rest at the first of the bits of PRBS31 before the record (as many as
+    leave at most 1e-4 of the swing of that start, from 2^16 to 2^23; backwards from the all-ones
+    state by b[k] = b[k + 496] xor b[k + 48], the polynomial squared four times).
+  - H_fast as an FIR: its response to one bit (the stimulus's 12 ps edges, sinc(f t_edge)) by FFT
+    on a periodic grid of 2^14 bits (1.5 MHz bins, H_fast on it as the FFT eye before: magnitude
+    and unwrapped phase linear in f between the .ac points, scikit-rf `Network.interpolate`,
+    polar; DC takes the first bin's value), cut to 2048 bits, 32 of them before the bit, at each of
+    16 sampling phases: y[k, p] = sum_i v[k - i + 32] fir[i, p] (`scipy.signal.oaconvolve`).
+  - Why it is exact enough: the split itself is exact; what is left out is the FIR's tail outside
+    its 2048 bits (printed, sum of |taps| at the worst phase), the FIR's response below its grid's
+    first bin against H_fast there (printed, times |S|), and the slow part's change within a bit
+    (its average stands for it: at most 2 pi f T of the restore's swing, 0.5 % at 20 MHz). The
+    bench also runs 2^20 bits of PRBS31 as one period through both this and the periodic FFT of the
+    whole H (4 samples a bit) and stops if any sample differs by more than 0.5 % of the swing
+    (split_err_pct). 2048 bits (82 ns) hold seven time constants of a pole at 20 MHz. In the present
+    Z_T (tt, the run in "Figures") the taps above 1 % of the swing lie within 4 bits of the bit,
+    and a tail of about -0.1 % a bit that fades over some 150 bits (its taps beyond the 40th sum
+    to 12 %) is the 20 to 200 MHz part of Z_T, which the split leaves in H_fast.
+- Eye: 2^23 bits of PRBS31 (x^31 + x^28 + 1) from the all-ones state (335 us, a hundred time
+  constants of a 50 kHz cutoff), after the bits before it, 16 samples a bit, not periodic. The
+  inner opening min(ones) - max(zeros) and its centre are taken at the best latency and phase;
+  the opening about the slicer's threshold, 2 min(min(ones), -max(zeros)), where it is largest;
+  the latencies searched are the FIR's largest tap's bit and one either side. For comparison (no
+  row): 2^23 bits from state 0x1234567; the all-ones record through H_fast alone
+  (eye_open_fast_pct: the response above 20 MHz) and through S alone with H_fast flat at the
+  midband (eye_open_slow_pct: the wander of the part below).
 - Sensitivity: ipp = 2 (Q I_n + off) / opening, the opening about the threshold (the worst bit
-  Q I_n from the threshold moved by the offset).
+  Q I_n from the threshold moved by the offset). A closed eye (opening <= 0) gives a line saying
+  so and no sens_uapp; the bench carries on.
 - BER curve: at each photocurrent, the mean over the bits of 0.5 erfc(m / (I_n sqrt 2)), m the
   bit's distance to the threshold less or plus the offset (the worse sign); ipp_ber12_uapp is
-  where it falls through 1e-12. Bits more than 12 sigma from the threshold are left out of the
-  sum, so the curve reads 0 where the BER is below about 2e-33.
+  where it falls through 1e-12 (a line saying so where it does not between 10 and 200 uApp). The
+  bits are summed in groups whose samples lie within 1e-5 of the swing, each at its mean (0.1 %
+  of sigma at 200 uApp). Bits more than 12 sigma from the threshold are left out of the sum, so
+  the curve reads 0 where the BER is below about 2e-33.
 
 `model_curves.npz` in the run folder holds Z_T(f), the input-referred noise density, the eye's
 edges and histogram at ipp_ber12_uapp and the BER curve, for the datasheet.
