@@ -581,7 +581,7 @@ def plot_model(build):
         ax.set_xlabel("sampling phase (UI)")
         ax.set_title("Model: PRBS31 eye, tt")
         at = f" at {float(curves['eye_ipp_a']) * 1e6:.1f} uApp, the photocurrent where its BER curve falls through 1e-12" if "eye_ipp_a" in curves else ""
-        out.append((save(fig, "ds_model_eye.png"), f"The model's PRBS31 eye (2^20 bits through its Z_T(f), the offset loop's "
+        out.append((save(fig, "ds_model_eye.png"), f"The model's PRBS31 eye (2^23 bits through its Z_T(f) in the time domain, the offset loop's "
                     f"low-frequency cutoff included, without noise){at}, two unit intervals; colour: log of the bits in "
                     f"each level bin; model; {src}."))
     ber = parts["ber"]

@@ -1,13 +1,13 @@
 """The time domain against the FFT: one Z_T through both, eye by eye.
 
-    python3 -m model.compare RUN/model_curves.npz [--highpass FC]
+    python3 -m model.compare RUN/model_curves.npz [--highpass FC [--below F]]
 
 Reads Z_T from a model bench run (model_curves.npz) and prints the PRBS31 eye from the all-ones
 state through: the periodic FFT of 2^20 bits (eye.waveform), the time domain on the same bits as
 one period (lowfreq.waveform, periodic), the time domain on 2^20 bits after the bits of PRBS31
 before them (as the bench, shorter) and on the bench's 2^23 bits. --highpass FC replaces the part
-of Z_T below the split (its slow part S) by a first-order high-pass at FC Hz: Z_T / S x
-1 / (1 + FC / jf).
+of Z_T below F (the fit's poles below F, as the split's slow part S; default the split's 20 MHz)
+by a first-order high-pass at FC Hz: Z_T / S x 1 / (1 + FC / jf).
 """
 import argparse
 import importlib.util
@@ -39,13 +39,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("curves")
     parser.add_argument("--highpass", type=float, help="corner of a first-order high-pass for the slow part, Hz")
+    parser.add_argument("--below", type=float, default=lowfreq.F_CUT, help="the part replaced: the poles below, Hz")
     args = parser.parse_args()
     c = np.load(args.curves)
     f, zt = c["f_hz"], c["zt_re"] + 1j * c["zt_im"]
     h = zt / chain.midband(f, zt)
     if args.highpass:
-        h = h / lowfreq.split(f, h, SPU).s_part(f) / (1 + args.highpass / (1j * f))
-        print(f"Z_T below {lowfreq.F_CUT / 1e6:g} MHz replaced by a first-order high-pass at {args.highpass:g} Hz: "
+        r, _ = lowfreq.fit(f, h)
+        h = h / lowfreq.slow_part(r, args.below)(f) / (1 + args.highpass / (1j * f))
+        print(f"Z_T below {args.below / 1e6:g} MHz replaced by a first-order high-pass at {args.highpass:g} Hz: "
               f"low-frequency cutoff {chain.f3db_low(f, h) / 1e3:.2f} kHz")
     else:
         print(f"Z_T as run: low-frequency cutoff {chain.f3db_low(f, h) / 1e3:.2f} kHz")

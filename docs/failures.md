@@ -311,6 +311,24 @@ Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell be
   less the size of the phase, the distance from -1 either way (161 deg there), in `fbloop.py` and
   `loop.sp`, with pytest cases for a leading and a past-180 lagging crossover.
 
+## Model: the response in the time domain
+- **A vector fit to 1 GHz gave a meaningless level** (model/lowfreq.py on the model bench's Z_T at
+  tt, `signoff sim signoff/tristage_rx.toml model --corner tt`, extracted core): its level d came
+  out at -1 to -3 of the midband, with poles at 10 to 20 GHz standing in for the chain's delay
+  (10 deg at 1 GHz). Cause: a rational function with S(infinity) = 1 can't hold a delay, so the
+  fit bought it with fast poles of large residue. Fix: the fit stops at 200 MHz, and S takes only
+  the poles below 20 MHz, over the level D = d plus the other poles' value at DC.
+- **The FIR's tail reached 1.3 % of the swing** (`model --corner ff_cold`, same bench, a 2048-bit
+  FIR on a 2^14-bit grid): the fit put a pair of opposite residues at 23 and 32 MHz, just above the
+  20 MHz split, and H_fast = Z_T / S kept a ripple at 1 to 20 MHz that outlasted 82 ns. The
+  comparison with the periodic FFT still held (0.10 % of the swing). Fix: an FIR of 8192 bits on
+  a 2^16-bit grid, at the same cost (the convolution's blocks only grow): tail 0.23 %, 0.07 %
+  against the FFT, same curves.
+- **The FIR's own check overstated its error tenfold** (the high-pass known-answer case: 0.1 % at
+  20 MHz): it compared the FIR with H_fast times a held bit's spectrum, which leaves out the held
+  bits' images at f + m / T (about f T of the swing). Fix: the check runs only below the FIR
+  grid's first bin, where the grid holds nothing but DC and the images are under 2e-5.
+
 ## Departures from the architecture's plan (each stated beside its devices too)
 - Gain cell node X at vdd - 0.76 V (tt), not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C).
 - Gain cell tails: a Vbe-difference TAS tail and a vcs TIS tail; the PFT sinks are resistors

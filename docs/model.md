@@ -60,20 +60,21 @@ source impedance because the loaded voltage is what the run before measured.
     leave at most 1e-4 of the swing of that start, from 2^16 to 2^23; backwards from the all-ones
     state by b[k] = b[k + 496] xor b[k + 48], the polynomial squared four times).
   - H_fast as an FIR: its response to one bit (the stimulus's 12 ps edges, sinc(f t_edge)) by FFT
-    on a periodic grid of 2^14 bits (1.5 MHz bins, H_fast on it as the FFT eye before: magnitude
+    on a periodic grid of 2^16 bits (381 kHz bins, H_fast on it as in `eye.waveform`: magnitude
     and unwrapped phase linear in f between the .ac points, scikit-rf `Network.interpolate`,
-    polar; DC takes the first bin's value), cut to 2048 bits, 32 of them before the bit, at each of
+    polar; DC takes the first bin's magnitude), cut to 8192 bits, 32 of them before the bit, at each of
     16 sampling phases: y[k, p] = sum_i v[k - i + 32] fir[i, p] (`scipy.signal.oaconvolve`).
   - Why it is exact enough: the split itself is exact; what is left out is the FIR's tail outside
-    its 2048 bits (printed, sum of |taps| at the worst phase), the FIR's response below its grid's
+    its 8192 bits (printed, sum of |taps| at the worst phase), the FIR's response below its grid's
     first bin against H_fast there (printed, times |S|), and the slow part's change within a bit
     (its average stands for it: at most 2 pi f T of the restore's swing, 0.5 % at 20 MHz). The
     bench also runs 2^20 bits of PRBS31 as one period through both this and the periodic FFT of the
     whole H (4 samples a bit) and stops if any sample differs by more than 0.5 % of the swing
-    (split_err_pct). 2048 bits (82 ns) hold seven time constants of a pole at 20 MHz. In the present
-    Z_T (tt, the run in "Figures") the taps above 1 % of the swing lie within 4 bits of the bit,
-    and a tail of about -0.1 % a bit that fades over some 150 bits (its taps beyond the 40th sum
-    to 12 %) is the 20 to 200 MHz part of Z_T, which the split leaves in H_fast.
+    (split_err_pct). 8192 bits (328 ns) hold forty time constants of a pole at 20 MHz and two of one
+    at 1 MHz, for what the fit leaves in H_fast below 20 MHz. In the present Z_T (tt, the run in
+    "Figures") the taps above 1 % of the swing lie within 4 bits of the bit, and a tail of about
+    -0.1 % a bit that fades over some 150 bits (its taps beyond the 40th sum to 12 %) is the 20 to
+    200 MHz part of Z_T, which the split leaves in H_fast.
 - Eye: 2^23 bits of PRBS31 (x^31 + x^28 + 1) from the all-ones state (335 us, a hundred time
   constants of a 50 kHz cutoff), after the bits before it, 16 samples a bit, not periodic. The
   inner opening min(ones) - max(zeros) and its centre are taken at the best latency and phase;
@@ -100,8 +101,9 @@ edges and histogram at ipp_ber12_uapp and the BER curve, for the datasheet.
 Model figures from the block runs with the core extracted (gain_cell and inj_pair from their
 extracted netlists, every other block from its schematic); the chain's figures beside them are
 the transistors' own .noise and .ac in the same bench run (extracted core), at the corner's own
-temperature (the noise row's 100 C is the `noise` bench's). Run: the whole run, `signoff run
-signoff/tristage_rx.toml` (CI on a clean clone, verdict PASS), its `model` bench at each corner.
+temperature (the noise row's 100 C is the `noise` bench's). Runs: `signoff sim
+signoff/tristage_rx.toml model --corner tt,ss_hot` and `signoff sim signoff/tristage_rx.toml model
+--corner ss_cold,ff_cold`, the present cells (restore corner 4.4 to 6.0 MHz).
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -110,28 +112,49 @@ signoff/tristage_rx.toml` (CI on a clean clone, verdict PASS), its `model` bench
 | the model's noise shares: TIA / cell 1 / cell 2, uA rms | 1.811 / 0.567 / 0.067 | 1.545 / 0.552 / 0.092 | 1.664 / 0.542 / 0.066 | 1.873 / 0.560 / 0.054 |
 | transimpedance at 1 GHz, model / chain .ac, dBOhm | 91.06 / 91.06 | 87.18 / 87.17 | 91.25 / 91.27 | 93.05 / 93.07 |
 | 3-dB bandwidth, model / chain .ac, GHz (project row `model_bandwidth`, at least 14) | 21.95 / 21.91 | 15.25 / 15.24 | 18.40 / 18.39 | 29.09 / 29.23 |
-| largest \|Z_T\| difference from the chain's .ac, 1 kHz .. 10 GHz / 10 .. 50 GHz, dB | 0.037 / 0.049 | 0.005 / 0.016 | 0.057 / 0.038 | 0.033 / 0.159 |
-| low-frequency 3-dB cutoff of Z_T (flow_mhz), MHz | 5.38 | 5.08 | 4.43 | 6.00 |
-| lim loop: \|T\| at 1 kHz, crossover | 325, 1.24 MHz | 123, 0.43 MHz | 312, 1.05 MHz | 535, 2.36 MHz |
+| largest \|Z_T\| difference from the chain's .ac, 10 Hz .. 10 GHz / 10 .. 50 GHz, dB | 0.037 / 0.049 | 0.005 / 0.016 | 0.057 / 0.038 | 0.033 / 0.159 |
+| low-frequency 3-dB cutoff of Z_T, dark, model / chain .ac (flow_khz), kHz | 5380 / 5384 | 5083 / 5087 | 4426 / 4441 | 6001 / 6024 |
+| flow_err_pct (project row `model_flow`, at most 10) | 0.08 | 0.06 | 0.33 | 0.39 |
+| lim loop: \|T\| at 10 Hz, crossover | 336, 1.24 MHz | 128, 0.43 MHz | 326, 1.05 MHz | 548, 2.36 MHz |
 | offset over 16 seeds: mean, sigma, \|mean\| + 3 sigma, uA | -0.048, 0.206, 0.667 | -0.015, 0.370, 1.126 | -0.056, 0.196, 0.643 | -0.071, 0.152, 0.528 |
-| PRBS31 eye, 2^20 bits from the all-ones state: inner opening, its centre off the threshold, opening about the threshold | 64.5 %, +8.5 %, 47.6 % | 75.7 %, +6.7 %, 63.1 % | 69.3 %, +7.8 %, 53.8 % | 67.4 %, +10.1 %, 47.3 % |
-| the same record with Z_T flat below 100 MHz / with only the part below 100 MHz | 87.2 % / 75.0 % | 93.2 % / 81.0 % | 90.6 % / 76.8 % | 95.0 % / 69.9 % |
-| 2^20 bits from state 0x1234567: inner opening, about the threshold | 79.8 %, 77.5 % | 87.6 %, 85.9 % | 83.5 %, 81.3 % | 86.2 %, 83.7 % |
+| time domain: fit poles; S's poles below 20 MHz, kHz | 6; 17496, 1802, 5524 | 5; 13774, 481, 6579 | 6; 14704, 1505, 4751 | 6; 4743 |
+| left out: the FIR's tail / its response below 381 kHz, % of the swing | 0.111 / 0.002 | 0.109 / 0.006 | 0.123 / 0.002 | 0.230 / 0.003 |
+| split_err_pct: 2^20 bits, time domain against the periodic FFT, largest difference, % of the swing (at most 0.5) | 0.030 | 0.020 | 0.029 | 0.070 |
+| PRBS31 eye, 2^23 bits from the all-ones state: inner opening, its centre off the threshold, opening about the threshold | 64.5 %, +8.5 %, 47.5 % | 76.0 %, +6.4 %, 63.1 % | 69.3 %, +7.8 %, 53.8 % | 67.3 %, +10.0 %, 47.3 % |
+| the same record through Z_T / S alone (above 20 MHz) / through S alone (below) | 82.2 % / 75.8 % | 89.4 % / 82.5 % | 85.6 % / 77.6 % | 96.7 % / 68.4 % |
+| 2^23 bits from state 0x1234567: inner opening, about the threshold | 75.7 %, 71.0 % | 84.5 %, 81.0 % | 79.8 %, 75.5 % | 80.6 %, 74.2 % |
 | sensitivity 2 (Q I_n + off) / opening, Q = 7.034 (stretch row: at most 32) | 59.0 uApp | 40.2 uApp | 48.2 uApp | 60.4 uApp |
-| photocurrent where the BER curve falls through 1e-12 | 45.3 uApp | 32.3 uApp | 37.7 uApp | 47.0 uApp |
+| photocurrent where the BER curve falls through 1e-12 | 42.4 uApp | 30.5 uApp | 35.4 uApp | 44.1 uApp |
+| the bench's time, peak memory (one corner at a time: `signoff sim signoff/tristage_rx.toml model --corner tt`) | 106 s, 1.15 GB | | | |
 
-The model's noise agrees with the transistors' within 2.6 % at every corner (row `model_noise`,
-at most 10 %), and its Z_T with the chain's .ac within 0.06 dB to 10 GHz and 0.16 dB to 50 GHz,
-so the split into blocks, the zero source impedance of the cells and the loop's T hold. The TIA
-run holds the slave latch in a state as the chain's decks do (the failures list); the cell runs
-have no latch.
+The model's noise agrees with the transistors' within 2.6 % at every corner, its Z_T with the
+chain's .ac within 0.06 dB from 10 Hz to 10 GHz and 0.16 dB to 50 GHz, and its low-frequency cutoff
+within 0.4 %, so the split into blocks, the zero source impedance of the cells and the loop's T
+hold. The TIA run holds the slave latch in a state as the chain's decks do (the failures list);
+the cell runs have no latch.
 
 The sensitivity misses the stretch row's 32 uApp at every corner, and the eye, not the noise, is
-why: with no ISI the same I_n and offset would give 2 (Q I_n + off) = 28.0 uApp at tt and 25.4
-uApp at ss_hot. Most of the closure is baseline wander: the mean path and the lim loop make Z_T a
-high-pass with its 3-dB corner at 4.4 to 6.0 MHz, and the 2^20 bits after PRBS31's all-ones state
-are strongly unbalanced (8780 more zeros than ones, against 618 from state 0x1234567). That part
-of the response alone leaves 70 to 81 % of the eye, the fast response alone 87 to 95 %, and the
-whole eye's centre sits 7 to 10 % of the swing off the threshold. A link run on PRBS31 passes
-through that stretch once a period (every 86 ms at 25 Gb/s), so the bench keeps it; a lower
-cutoff (a slower mean path and loop) is what would open the eye.
+why: with no ISI the same I_n and offset would give 2 (Q I_n + off) = 28.0 uApp at tt and 25.4 uApp
+at ss_hot. The worst of the 2^23 bits is the unbalanced stretch that follows PRBS31's all-ones
+state (at tt the first 2^20 bits give the same eye to 0.01 %). The present restore's cutoff at 4.4 to
+6.0 MHz is only part of it: the split also leaves in Z_T / S a part between 20 and 200 MHz in
+which |Z_T| rises from 0.83 of its 1 GHz value to 1 (tt), and that alone leaves 82 % of the eye at
+tt. The fit draws the line between the two at its poles, so the two figures move with where they
+fall (at ff_cold two of them sit at 23 and 32 MHz, just above the line).
+
+The time domain against the FFT, the first 2^20 bits from the all-ones state at tt (`python3 -m
+model.compare build/signoff/tristage_rx.sim.model/spec/model/tt/model_curves.npz` on the tt run
+above; add `--highpass 50e3` and `--below 200e6` for the other two columns; model):
+
+| eye, inner opening / centre / about the threshold, % of the swing | Z_T as run (cutoff 5.38 MHz) | below 20 MHz replaced by a 50 kHz high-pass | below 200 MHz replaced by a 50 kHz high-pass |
+|---|---|---|---|
+| periodic FFT, 2^20 bits (`eye.waveform`) | 64.52 / +8.48 / 47.55 | 82.10 / +2.25 / 77.60 | 88.27 / +0.76 / 86.74 |
+| time domain, the same 2^20 bits as one period (largest difference at any sample) | 64.51 / +8.48 / 47.54 (0.029) | 82.10 / +2.25 / 77.59 (0.021) | 88.27 / +0.76 / 86.75 (0.021) |
+| time domain, 2^20 bits after the PRBS31 before them | 64.51 / +8.48 / 47.54 | 82.20 / +2.31 / 77.58 | 88.30 / +0.78 / 86.74 |
+| time domain, 2^23 bits after the PRBS31 before them (the bench) | 64.51 / +8.48 / 47.54 | 81.74 / +2.08 / 77.58 | 88.06 / +0.66 / 86.74 |
+
+With the part below 20 MHz replaced, the part between 20 and 200 MHz stays, at 0.83 of the 1 GHz
+level below 20 MHz, so the cutoff read against the 1 GHz level is 79.7 kHz; with the part below
+200 MHz replaced it is 50.25 kHz. At a 50 kHz cutoff the wander costs 1 to 2 % of the eye; what
+the redesigned restore does to the 20 to 200 MHz part decides between 78 and 87 % about the
+threshold, and so, with the tt noise and offset, between 36 and 32 uApp.
