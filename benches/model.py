@@ -41,6 +41,7 @@ PRE_MIN, PRE_MAX = 1 << 16, 1 << 23   # bits of PRBS31 before the record, for th
 START_TOL = 1e-4                      # of the swing: what may be left of the slow part's start from rest
 CHECK_BITS, CHECK_SPU = 1 << 20, 4    # the split against the periodic FFT (the whole response) on one record
 CHECK_TOL = 5e-3                      # of the swing: largest difference allowed
+FFT_BITS = 1 << 20                    # the periodic FFT's record where the time domain can't hold Z_T
 HIST_EDGES = np.linspace(-0.8, 0.8, 161)    # the eye's histogram, of the swing
 
 
@@ -153,64 +154,85 @@ def show(figures):
 def eyes(f, zt, zt_mid, q, i_n, off):
     """The PRBS31 eye through Z_T / Z_T(1 GHz) in the time domain (model/lowfreq.py), the
     sensitivity and the BER against photocurrent: (figures, curves). A closed eye or a BER that
-    does not reach the target leaves its line and no figure for it (NoSensitivity says why)."""
+    does not reach the target leaves its line and no figure for it (NoSensitivity says why). Where
+    the time domain can't hold Z_T (lowfreq.SplitError, or more than CHECK_TOL off the FFT), a line
+    says so and the eye is the periodic FFT of FFT_BITS bits, bits = FFT_BITS."""
     h = zt / zt_mid
-    sp = lowfreq.split(f, h, SPU)
-    slow = ", ".join(f"{abs(a) / (2e3 * np.pi):.4g}" for a in sp.s_part.poles)
-    say(f"time domain: a vector fit of Z_T to {lowfreq.F_TOP / 1e6:g} MHz, {sp.n_poles} poles, largest error "
-        f"{100 * sp.fit_err:.4f} % of the midband; the slow part S: its {sp.s_part.poles.size} poles below "
-        f"{lowfreq.F_CUT / 1e6:g} MHz ({slow} kHz) at the bit rate (lfilter); the fast part Z_T / S as an FIR of "
-        f"{sp.fir.shape[0]} bits ({sp.pre} before the bit) at {SPU} phases; left out: the FIR's tail {100 * sp.tail:.4f} %, "
-        f"|S (FIR - Z_T / S)| below the FIR grid's first bin {100 * sp.lf_err:.4f} % of the swing")
-    check_bits = eye.prbs31(CHECK_BITS)
-    check = lowfreq.split_check(f, h, lowfreq.split(f, h, CHECK_SPU), check_bits, CHECK_SPU)
-    say(f"time domain against the periodic FFT of {CHECK_BITS} bits through Z_T ({CHECK_SPU} samples a bit): "
-        f"largest difference {100 * check:.4f} % of the swing (at most {100 * CHECK_TOL:g})")
-    if not check <= CHECK_TOL:
-        raise SystemExit(f"model: the time-domain split of Z_T is {100 * check:.3f} % of the swing off its FFT")
+    try:
+        sp, check = split(f, h)
+    except lowfreq.SplitError as why:
+        say(f"time domain not used: {why}; the eye is the periodic FFT of {FFT_BITS} bits through Z_T instead")
+        bits = eye.prbs31(FFT_BITS)
+        y = eye.waveform(bits, f, h, SPU).reshape(FFT_BITS, SPU)
+        return judge(np.concatenate([y, y[:MAX_LATENCY]]), bits, list(range(MAX_LATENCY + 1)), q, i_n, off,
+                     {"bits": FFT_BITS})
     n_pre = min(max(lowfreq.settling(sp.s_part, START_TOL), PRE_MIN), PRE_MAX)
-    left = start_left(sp, n_pre)
     say(f"record: {NBITS} bits of PRBS31 from the all-ones state, after the {n_pre} bits of it before that state "
-        f"(the slow part from rest at their first: at most {100 * left:.2g} % of the swing left of that at the record)")
-    figures, curves = {"split_err_pct": 100 * check, "bits": NBITS, "preroll_bits": n_pre}, {}
+        f"(the slow part from rest at their first: at most {100 * start_left(sp, n_pre):.2g} % of the swing left of "
+        f"that at the record)")
+    near = lowfreq.latencies(sp, MAX_LATENCY)
+    if not near:
+        raise SystemExit(f"model: the response's largest tap lies outside latencies 0 .. {MAX_LATENCY}")
 
     def record(seed, slow=True):
         bits = eye.prbs31(NBITS + MAX_LATENCY + sp.pre, seed)
         return bits, lowfreq.waveform(bits, sp, eye.prbs31_before(n_pre, seed), after=sp.pre, slow=slow)
 
-    bits, y = record(eye.ALL_ONES)
-    rec = bits[:NBITS]
-    near = lowfreq.latencies(sp, MAX_LATENCY)
-    if not near:
-        raise SystemExit(f"model: the response's largest tap lies outside latencies 0 .. {MAX_LATENCY}")
-    e = eye.eye(y, rec, SPU, MAX_LATENCY, near)
-    if e["swapped"]:
-        raise SystemExit("model: the eye comes out inverted: a block's sign is wrong")
-    rows = y[e["latency"]:e["latency"] + NBITS]
-    hist = np.array([np.histogram(rows[:, p], HIST_EDGES)[0] for p in range(SPU)])
-    del y, rows
-    figures.update(eye_open_pct=100 * e["opening"], eye_centre_pct=100 * e["centre"],
-                   eye_open_thr_pct=100 * e["opening_thr"])
-    say(f"eye (latencies {near} searched, about the FIR's largest tap): inner opening {100 * e['opening']:.2f} % of the swing, best at latency {e['latency']} UI, phase "
-        f"{e['phase'] / SPU:.3f} UI, its centre {100 * e['centre']:+.2f} % off the threshold; about the threshold "
-        f"{100 * e['opening_thr']:.2f} %, best at latency {e['latency_thr']} UI, phase {e['phase_thr'] / SPU:.3f} UI "
-        f"(sensitivity and BER there); ones minus zeros {int(2 * rec.sum()) - NBITS}")
-
+    # for comparison (no row): another record, and the all-ones one through each part alone
     other, y = record(OTHER_SEED)
     e_other = eye.eye(y, other[:NBITS], SPU, MAX_LATENCY, near)
     del y
-    _, y = record(eye.ALL_ONES, slow=False)
-    fast = eye.eye(y, rec, SPU, MAX_LATENCY, near)["opening"]
+    bits, y = record(eye.ALL_ONES, slow=False)
+    fast = eye.eye(y, bits[:NBITS], SPU, MAX_LATENCY, near)["opening"]
     del y
-    restored = lowfreq.restored(bits, sp, eye.prbs31_before(n_pre))
-    slow = eye.eye(restored, rec, 1, MAX_LATENCY, [0])["opening"]
+    slow = eye.eye(lowfreq.restored(bits, sp, eye.prbs31_before(n_pre)), bits[:NBITS], 1, MAX_LATENCY, [0])["opening"]
     say(f"for comparison, {NBITS} bits from state {OTHER_SEED:#x} (ones minus zeros "
         f"{int(2 * other[:NBITS].sum()) - NBITS}): opening {100 * e_other['opening']:.2f} %, about the threshold "
         f"{100 * e_other['opening_thr']:.2f} %; the all-ones record through Z_T / S alone (the response above "
-        f"{lowfreq.F_CUT / 1e6:g} MHz: the ISI): {100 * fast:.2f} %, through S alone (the part below, flat above at the "
+        f"{sp.f_cut / 1e6:g} MHz: the ISI): {100 * fast:.2f} %, through S alone (the part below, flat above at the "
         f"midband: the wander): {100 * slow:.2f} %")
-    figures.update(eye_open_fast_pct=100 * fast, eye_open_slow_pct=100 * slow)
+    del other
+    _, y = record(eye.ALL_ONES)
+    return judge(y, bits[:NBITS], near, q, i_n, off,
+                 {"split_err_pct": 100 * check, "bits": NBITS, "preroll_bits": n_pre,
+                  "eye_open_fast_pct": 100 * fast, "eye_open_slow_pct": 100 * slow})
 
+
+def split(f, h):
+    """Z_T / Z_T(1 GHz) split for the time domain, and its largest difference from the periodic FFT;
+    lowfreq.SplitError where it can't be split or is more than CHECK_TOL off."""
+    sp = lowfreq.split(f, h, SPU)
+    slow = ", ".join(f"{abs(a) / (2e3 * np.pi):.4g}" for a in sp.s_part.poles)
+    say(f"time domain: a vector fit of Z_T to {sp.f_top / 1e6:g} MHz, {sp.n_poles} poles, largest error "
+        f"{100 * sp.fit_err:.4f} % of the midband; the slow part S: {sp.s_part.poles.size} of them, below "
+        f"{sp.f_cut / 1e6:g} MHz ({slow} kHz), at the bit rate (lfilter); the fast part Z_T / S as an FIR of "
+        f"{sp.fir.shape[0]} bits ({sp.pre} before the bit) at {SPU} phases; left out: the FIR's tail {100 * sp.tail:.4f} %, "
+        f"|S (FIR - Z_T / S)| below the FIR grid's first bin {100 * sp.lf_err:.4f} % of the swing")
+    check = lowfreq.split_check(f, h, lowfreq.split(f, h, CHECK_SPU), eye.prbs31(CHECK_BITS), CHECK_SPU)
+    say(f"time domain against the periodic FFT of {CHECK_BITS} bits through Z_T ({CHECK_SPU} samples a bit): "
+        f"largest difference {100 * check:.4f} % of the swing (at most {100 * CHECK_TOL:g})")
+    if not check <= CHECK_TOL:
+        raise lowfreq.SplitError(f"the split of Z_T is {100 * check:.3f} % of the swing off its FFT")
+    return sp, check
+
+
+def judge(y, rec, latencies, q, i_n, off, figures):
+    """The eye of rec in y (rows of a bit, rec.size + MAX_LATENCY at least), the sensitivity and the
+    BER: (figures, curves), or NoSensitivity with those made."""
+    n = rec.size
+    e = eye.eye(y, rec, SPU, MAX_LATENCY, latencies)
+    if e["swapped"]:
+        raise SystemExit("model: the eye comes out inverted: a block's sign is wrong")
+    rows = y[e["latency"]:e["latency"] + n]
+    hist = np.array([np.histogram(rows[:, p], HIST_EDGES)[0] for p in range(SPU)])
+    del rows
+    figures.update(eye_open_pct=100 * e["opening"], eye_centre_pct=100 * e["centre"],
+                   eye_open_thr_pct=100 * e["opening_thr"])
+    say(f"eye (latencies {latencies} searched): inner opening {100 * e['opening']:.2f} % of the swing, best at latency "
+        f"{e['latency']} UI, phase {e['phase'] / SPU:.3f} UI, its centre {100 * e['centre']:+.2f} % off the threshold; "
+        f"about the threshold {100 * e['opening_thr']:.2f} %, best at latency {e['latency_thr']} UI, phase "
+        f"{e['phase_thr'] / SPU:.3f} UI (sensitivity and BER there); ones minus zeros {int(2 * rec.sum()) - n}")
+    curves = {}
     if e["opening_thr"] <= 0:
         raise NoSensitivity(f"the PRBS31 eye is closed about the threshold (opening {e['opening_thr']:.4f} of the "
                             f"swing; inner {e['opening']:.4f}): no sensitivity and no BER", figures, curves)
@@ -224,7 +246,7 @@ def eyes(f, zt, zt_mid, q, i_n, off):
         raise NoSensitivity(f"no photocurrent for BER {BER_TARGET:g}: {why}", figures, curves)
     figures["ipp_ber12_uapp"] = ipp12 * 1e6
     # the datasheet's eye at that photocurrent, in A
-    curves.update(ipp_a=IPPS, eye_t_ui=np.arange(SPU) / SPU, eye_lo=e["lo"] * ipp12, eye_hi=e["hi"] * ipp12,
+    curves.update(eye_t_ui=np.arange(SPU) / SPU, eye_lo=e["lo"] * ipp12, eye_hi=e["hi"] * ipp12,
                   eye_hist=hist, eye_v_edges=HIST_EDGES * ipp12, eye_ipp_a=ipp12)
     return figures, curves
 

@@ -29,6 +29,8 @@ from . import eye
 F_CUT = 20e6          # poles below: the slow part (its time constants, >= 8 ns, outlast the FIR's reach)
 F_TOP = 200e6         # the vector fit's top: ten times F_CUT, so the slow poles sit well inside it
 FIT_TOL = 1e-4        # the fit's largest error, of the midband; the first order that meets it is kept
+MIN_LEVEL = 0.1       # of the midband: the least level D between the slow and the fast poles
+TAIL_MAX = 0.01       # of the swing: the FIR's tail above which the split tries every pole below F_TOP in S
 MAX_POLES = 14
 ITERATIONS = 40
 GRID_BITS = 1 << 16   # the FIR's FFT grid: 2.6 us, 381 kHz bins
@@ -162,13 +164,20 @@ class Slow:
         return evaluate(f, self.poles, self.coeffs, 1.0)
 
 
+class SplitError(ValueError):
+    """A response that the split can't hold."""
+
+
 def slow_part(r, f_cut=F_CUT):
-    """S from a fit: its poles below f_cut, residues over D = d + the fast poles' value at DC."""
+    """S from a fit: its poles below f_cut, residues over D = d + the fast poles' value at DC (so
+    that D S(0) = H(0): a zero at DC stays in S). SplitError where D is under MIN_LEVEL of the
+    midband (a high-pass above f_cut)."""
     slow = np.abs(r.poles) < 2 * np.pi * f_cut
     fast = Rational(r.poles[~slow], r.residues[~slow], r.d)
     level = float(fast([0.0])[0].real)
-    if level <= 0:
-        raise ValueError(f"the fitted response's level above {f_cut:g} Hz is {level:.3g}: not a positive midband")
+    if level < MIN_LEVEL:
+        raise SplitError(f"the fitted response's level between the poles below and above {f_cut / 1e6:g} MHz is "
+                         f"{level:.3g} of the midband (a high-pass above {f_cut / 1e6:g} MHz)")
     return Slow(r.poles[slow], r.residues[slow] / level)
 
 
@@ -241,12 +250,31 @@ class Split:
     n_poles: int                   # poles of the fit
     tail: float                    # largest over the phases of sum |bit response| outside the window
     lf_err: float                  # largest |S (F_p - H_fast)| below the FIR grid's first bin
+    f_cut: float                   # the split, Hz: F_CUT, or f_top (split says when)
+    f_top: float                   # the fit's top, Hz
 
 
 def split(f, h, spu, fir_bits=FIR_BITS, pre=PRE_BITS, grid_bits=GRID_BITS, f_cut=F_CUT, f_top=F_TOP):
-    """H (on the sweep f, midband 1) as S H_fast: S from the fit's slow poles, H_fast = H / S on
-    the sweep, its bit response cut to fir_bits bits with pre of them before the bit."""
+    """H (on the sweep f, midband 1) as S H_fast: S from the fit's poles below f_cut, H_fast = H / S
+    on the sweep, its bit response cut to fir_bits bits with pre of them before the bit. Where that
+    leaves more than TAIL_MAX outside the FIR, or the level between the poles below and above f_cut
+    is under MIN_LEVEL (a high-pass above f_cut), every pole of the fit below f_top goes into S
+    instead, if that does better; SplitError where neither can be made."""
     r, fit_err = fit(f, h, f_top)
+    made, why = [], []
+    for cut in (f_cut, f_top):
+        try:
+            made.append(_split(f, h, r, fit_err, spu, fir_bits, pre, grid_bits, cut, f_top))
+        except SplitError as error:
+            why.append(str(error))
+        if made and made[-1].tail <= TAIL_MAX:
+            break
+    if not made:
+        raise SplitError("; ".join(why))
+    return min(made, key=lambda sp: sp.tail)
+
+
+def _split(f, h, r, fit_err, spu, fir_bits, pre, grid_bits, f_cut, f_top):
     s_part = slow_part(r, f_cut)
     h_fast = h / s_part(f)
     resp, grid = bit_response(f, h_fast, spu, grid_bits)
@@ -255,7 +283,8 @@ def split(f, h, spu, fir_bits=FIR_BITS, pre=PRE_BITS, grid_bits=GRID_BITS, f_cut
     fir = resp[:fir_bits].copy()
     low = f < grid[1]                  # where the grid holds no point of H_fast but DC
     err = np.abs(s_part(f[low])[:, None] * (fir_response(fir, pre, f[low]) - h_fast[low, None] * nrz(f[low], spu)))
-    return Split(s_part, fir, pre, fit_err, int(r.poles.size + np.sum(r.poles.imag != 0)), tail, float(err.max()))
+    return Split(s_part, fir, pre, fit_err, int(r.poles.size + np.sum(r.poles.imag != 0)), tail, float(err.max()),
+                 f_cut, f_top)
 
 
 def latencies(sp, max_latency):

@@ -420,3 +420,43 @@ def test_eye_on_rows_as_on_one_period():
     flat, two = eye.eye(y, bits, 16), eye.eye(rows, bits, 16, latencies=[0, 1, 2])
     assert (flat["latency"], flat["phase"]) == (two["latency"], two["phase"])
     assert flat["opening"] == pytest.approx(two["opening"]) and np.array_equal(flat["samples"], two["samples"])
+
+
+def test_high_pass_above_the_split_is_refused():
+    # s / (s + w) with w at 1 GHz: d = 1, residue -w; the level between the poles below and above
+    # 20 MHz (none below) is 1 - 1 = 0
+    w = 2 * np.pi * 1e9
+    r = lowfreq.Rational(np.array([-w + 0j]), np.array([-w + 0j]), 1.0)
+    with pytest.raises(lowfreq.SplitError, match="high-pass above 20 MHz"):
+        lowfreq.slow_part(r)
+
+
+def model_bench(monkeypatch, bits):
+    """benches/model.py (its name is the package's), its records cut to bits."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    for name in ("NBITS", "FFT_BITS", "CHECK_BITS"):
+        monkeypatch.setattr(bench, name, bits)
+    return bench
+
+
+def test_closed_eye_leaves_a_line_and_no_sensitivity(monkeypatch, capsys):
+    # a high-pass at 20 GHz behind the 20 GHz pole: no split (the time domain says so), and the
+    # periodic FFT's eye is closed
+    bench = model_bench(monkeypatch, 1 << 12)
+    f, h = pole_ac()
+    with pytest.raises(bench.NoSensitivity) as closed:
+        bench.eyes(f, h / (1 + 20e9 / (1j * f)), 1.0, 7.03, 2e-6, 1e-6)
+    out = capsys.readouterr().out
+    assert "time domain not used" in out and "closed" in closed.value.args[0]
+    assert closed.value.figures["eye_open_thr_pct"] < 0 and "sens_uapp" not in closed.value.figures
+
+
+def test_ber_that_never_reaches_the_target_keeps_the_sensitivity(monkeypatch):
+    bench = model_bench(monkeypatch, 1 << 12)
+    f, h = highpass()
+    with pytest.raises(bench.NoSensitivity, match="no photocurrent for BER") as noisy:
+        bench.eyes(f, h, 1.0, 7.03, 40e-6, 1e-6)
+    assert noisy.value.figures["sens_uapp"] > 200 and noisy.value.figures["bits"] == 1 << 12
