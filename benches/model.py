@@ -15,9 +15,10 @@ the slicer's threshold, and the BER against photocurrent (mean over the bits) wi
 where it is 1e-12. Figures are the model's, at this corner's temperature (irms_chain_ua is the
 transistors' .noise at the same conditions, flow_chain_khz the chain's .ac, dark).
 Writes model_curves.npz in its run folder for the datasheet. Exits non-zero on any failed
-simulation, unread file, inverted eye, or a time-domain response more than 0.5 % of the swing off
-the FFT of the same bits; a closed eye or a BER that never reaches 1e-12 leaves a line saying so
-and no sensitivity figure.
+simulation, unread file or inverted eye. Where the time domain is more than 0.5 % of the swing off
+the periodic FFT of the same bits, or can't split Z_T, a line says so and the eye is the periodic
+FFT of 2^20 bits (bits = 1048576). A closed eye leaves a line saying so and no sensitivity; a BER
+that never reaches 1e-12 between 10 and 200 uApp, a line and no ipp_ber12_uapp.
 """
 import sys
 import time

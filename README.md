@@ -201,5 +201,5 @@ after a whole run, not in CI (`python3 docs/datasheet.py --plots BUILD` makes th
 | `layout/` | `core.py` (the drawn core), `kit_pcells.py` (the kit's PCells through KLayout), `render.py` (the pictures in `docs/img/`) |
 | `tables/` | npn13G2 fT and gm/IC tables and their generator |
 | `docs/` | the datasheet (`datasheet.md`, its generator `datasheet.py` and its inputs `datasheet.toml`), design-review table (`review.md`), design failures (`failures.md`), the process crossings (`crossings.md`, its generator `crossings.py`), overload (`overload.md`), records of attempts at a missed row (`attempts/`), the layout pictures (`img/`), this table's generator (`results.py`) |
-| `model/` | the Python model (numpy, scipy, scikit-rf): block runs on signoff's header and netlist, the chain's equations, noise, the PRBS31 eye, BER and sensitivity; `docs/model.md` describes it |
+| `model/` | the Python model (numpy, scipy, scikit-rf): block runs on signoff's header and netlist, the chain's equations, noise, the response in the time domain (`lowfreq.py`; `python3 -m model.compare` sets it beside the FFT), the PRBS31 eye, BER and sensitivity; `docs/model.md` describes it |
 | `tests/` | pytest cases of the benches' own parts and the model's known-answer cases (their inputs in `tests/cases/`, written by `tests/cases/make_cases.py`); the planted faults (`tests/faults/`) |

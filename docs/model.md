@@ -49,7 +49,10 @@ source impedance because the loaded voltage is what the run before measured.
     and Semlyen, relaxed; starting poles real and even in log f; orders 1, 2, ... until the largest
     error below 200 MHz is 1e-4 of the midband, else the best of 14) gives H ~ d + sum r_i / (s - a_i);
     c_i = r_i / D for the poles below 20 MHz, D = d + sum over the others of r / (0 - a), the fit's
-    level between the two sets.
+    level between the two sets (so D S(0) = H(0): a zero at DC stays in S). Where that leaves more
+    than 1 % of the swing in the FIR's tail, or D is under 0.1 of the midband (a high-pass above
+    20 MHz), every pole below 200 MHz goes into S instead, if that does better (the log names the
+    split used).
   - H_fast = H / S at the sweep's own points, so S H_fast is H wherever the sweep is: the fit only
     decides how the response is shared, not what it is.
   - S at the bit rate: the bits' values u_k = b_k - 1/2 (held a bit each) through each pole,
@@ -69,8 +72,10 @@ source impedance because the loaded voltage is what the run before measured.
     first bin against H_fast there (printed, times |S|), and the slow part's change within a bit
     (its average stands for it: at most 2 pi f T of the restore's swing, 0.5 % at 20 MHz). The
     bench also runs 2^20 bits of PRBS31 as one period through both this and the periodic FFT of the
-    whole H (4 samples a bit) and stops if any sample differs by more than 0.5 % of the swing
-    (split_err_pct). 8192 bits (328 ns) hold forty time constants of a pole at 20 MHz and two of one
+    whole H (4 samples a bit) and prints the largest difference at any sample (split_err_pct).
+    Where that is over 0.5 % of the swing, or no split can be made, a line says so and the eye,
+    sensitivity and BER come from the periodic FFT of 2^20 bits through H instead (bits =
+    1048576 in the log). 8192 bits (328 ns) hold forty time constants of a pole at 20 MHz and two of one
     at 1 MHz, for what the fit leaves in H_fast below 20 MHz. In the present Z_T (tt, the run in
     "Figures") the taps above 1 % of the swing lie within 4 bits of the bit, and a tail of about
     -0.1 % a bit that fades over some 150 bits (its taps beyond the 40th sum to 12 %) is the 20 to
@@ -102,8 +107,8 @@ Model figures from the block runs with the core extracted (gain_cell and inj_pai
 extracted netlists, every other block from its schematic); the chain's figures beside them are
 the transistors' own .noise and .ac in the same bench run (extracted core), at the corner's own
 temperature (the noise row's 100 C is the `noise` bench's). Runs: `signoff sim
-signoff/tristage_rx.toml model --corner tt,ss_hot` and `signoff sim signoff/tristage_rx.toml model
---corner ss_cold,ff_cold`, the present cells (restore corner 4.4 to 6.0 MHz).
+signoff/tristage_rx.toml model --corner tt`, `... --corner ss_hot,ss_cold` and `... --corner
+ff_cold`, the present cells (restore corner 4.4 to 6.0 MHz).
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -125,7 +130,7 @@ signoff/tristage_rx.toml model --corner tt,ss_hot` and `signoff sim signoff/tris
 | 2^23 bits from state 0x1234567: inner opening, about the threshold | 75.7 %, 71.0 % | 84.5 %, 81.0 % | 79.8 %, 75.5 % | 80.6 %, 74.2 % |
 | sensitivity 2 (Q I_n + off) / opening, Q = 7.034 (stretch row: at most 32) | 59.0 uApp | 40.2 uApp | 48.2 uApp | 60.4 uApp |
 | photocurrent where the BER curve falls through 1e-12 | 42.4 uApp | 30.5 uApp | 35.4 uApp | 44.1 uApp |
-| the bench's time, peak memory (one corner at a time: `signoff sim signoff/tristage_rx.toml model --corner tt`) | 106 s, 1.15 GB | | | |
+| the bench's wall time (the time domain's share), peak memory: `signoff sim signoff/tristage_rx.toml model --corner tt` alone | 105 s (47 s), 1.16 GB | | | |
 
 The model's noise agrees with the transistors' within 2.6 % at every corner, its Z_T with the
 chain's .ac within 0.06 dB from 10 Hz to 10 GHz and 0.16 dB to 50 GHz, and its low-frequency cutoff

@@ -33,4 +33,4 @@ is `signoff run signoff/tristage_rx.toml` (all four corners, as CI runs it).
 | FC3 | no phase-margin row for the TIA, the gain cells' TIS-PFT loop and the bias mirror; no start-up | rows `tia_pm`, `cell_pm`, `bias_pm` (`benches/fbloop.py`: Middlebrook's two injections at a break placed by nets, the chain around it, dark and 1 mApp mean) and `startup` (`benches/startup.py`); planted fault `miller_tenth` (the mirror's Miller capacitor a tenth of its size) fails `bias_pm` | met at the four corners, the whole run (`signoff run signoff/tristage_rx.toml`, CI on a clean clone, core extracted): tia_pm 53.7 (tt), 49.4 (ss_hot), 55.4 (ss_cold), 55.7 (ff_cold) deg; cell_pm: no crossover in either cell at tt, ss_hot and ss_cold (largest \|T\| below 0 dB, printed as 180 deg); at ff_cold, 1 mApp mean, each cell's \|T\| reaches +0.15 dB at 7.5 MHz, where the offset loop shows in T, and crosses 0 dB at 8.4 MHz with T's phase leading by 19 deg: 160.8 deg (an earlier run of the same cells printed 199 deg there, a margin over 180 that the bench no longer gives: failures list, "Loop benches"); bias_pm 86.0 (tt), 73.4 (ss_hot, loop 2), 80.8 (ss_cold), 83.6 (ff_cold) deg; startup settle_mv 0.0047 mV at most (3 us). The faults check passed with `miller_tenth` (same run) |
 | FC4 | prbs_1m starts from the DC operating point; the loop settled under data was seen at tt and ss_hot only | `signoff sim signoff/tristage_rx.toml blk_loop_data --corner C`, one corner at a time | measured at the four corners (schematic, with the FC1 clock and vref): slice -1.56 % of the eye (7.5 of 479 mV) at tt, +2.29 % (11.7 of 508 mV) ss_hot, -0.90 % (4.6 of 513 mV) ss_cold, -4.40 % (19.5 of 443 mV) ff_cold; 0 errors over the last 127 bits at each; 699, 884, 656 and 610 s a corner on one thread. Met by these runs, made by hand on the cells before the gain cell's two-emitter TAS devices; on the present cells at tt, core extracted (`signoff sim signoff/tristage_rx.toml blk_loop_data --corner tt`): -0.26 % (1.2 of 479 mV), 0 errors, the other corners not rerun; not a row and not in CI, because the four corners take about 47 CPU-minutes, a single corner longer than the whole run takes |
 | FC5 | project files spoke of things outside the project; block benches list every device line by line; cells carry their history | `git grep` for the words, by hand; `benches/blocks/levels.py` (one bench walks the netlist for the tia, gain_cell, bias_mirror and retimer levels: `signoff sim signoff/tristage_rx.toml blk_tia_dc` and the like); each cell's text read against the house style | done: the words mended; the five listing decks (about 5,100 lines) replaced by `levels.py`, whose figures equal the old decks' at tt (and blk_retimer_tran's at ss_hot), except blk_retimer_dc, whose old listing read data_buf's input device across its cascode (failures list, "Process crossings"); each cell begins with a title, each device's comment gives a reason, and the history went to the failures list (a comment-stripped diff of every cell and row deck against the earlier text is empty) |
-| DR25 | a 2^20-bit record resolves a 100 kHz corner in two to four bins | `benches/model.py` with `model/lowfreq.py`: the eye and the BER curve from 2^23 bits of PRBS31 after the bits before them, Z_T's poles below 20 MHz at the bit rate (`lfilter`), the rest as an 8192-bit FIR; each run checks the split against the periodic FFT (split_err_pct, at most 0.5 % of the swing, else the bench stops) and prints its low-frequency cutoff against the chain's .ac (project row `model_flow`, at most 10 %); known-answer cases in `tests/test_model.py` (a first-order high-pass's baseline shift and time constant under a 3/4 ones-density, its rms wander under random data) | held on the present cells (`signoff sim signoff/tristage_rx.toml model --corner tt,ss_hot` and `--corner ss_cold,ff_cold`, core extracted, model): split_err_pct 0.020 to 0.070 %, flow_err_pct 0.06 to 0.39 %; the restore's own move to 30-100 kHz not yet run through it |
+| DR25 | a 2^20-bit record resolves a 100 kHz corner in two to four bins | `benches/model.py` with `model/lowfreq.py`: the eye and the BER curve from 2^23 bits of PRBS31 after the bits before them, Z_T's poles below 20 MHz at the bit rate (`lfilter`), the rest as an 8192-bit FIR; each run checks the split against the periodic FFT (split_err_pct, at most 0.5 % of the swing, else the bench stops) and prints its low-frequency cutoff against the chain's .ac (project row `model_flow`, at most 10 %); known-answer cases in `tests/test_model.py` (a first-order high-pass's baseline shift and time constant under a 3/4 ones-density, its rms wander under random data) | held on the present cells (`signoff sim signoff/tristage_rx.toml model --corner tt`, `--corner ss_hot,ss_cold` and `--corner ff_cold`, core extracted, model): split_err_pct 0.020 to 0.070 %, flow_err_pct 0.06 to 0.39 %; the restore's own move to 30-100 kHz not yet run through it |
