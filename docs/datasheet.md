@@ -162,12 +162,14 @@ into `ref` (the mean path from a low-passed `out`, and the loop from `lim` throu
 make a high-pass whose 3-dB cutoff and whose loop crossover are rows of the table (the
 architecture planned the cutoff near 6 MHz). A single run of 31 identical bits moves `out - ref`
 little (the architecture's offset-loop section: its step response starts quadratically), but a
-long PRBS31 record is not balanced over the cutoff's time constant: in the model's 2^20 bits from
-PRBS31's all-ones state the zeros run up to 8780 ahead of the ones, and the baseline wander alone
-leaves 70 to 81 % of the eye open (the model's eye_open_slow_pct, the whole run's `model` bench at
-the four corners; 88 to 95 % from the fast response's ISI alone). That wander, not the noise, is
-what keeps the model's sensitivity above the 32 uApp stretch row. A DC-balanced line code (8b/10b
-bounds its running disparity) would not drift this way; no such code was simulated.
+long PRBS31 record is not balanced over the cutoff's time constant: in the model's 2^23 bits from
+PRBS31's all-ones state the zeros run up to 17727 ahead of the ones, and the part of Z_T below
+20 MHz alone leaves 68 to 83 % of the eye open, the part above it alone 82 to 97 % (the model's
+eye_open_slow_pct and eye_open_fast_pct, `signoff sim signoff/tristage_rx.toml model` at the four
+corners, the model document's "Figures"). The wander and the part between 20 and 200 MHz, not
+the noise, are what keep the model's sensitivity above the 32 uApp stretch row. A DC-balanced
+line code (8b/10b bounds its running disparity) would not drift this way; no such code was
+simulated.
 
 **Overload.** Above 1 mApp the errors are not what limits the channel: the largest Vce, that of
 inj_pair's mean-pair device XQ5, rises about 38 mV for each 0.1 mApp (1.4887 V at 1.10 mApp, 1.5077 V
