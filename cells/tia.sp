@@ -25,7 +25,8 @@ XRe fb gnd gnd rppd w=4e-6 l=2.84e-6 ; R_E 200 ohm: 4.3 mA dark, ~1.3 mA at fb =
 XRf fb pd gnd rppd w=4e-6 l=7.98e-6 ; R_f 530 ohm: Z_T 54.5 dBOhm at tt; 0.9 uA of the noise at 100 C
 XDcl pd fb gnd schottky_nbl1 l=3e-6 w=3e-7 Nx=2 ; overload clamp for vce_max: off below ~0.1 V (100 uA); at 1 mApp it lifts the op 21 mV and out's
 *   1 mA low 0.1 V (ss_hot, 2.625 V); Nx=2 halves R_s; its ~3 fF across R_f is the damping C_f
-XCx fb c1 cap_cmim w=4.16e-6 l=4.16e-6 ; C_x 26 fF: neutralises ~23 fF of the ~42 fF on out (bandwidth); needs >= ~25 fF of load
+XCx fb c1 cap_cmim w=4.36e-6 l=4.36e-6 ; C_x 28.5 fF: neutralises ~25 fF of the ~42 fF on out (bandwidth); needs >= ~25 fF of load;
+*   more lifts out's overshoot at the 1 mApp edges (gain cell 1's TAS Vbc 0.406 V at 31 fF, 2.375 V, 0 C) and costs tia_pm at the mean
 * ---------------- quarter-scale dummy ----------------
 XQ1d c1d pdd gnd gnd npn13G2 Nx=2 ; quarter of Q1: same emitter density, so same Vbe
 XQ2d outd vcas c1d gnd npn13G2 Nx=1 ; smallest cascode (a quarter of Nx=6 would be 1.5); at 1.2 mA it only sets c1d
@@ -35,7 +36,7 @@ XRc3d vdd c3d gnd rppd w=1e-6 l=0.88e-6 ; ~300 ohm, not a cascode: outd sits 0.1
 XRed fbd gnd gnd rppd w=1e-6 l=2.84e-6 ; 4 x R_E (800 ohm)
 XRfd fbd pdd gnd rppd w=1e-6 l=7.98e-6 ; 4 x R_f (2.12 kohm)
 XCfd fbd pdd cap_cmim w=0.66e-6 l=0.66e-6 ; 0.65 fF: a quarter of the main clamp's ~3 fF (no light here, no clamp)
-XCxd fbd c1d cap_cmim w=2.08e-6 l=2.08e-6 ; C_x / 4 (6.5 fF)
+XCxd fbd c1d cap_cmim w=2.18e-6 l=2.18e-6 ; C_x / 4 (7.1 fF)
 XCind pdd gnd cap_cmim w=4.97e-6 l=4.97e-6 ; 37 fF: quarter of photodiode 100 fF + pad 50 fF
 XCod outd gnd cap_cmim w=2.24e-6 l=2.24e-6 ; 7.5 fF: a quarter of the gain-cell load; keeps the neutralised dummy stable
 XQoff pdd vcs eoff gnd npn13G2 Nx=1 ; pre-offset sink from vcs, ~47 uA: lifts outd by the mean pair's dark drop on R_ref

@@ -463,13 +463,14 @@ def write(block, path):
 CELLS = {
     "gain_cell": dict(
         # X nodes (xa, xb) in the channel the TAS row shares with the TIS row: the TAS collector,
-        # the X resistors' X ends (beside the TAS pair, the row hung from its top) and the TIS base
+        # the X loads' X ends (beside the TAS pair, the row hung from its top; the X rail's
+        # common-mode pair XRC1/XRC2 beside them, one each side) and the TIS base
         # and neutralisation capacitor (on the axis, so each reaches its far output shortly) on
         # one short track; the TAS emitters and every dummy tie elsewhere. The outputs lie in the
         # channel the TIS row shares with the PFT row. fa, fb and vdd rise outside both clusters.
         rows=[
             ["T", "XQS", "XRE", "XQR", "XRR", "T", "XQT", "XRET", "T", "XCNR", "T"],
-            ["^T", "XRF1", "^XRB1", "XRX1", "_D:XQ1", "_XQ1", "~_XQ2", "~_D:XQ1", "~XRX2", "~^XRB2", "~XRF2", "^T"],
+            ["^T", "XRF1", "^XRC1", "XRX1", "_D:XQ1", "_XQ1", "~_XQ2", "~_D:XQ1", "~XRX2", "~^XRC2", "~XRF2", "^T"],
             ["T", "^D:XQ5", "XQ3", "^XCN1", "~^XCN2", "~XQ4", "~^D:XQ5", "T"],
             ["T", "XRCM", "^XRP1", "D:XQ5", "XQ5", "^XRL1", "~^XRL2", "~XQ6", "~D:XQ5", "~^XRP2", "~D:XRCM", "T"],
         ],
