@@ -311,8 +311,39 @@ Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell be
   less the size of the phase, the distance from -1 either way (161 deg there), in `fbloop.py` and
   `loop.sp`, with pytest cases for a leading and a past-180 lagging crossover.
 
+## Bandwidth and peaking, core drawn (fifth cut; the attempts' record of the chain's bandwidth has the runs)
+Figures extracted unless said otherwise; `ac`, `tia_loop` and `vce` are `signoff sim
+signoff/tristage_rx.toml BENCH` at the corner named.
+- **Chain peaking 3.78 dB at ff_cold, 2.21 at tt, 2.05 at ss_cold** (`ac --corner
+  tt,ss_hot,ss_cold,ff_cold`), against 2 dB. Cause: the cells' 19.4 fF cross-coupled
+  neutralisation is a negative capacitance at X of about C_N (A - 1), and the TIS gain A follows the
+  HBT's emitter resistance (kit corner +-27 %) and VT, so the cells peak at the fast and cold
+  corners (1.45 and 2.00 dB each at ff_cold, 0.10 and 0.23 at ss_hot). Fix: X loaded by 175 ohm from
+  a common-mode X rail (no bleed), the TAS tail 1.27 -> 1.79 mA and the TIS tail 5.8 -> 3.5 mA at
+  ss_hot with the loads raised to hold the swing, 14.4 fF of neutralisation: 1.78 dB at ff_cold,
+  15.18 GHz at ss_hot (15.24 before).
+- **tia_pm under 45 deg with C_x from about 42 fF** (`tia_loop --corner ss_hot`: 44.1 deg at 44 fF),
+  at the 1 mApp mean, not in the dark. Cause: at the mean the CE device carries 1.6 mA more and the
+  Schottky clamp conducts (36 uA at 0.26 V, about 1 mS beside R_f's 1.8 mS), so T is 2-3 dB higher
+  and crosses over at 14 GHz and more. Fix: C_x 26 -> 28.5 fF only (48.1 deg).
+- **Gain cell 1's TAS Vbc 0.424 V at 2.375 V, 0 C, and the TIA cascode's 0.454 V at fast HBTs,
+  slow rppd, 100 C** (`vce --corner ss_cold --at vdd=2.375 --at temp=0`; `signoff sim
+  signoff/crossings.toml vce`), with C_x at 39 fF. Cause: C_x lifts `out`'s overshoot at the 1 mApp
+  edges (C_x 26 fF with an X-rail cell of the same TAS tail: 0.382 and 0.406 V). Fix: C_x 28.5 fF: 0.399 and 0.412 V.
+- **vce_max 1.503 V** (gain cell 1's TAS, `vce --corner ss_hot --at vdd=2.625 --at temp=100`) and a
+  TIS Vbc of 0.433 V, with the first X-rail cell (TAS tail 2.26 mA, X load 150 ohm). Causes: the
+  rail resistor had not followed the smaller TIS current (outputs 53 mV low); in limiting X swings
+  by the TAS tail times X's DC impedance, and with the TAS device's emitter resistance a larger tail
+  swings X further at equal gain (0.44 against 0.39 V peak to peak), while its Vbe takes t1 lower.
+  Fix: the rail resistor and loads set for the same output level and swing, the TAS tail 1.79 mA,
+  X 10 mV lower: 1.454 V, and 1.493 V at the kept crossing row (1.543 V before the fix).
+- **DRC: rppd off the 5 nm grid** (`signoff run signoff/gain_cell.toml`, `3.1 ..._Offgrid`): lengths
+  of 0.892, 3.005 and 6.662 um. Cause: the PCell centres the body, so a length whose half is off
+  the 5 nm grid puts every layer of the resistor off it. Fix: lengths in 0.01 um steps.
+
 ## Departures from the architecture's plan (each stated beside its devices too)
-- Gain cell node X at vdd - 0.76 V (tt), not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C).
+- Gain cell node X at vdd - 0.76 V (tt), not vdd - 0.9 V (first TAS Vbc at 2.375 V, 0 C); the X
+  loads hang from a common-mode X rail (one resistor pair from vdd), not each from vdd.
 - Gain cell tails: a Vbe-difference TAS tail and a vcs TIS tail; the PFT sinks are resistors
   (a vcs sink has no headroom there at 2.375 V, 0 C).
 - TIA follower pull-down is a resistor, not a vcs sink (it must sink the 1 mA peak with its
