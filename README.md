@@ -106,24 +106,27 @@ the pictures below. Figures from `signoff run signoff/gain_cell.toml` and
 
 | block | area | DRC | LVS | wiring | its row |
 |---|---|---|---|---|---|
-| gain_cell | 8,608 um2 | 0 errors | match | 141.2 fF | gain 15.68 dB (at least 13.6), bandwidth 20.98 GHz (at least 25: missed, pending; schematic 23.12) at ss_hot |
+| gain_cell | 7,817 um2 | 0 errors | match | 136.7 fF | gain 15.94 dB (at least 13.6), bandwidth 22.45 GHz (at least 25: missed, pending; schematic 24.77) at ss_hot |
 | inj_pair | 22,269 um2 | 0 errors | match | 512.2 fF | mean-path slope 0.727 to 1.105 V/V (0.7 to 1.15) |
 
-gain_cell misses its own 25 GHz row at ss_hot. Before its two-emitter TAS devices the devices'
-own metal left it about 23.6 GHz (22.84 drawn); the two-emitter TAS, which holds the gain row at
-the slow-HBT, fast-resistor crossing, took 1.9 GHz more. The failures list (section "Drawn core")
-has the causes and runs, and the records of attempts ("gain_cell: bandwidth of cell 1 into cell
-2, extracted" and the crossing gain's) have the attempts.
+gain_cell misses its own 25 GHz row at ss_hot. Its X loads hang from a common-mode X rail; more
+TAS current into a lower X load lifts the row (23.35 GHz tried), but swings X further in limiting
+and breaks gain cell 1's TAS Vce at fast HBTs with slow resistors (the kept crossing row). The
+failures list (sections "Drawn core" and "Bandwidth and peaking, core drawn") has the causes and
+runs, and the records of attempts (gain_cell's bandwidth, the chain's bandwidth and the crossing
+gain) have the attempts.
 
 Schematic against extracted core, the chain's rows that the specification judges with the core
-extracted. Extracted: `signoff run signoff/tristage_rx.toml` (CI's run on a clean clone).
-Schematic: `signoff sim signoff/tristage_rx.toml ac --corner tt,ss_hot,ss_cold,ff_cold --schematic`
-and `signoff sim signoff/tristage_rx.toml phase --corner tt --schematic`, the same cells.
+extracted, on the present cells: `signoff sim signoff/tristage_rx.toml ac --corner tt,ss_hot` and
+`--corner ss_cold,ff_cold`, with and without `--schematic`. The clock-phase span is the whole run's
+(`signoff run signoff/tristage_rx.toml`, CI on a clean clone) and the matching schematic run, on the
+cells before their X rail (not rerun on these).
 
 | figure | corner | schematic | extracted core |
 |---|---|---|---|
-| transimpedance at 1 GHz (dBOhm) | tt / ss_hot / ss_cold / ff_cold | 91.06 / 87.17 / 91.26 / 93.07 | 91.06 / 87.17 / 91.27 / 93.07 |
-| 3-dB bandwidth (GHz) | tt / ss_hot / ss_cold / ff_cold | 23.37 / 16.05 / 19.53 / 31.49 | 21.91 / 15.24 / 18.39 / 29.23 |
+| transimpedance at 1 GHz (dBOhm) | tt / ss_hot / ss_cold / ff_cold | 91.50 / 87.15 / 91.62 / 93.89 | 91.50 / 87.15 / 91.63 / 93.89 |
+| 3-dB bandwidth (GHz) | tt / ss_hot / ss_cold / ff_cold | 22.25 / 15.88 / 18.81 / 29.04 | 21.08 / 15.18 / 17.90 / 27.30 |
+| peaking above the 1 GHz value (dB) | tt / ss_hot / ss_cold / ff_cold | 0.89 / 0.20 / 0.84 / 1.62 | 1.03 / 0.27 / 0.99 / 1.78 |
 | clock-phase span at 100 uApp (deg) | tt | 343.12 | 343.12 |
 
 ## Overload

@@ -68,7 +68,7 @@ capacitor (tried) kept 8.2 or 5.9 dB at (c) and cost ss_hot 2.9 or 4.5 GHz. Sizi
 resistor ratio (more TIS-PFT loop gain, with the limiting X swing clamped rather than held down
 by a low X impedance) and a neutralisation that follows Cbc.
 
-## Rerun on the present cells
+## Rerun on the cells after the gain fix
 
 On the cells after the gain fix (gain cell: TAS Nx 1 -> 2, R_F 1.2 -> 1.0 kohm with the bleed
 and PFT sinks that hold node X, X load 400 -> 377 ohm; offset_lpf's capacitor 68 -> 97 pF; the
@@ -96,6 +96,26 @@ peaking, and the rows that peaking puts at risk are met (cell_pm and tia_pm at l
 (not a row here). The `vce_max_crossing` row (extracted): 1.4310 V at 0 C and 1.4849 V at
 100 C (1.4312 and 1.4983 V on the cells before, same run); its largest Vbc, 0.404 V at 100 C, is
 the TIA's cascode XQ2, over the level plan's 0.4 V by 4 mV (0.400 V on the cells before).
+
+## Rerun on the cells with the X rail
+
+On the present cells (gain cell: X loads of 175 ohm from a common-mode X rail, TAS tail 1.8 mA and
+TIS tail 3.5 mA at ss_hot, 14.4 fF neutralisation; TIA C_x 28.5 fF; the failures list, "Bandwidth
+and peaking, core drawn", and the attempts' record of the chain's bandwidth, attempt 3), the core
+drawn (`make layout`), the same commands as above (`ac` in two runs of two crossings each):
+
+| crossing | ac: zt_dbohm / f3db_ghz / peaking_db, extracted | the same, schematic | at (c), extracted: cell_pm / tia_pm (deg); prbs 40 uApp and 1 mApp: errors, eye_d_mv |
+|---|---|---|---|
+| `xb_hbtw_rcb_2375` | 83.78 / 15.29 / 0.00 | 83.78 / 15.79 / 0.00 | |
+| `xb_hbtw_rcb_2625` | 85.28 / 16.47 / 0.04 | 85.28 / 17.07 / 0.02 | |
+| `xc_hbtb_rcw_2375` | 95.63 / 25.48 / 3.42 | 95.62 / 27.63 / 3.30 | 180 / 52.8; 0, 534.0; 0, 517.7 |
+| `xc_hbtb_rcw_2625` | 97.03 / 27.30 / 4.18 | 97.02 / 29.80 / 4.22 | 180 / 52.4; 0, 553.7; 0, 561.6 |
+
+The `gain` row's 83 holds at both (b) crossings; at (c) the peaking falls from 9.6-11.3 to
+3.4-4.2 dB, and the cells' TIS-PFT loops no longer cross 0 dB (cell_pm printed as 180 deg). The
+`vce_max_crossing` row (extracted): 1.4324 V at 0 C and 1.4933 V at 100 C, gain cell 1's TAS on
+the `out` side; its largest Vbc, 0.412 V at 100 C, is the TIA's cascode XQ2 (0.404 V before), over
+the level plan's 0.4 V by 12 mV: C_x's larger overshoot at the 1 mApp edges.
 
 ## Tables
 
