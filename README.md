@@ -134,7 +134,9 @@ cells before their X rail (not rerun on these).
 1.12 mApp, with the core extracted: the largest photocurrent with zero errors in 127 PRBS7 bits
 at every corner and every npn13G2 at or below 1.5 V at 2.625 V, 0 and 100 C (design review
 DR14). Vce sets it: inj_pair's mean-pair device XQ5, 1.4963 V at ss_hot, 2.625 V, 100 C (1.5001 V
-at 1.13 mApp). Runs: `signoff sim signoff/tristage_rx.toml vce --corner tt,ss_hot,ss_cold,ff_cold
+at 1.13 mApp), on the cells before the gain cell's X rail. On the present cells 1.12 mApp still
+holds (0 errors at the four corners; 1.4921 V, the same XQ5, at ss_hot, 100 C; gain cell 1's TAS
+1.485 V); the search above 1.12 mApp was not rerun. Runs: `signoff sim signoff/tristage_rx.toml vce --corner tt,ss_hot,ss_cold,ff_cold
 --at vdd=2.625 --at temp=0,100 --at ipp=1.12e-3` and `signoff sim signoff/tristage_rx.toml prbs
 --corner tt,ss_hot,ss_cold,ff_cold --at ipp=1.12e-3`; the overload document has every run, and
 those of the cells before the two-emitter TAS (1.11 mApp).

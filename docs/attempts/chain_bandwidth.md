@@ -114,6 +114,11 @@ tt,ss_hot,ss_cold,ff_cold` with the `--at` shown, two corners a run; `benches/cr
 | cell_loop / tia_loop, `benches/crossings.toml` | xc_hbtb_rcw_2375, xc_hbtb_rcw_2625 | 180 / 52.8; 180 / 52.4 | |
 | power p_mw (2.5 V, 27 C) | tt, ff_cold | 137.2, 152.6 | |
 | loop pm_deg (worst of dark, 40 uApp, 1 mApp mean) | tt, ss_hot, ss_cold, ff_cold | 75.0, 84.7, 75.3, 66.1 | |
+| offset ioff_ua, mean -3 / +3 sigma of 30 samples | tt, ss_hot, ss_cold, ff_cold | -0.65 / 0.58; -1.19 / 1.23; -0.62 / 0.53; -0.48 / 0.37 | |
+| bias_loop pm_deg | tt, ss_hot, ss_cold, ff_cold | 86.2, 73.3, 81.0, 83.6 | |
+| startup settle_mv | tt, ss_hot, ss_cold, ff_cold | 0.0043, 0.0046, 0.0044, 0.0039 | |
+| model noise_err_pct / sens_uapp (model) | ss_hot, ff_cold | 0.63 / 39.4; 1.39 / 52.9 (40.2 and 60.4 before) | |
+| prbs errors / eye_d_mv and vce_max_v at 1.12 mApp (the overload) | tt, ss_hot, ss_cold, ff_cold | 0 / 533; 0 / 521; 0 / 522; 0 / 609; vce 1.4921 V worst (ss_hot, 2.625 V, 100 C) | |
 | gain_cell_load gain_db / f3db_ghz (gain_cell configuration) | ss_hot, tt, ff_cold | 15.94 / 22.45; 18.24 / 30.12; 19.48 / 37.86 | 15.94 / 24.77; 18.24 / 33.79; 19.48 / 43.10 |
 
 Kept. The peaking is at most 1.78 dB at the four corners (3.78 before), the gain at the slow-HBT,
