@@ -118,16 +118,16 @@ gain) have the attempts.
 
 Schematic against extracted core, the chain's rows that the specification judges with the core
 extracted, on the present cells: `signoff sim signoff/tristage_rx.toml ac --corner tt,ss_hot` and
-`--corner ss_cold,ff_cold`, with and without `--schematic`. The clock-phase span is the whole run's
-(`signoff run signoff/tristage_rx.toml`, CI on a clean clone) and the matching schematic run, on the
-cells before their X rail (not rerun on these).
+`--corner ss_cold,ff_cold`, with and without `--schematic`. The clock-phase span: `signoff sim signoff/tristage_rx.toml phase --corner tt`
+on the present cells, extracted (337.5 deg); the schematic figure is the run's on the cells before
+their X rail (not rerun).
 
 | figure | corner | schematic | extracted core |
 |---|---|---|---|
 | transimpedance at 1 GHz (dBOhm) | tt / ss_hot / ss_cold / ff_cold | 91.50 / 87.15 / 91.62 / 93.89 | 91.50 / 87.15 / 91.63 / 93.89 |
 | 3-dB bandwidth (GHz) | tt / ss_hot / ss_cold / ff_cold | 22.25 / 15.88 / 18.81 / 29.04 | 21.08 / 15.18 / 17.90 / 27.30 |
 | peaking above the 1 GHz value (dB) | tt / ss_hot / ss_cold / ff_cold | 0.89 / 0.20 / 0.84 / 1.62 | 1.03 / 0.27 / 0.99 / 1.78 |
-| clock-phase span at 100 uApp (deg) | tt | 343.12 | 343.12 |
+| clock-phase span at 100 uApp (deg) | tt | 343.12 (cells before the X rail) | 337.5 |
 
 ## Overload
 

@@ -119,6 +119,8 @@ tt,ss_hot,ss_cold,ff_cold` with the `--at` shown, two corners a run; `benches/cr
 | startup settle_mv | tt, ss_hot, ss_cold, ff_cold | 0.0043, 0.0046, 0.0044, 0.0039 | |
 | model noise_err_pct / sens_uapp (model) | ss_hot, ff_cold | 0.63 / 39.4; 1.39 / 52.9 (40.2 and 60.4 before) | |
 | prbs errors / eye_d_mv and vce_max_v at 1.12 mApp (the overload) | tt, ss_hot, ss_cold, ff_cold | 0 / 533; 0 / 521; 0 / 522; 0 / 609; vce 1.4921 V worst (ss_hot, 2.625 V, 100 C) | |
+| prbs at 100 uApp (row `retime_typ`): errors / eye_d_mv | tt | 0 / 564 | |
+| phase span_deg at 100 uApp (row `phase_span`) | tt | 337.5 (343.1 before) | |
 | gain_cell_load gain_db / f3db_ghz (gain_cell configuration) | ss_hot, tt, ff_cold | 15.94 / 22.45; 18.24 / 30.12; 19.48 / 37.86 | 15.94 / 24.77; 18.24 / 33.79; 19.48 / 43.10 |
 
 Kept. The peaking is at most 1.78 dB at the four corners (3.78 before), the gain at the slow-HBT,
