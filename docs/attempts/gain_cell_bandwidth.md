@@ -48,41 +48,11 @@ above were made on the cell before that change; none has been made on the presen
 
 ## Attempts on the cell with two-emitter TAS devices
 
-The row as above (cell 1 into cell 2, at least 25 GHz at ss_hot, extracted); the cell as it stood
-gave 20.98 GHz (schematic 23.12). X's pole sets it: 377 ohm of X load (with a 3.4 kohm bleed)
-against the TAS collector, the TIS base and the neutralisation. Each attempt is drawn (`make
-layout`) and measured with the run named; the chain's runs and the level checks of each are in the
-attempts' record of the chain's bandwidth.
-
-### Attempt 1: X loads from a common-mode X rail, TAS 2.26 mA, TIS about 4.7 mA
-The X loads became 150 ohm each from an X rail `xr` that a common-mode resistor pair feeds from
-vdd (the pair takes the bleed resistors' places in the drawing; the bleed goes), the TAS tail
-1.27 -> 2.26 mA at ss_hot for the gain, the TIS tail 6.5 -> about 4.7 mA with 76 ohm loads and the
-neutralisation 19.4 -> 15.5 fF. `signoff run signoff/gain_cell.toml`: DRC failed first (the
-rppd lengths 0.892 and 3.005 um are off the 5 nm grid at their halves), then DRC and LVS pass at
-0.89 and 3.0 um; 8551 um2; the row 23.98 GHz at ss_hot. Missed, and not kept: in the chain
-`vce_max` 1.503 V (gain cell 1's TAS, ss_hot, 2.625 V, 100 C) and, with the TIA's C_x at 39 fF,
-`tia_pm` 44.6 deg; its outputs also sat 53 mV low (the rail resistor had not followed the TIS
-current), so part of its gain was 10 % more swing.
-
-### Attempt 2 (kept): the X rail within the level window
-TAS tail 1.9 mA (1.79 at ss_hot), X loads 175 ohm, the rail pair 255 ohm each (X 10 mV lower),
-the TIS tail 3.9 mA from 7 emitters with 89 ohm loads (the limiting swing unchanged, 0.34 V a side),
-the neutralisation 14.4 fF. `signoff run signoff/gain_cell.toml`: DRC (after XRR's length went
-from 6.662 to 6.66 um, on the grid) and LVS pass, 7817 um2, 136.7 fF of wiring; gain 15.94 / 18.24
-/ 19.48 dB and bandwidth 22.45 / 30.12 / 37.86 GHz at ss_hot / tt / ff_cold (schematic 24.77 /
-33.79 / 43.10 GHz, `signoff sim signoff/gain_cell.toml gain_cell_load --corner ss_hot,tt` and
-`--corner ff_cold` with `--schematic`). Missed by 2.55 GHz. The chain holds every row with it and its
-peaking falls to 1.78 dB at ff_cold.
-
-### Attempt 3: more TAS current into a lower X load
-Attempt 2 with the TAS tail at 2.3 mA (XRR 4.70 um) and X loads of 130 ohm (the rail pair
-recomputed for the same X level): `signoff sim signoff/gain_cell.toml gain_cell_load --corner
-ss_hot,tt`, extracted: 15.47 dB / 23.35 GHz at ss_hot, 17.87 dB / 30.95 GHz at tt. Missed, and not
-kept: `signoff sim signoff/crossings.toml vce` gives 1.5095 V at fast HBTs, slow rppd, 2.625 V,
-100 C (gain cell 1's TAS), over the kept crossing row's 1.5 V, and the chain's gain at slow HBTs,
-fast rppd falls to 82.78 dBOhm (what-if on a copy of the `benches/crossings.toml ac` deck), under
-the `gain` row's 83.
+Each has its own record, "gain_cell: bandwidth of cell 1 into cell 2, extracted: attempt N on the cell
+with two-emitter TAS devices" (N = 1, 2, 3), which the row names as out of reach:
+1. X loads from a common-mode X rail, TAS 2.26 mA, TIS about 4.7 mA;
+2. (kept) the X rail within the level window;
+3. more TAS current into a lower X load.
 
 ### Where it stands
 Best kept: 22.45 GHz at ss_hot (attempt 2), against 25; the row stays on the pending list. More
