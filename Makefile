@@ -1,6 +1,6 @@
 # tristage_rx: the main job, the tests, the tables.
 #   make retime   PRBS7 retiming of the whole chain at typical, 100 uApp: errors and eye figures
-#   make layout   draw the limiter's core (gain_cell, inj_pair) into build/gds (layout/core.py)
+#   make layout   draw the drawn blocks into build/gds (one script a block: layout/BLOCK.py)
 #   make pictures regenerate docs/img/gain_cell.png and inj_pair.png from the drawn core
 #   make test     the layout, the sign-off run of every configuration in signoff/, the open list, the own tests
 #   make tables   regenerate the npn13G2 fT and gm/IC tables (needs matplotlib)
@@ -9,6 +9,8 @@
 
 PYTHON ?= python3
 CONFIG := signoff/tristage_rx.toml
+# the drawn blocks, each drawn by layout/BLOCK.py (layout/rows.py places and wires)
+DRAWN := gain_cell inj_pair
 
 .PHONY: retime layout pictures test signoff pending pytest tables stim datasheet
 
@@ -16,7 +18,7 @@ retime: layout
 	signoff sim $(CONFIG) prbs --corner tt --at ipp=100e-6
 
 layout:
-	$(PYTHON) layout/core.py
+	@for b in $(DRAWN); do $(PYTHON) layout/$$b.py || exit 1; done
 
 pictures: layout
 	klayout -zz -rd root=. -r layout/render.py

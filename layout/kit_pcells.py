@@ -1,6 +1,6 @@
 # kit_pcells: the kit's PCells into one GDS
 # Draws the kit's PCells (library SG13_dev), one flat cell each.
-# Run by layout/core.py as: klayout -zz -rd spec=FILE.json -rd out=FILE.gds -r layout/kit_pcells.py
+# Run by layout/rows.py as: klayout -zz -rd spec=FILE.json -rd out=FILE.gds -r layout/kit_pcells.py
 # FILE.json maps a cell name to [pcell, {parameters}].
 import json
 import pya

@@ -1,11 +1,10 @@
-"""core: the drawn core, gain_cell and inj_pair
+"""rows: the drawing of a block in rows, shared by the block scripts
 
-Draws the limiter's core from the kit's devices.
-
-Writes build/gds/gain_cell.gds and build/gds/inj_pair.gds, one top cell each. Every device is
-a KLayout PCell of the kit (library SG13_dev, drawn by layout/kit_pcells.py), sized from the
+Each block has its own short script in layout/ (layout/gain_cell.py, layout/inj_pair.py, ...) that
+names its rows and calls draw(); this module places the kit's devices and wires them. Every device
+is a KLayout PCell of the kit (library SG13_dev, drawn by layout/kit_pcells.py), sized from the
 cell's schematic (cells/CELL.sp) by instance name at build time; the instance list there must
-equal the one placed here.
+equal the one placed.
 
 Style: devices in rows; each row has a wiring channel below (bases, resistor bottoms) and one
 above (collectors, emitters, resistor tops), and two rows may share the channel between them. A
@@ -13,9 +12,7 @@ terminal drops a straight Metal2 stub, from the point of its pin nearest the net
 terminals, to its net's Metal3 track in that channel; a net that reaches more than one channel
 gets a Metal4 spine where its tracks grow least (or outside its stubs). A dummy npn's terminals
 are strapped together with one stub. Every port and every probed inner net is labelled on its
-Metal3 track.
-
-    python3 layout/core.py [CELL ...]
+Metal3 track. Placement and matching are by hand, in each block's rows; no general router.
 """
 import hashlib
 import json
@@ -66,7 +63,7 @@ def read_schematic(cell, path=None):
         elif inside:
             model = next((t for t in tok if t in MODELS), None)
             if model is None:
-                sys.exit("core: %s: %s is not a kit device this script draws" % (cell, tok[0]))
+                sys.exit("rows: %s: %s is not a kit device this script draws" % (cell, tok[0]))
             k = tok.index(model)
             params = {}
             for t in tok[k + 1:]:
@@ -75,7 +72,7 @@ def read_schematic(cell, path=None):
                 params[key] = v if key == "Nx" else v * 1e6
             insts[tok[0]] = (tok[1:k], model, params)
     if ports is None:
-        sys.exit("core: no subcircuit %s in %s" % (cell, path))
+        sys.exit("rows: no subcircuit %s in %s" % (cell, path))
     return ports, insts
 
 
@@ -96,7 +93,7 @@ def pcell_key(model, p):
         return name.replace(".", "p"), ["cmim", {"w": um(p["w"]), "l": um(p["l"])}]
     if model == "ptap1":
         return "ptap_1x1", ["ptap1", {"w": "1u", "l": "1u"}]
-    sys.exit("core: no PCell for %s" % model)
+    sys.exit("rows: no PCell for %s" % model)
 
 
 def draw_pcells(specs):
@@ -116,7 +113,7 @@ def draw_pcells(specs):
     cells = {c.name: c for c in lib.cells}
     missing = [n for n in specs if n not in cells]
     if missing:
-        sys.exit("core: KLayout drew no %s" % missing)
+        sys.exit("rows: KLayout drew no %s" % missing)
     return cells
 
 
@@ -241,7 +238,7 @@ class Block:
         names = [n.lstrip("~^_") for row in rows for n in row]
         names = [n for n in names if n != "T" and not n.startswith("D:")]
         if sorted(names) != sorted(insts) or len(set(names)) != len(names):
-            sys.exit("core: %s: schematic instances %s differ from the placed ones %s"
+            sys.exit("rows: %s: schematic instances %s differ from the placed ones %s"
                      % (cell, sorted(insts), sorted(names)))
         self.ports, self.labels = ports, labels
         # "D:REF" is a dummy sized as instance REF with every terminal on gnd, "T" a substrate
@@ -420,7 +417,7 @@ class Block:
             # two nets' stubs in one channel (a shared one) must not meet
             for (n2, x2, a2, b2) in drawn:
                 if n2 != net and abs(x - x2) < 0.5 and y0 < b2 + 0.25 and y1 > a2 - 0.25:
-                    sys.exit("core: %s: stubs of %s and %s meet at x = %.2f" % (self.name, net, n2, x))
+                    sys.exit("rows: %s: stubs of %s and %s meet at x = %.2f" % (self.name, net, n2, x))
             drawn.append((net, x, y0, y1))
         self.label_at = {}
         for (ch, net), (i, x0, x1) in sorted(track_of.items()):
@@ -437,7 +434,7 @@ class Block:
         # labels: ports as Metal3 pins, probed inner nets as Metal3 text
         for net in self.ports + self.labels:
             if net not in self.label_at:
-                sys.exit("core: %s: net %s to be labelled is not drawn" % (self.name, net))
+                sys.exit("rows: %s: net %s to be labelled is not drawn" % (self.name, net))
             x, yt = self.label_at[net]
             if net in self.ports:
                 pad_at(top, M3PIN, x, yt)
@@ -457,44 +454,6 @@ def write(block, path):
                                                    (x1 - x0) * (y1 - y0), os.path.relpath(path, ROOT)))
 
 
-# ---------------------------------------------------------------- the two cells
-# Rows from the bottom. Pairs sit mirrored about their axis between dummies (DR13); the lim
-# pair's 4 + 4 units are common-centroid over two rows (ABBA over BAAB); T is a substrate tie.
-CELLS = {
-    "gain_cell": dict(
-        # X nodes (xa, xb) in the channel the TAS row shares with the TIS row: the TAS collector,
-        # the X loads' X ends (beside the TAS pair, the row hung from its top; the X rail's
-        # common-mode pair XRC1/XRC2 beside them, one each side) and the TIS base
-        # and neutralisation capacitor (on the axis, so each reaches its far output shortly) on
-        # one short track; the TAS emitters and every dummy tie elsewhere. The outputs lie in the
-        # channel the TIS row shares with the PFT row. fa, fb and vdd rise outside both clusters.
-        rows=[
-            ["T", "XQS", "XRE", "XQR", "XRR", "T", "XQT", "XRET", "T", "XCNR", "T"],
-            ["^T", "XRF1", "^XRC1", "XRX1", "_D:XQ1", "_XQ1", "~_XQ2", "~_D:XQ1", "~XRX2", "~^XRC2", "~XRF2", "^T"],
-            ["T", "^D:XQ5", "XQ3", "^XCN1", "~^XCN2", "~XQ4", "~^D:XQ5", "T"],
-            ["T", "XRCM", "^XRP1", "D:XQ5", "XQ5", "^XRL1", "~^XRL2", "~XQ6", "~D:XQ5", "~^XRP2", "~D:XRCM", "T"],
-        ],
-        shared=(1, 2), top=(1,), apart={"XCN1": 3.0}, outside=("fa", "fb", "vdd"),
-        labels=["fa", "fb", "xa", "xb"],
-        critical=["ip", "in", "xa", "xb", "op", "on", "fa", "fb"]),
-    "inj_pair": dict(
-        rows=[
-            ["T", "XQ3", "T", "XQ6", "XR6", "T", "XQs1", "XQs2", "T"],
-            ["T", "D:XQ1a", "XQ1a", "XQ2a", "XQ2b", "XQ1b", "~D:XQ1a", "T"],
-            ["T", "D:XQ1a", "XQ2c", "XQ1c", "XQ1d", "XQ2d", "~D:XQ1a", "T"],
-            ["T", "D:XQ4", "XQ4", "~XQ5", "~D:XQ4", "T", "D:XR4", "XR4", "~XR5", "~D:XR4", "XRc", "T"],
-            ["T", "D:XRa1", "XRa1", "~XRa2", "XRb2", "~XRb1", "~D:XRb1", "XRs", "XR3", "T", "XCo", "~XCx", "T"],
-        ],
-        labels=["om", "vx", "stk", "tm", "tl", "crm", "e4", "e5"],
-        critical=["cp", "cn", "om", "vx", "sink"]),
-}
-
-
-def main(argv):
-    for cell in argv or sorted(CELLS):
-        block = Block(cell, **CELLS[cell])
-        write(block, os.path.join(ROOT, "build", "gds", cell + ".gds"))
-
-
-if __name__ == "__main__":
-    main(sys.argv[1:])
+def draw(cell, **spec):
+    """Draw CELL from its rows (see Block) into build/gds/CELL.gds."""
+    write(Block(cell, **spec), os.path.join(ROOT, "build", "gds", cell + ".gds"))

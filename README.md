@@ -96,7 +96,7 @@ Rows that are not met, and every part of the specification not built yet, are li
 
 ## Drawn core
 
-`layout/core.py` draws `gain_cell` and `inj_pair` from the kit's PCells (npn13G2, rppd, cmim,
+`layout/gain_cell.py` and `layout/inj_pair.py` (one script a block, sharing `layout/rows.py`) draw `gain_cell` and `inj_pair` from the kit's PCells (npn13G2, rppd, cmim,
 ptap1) in rows with a wiring channel below and above each (in gain_cell the TAS and TIS rows share
 the X channel, the TIS and PFT rows the output channel); sizes come from `cells/*.sp` by
 instance name. Pairs are mirrored about their axis between dummies; the lim pair's 4 + 4 units
@@ -203,7 +203,7 @@ after a whole run, not in CI (`python3 docs/datasheet.py --plots BUILD` makes th
 | `benches/blocks/` | each block's first-cut bench, the block alone (`levels.py`: every npn's Vce and Vbc in the tia, gain_cell, bias_mirror and retimer benches, from a walk of the netlist), and the drawn blocks' own row benches |
 | `benches/crossings.toml` | the process crossings, run by hand outside CI |
 | `signoff/` | the configuration, the locked limits (a copy), the drawn blocks' own configurations (`gain_cell.toml`, `inj_pair.toml`), the kept process-crossing row (`crossings.toml`) and the pending list |
-| `layout/` | `core.py` (the drawn core), `kit_pcells.py` (the kit's PCells through KLayout), `render.py` (the pictures in `docs/img/`) |
+| `layout/` | one script a drawn block (`gain_cell.py`, `inj_pair.py`), `rows.py` (the rows, stubs, tracks and spines they share), `kit_pcells.py` (the kit's PCells through KLayout), `render.py` (the pictures in `docs/img/`) |
 | `tables/` | npn13G2 fT and gm/IC tables and their generator |
 | `docs/` | the datasheet (`datasheet.md`, its generator `datasheet.py` and its inputs `datasheet.toml`), design-review table (`review.md`), design failures (`failures.md`), the process crossings (`crossings.md`, its generator `crossings.py`), overload (`overload.md`), records of attempts at a missed row (`attempts/`), the layout pictures (`img/`), this table's generator (`results.py`) |
 | `model/` | the Python model (numpy, scipy, scikit-rf): block runs on signoff's header and netlist, the chain's equations, noise, the response in the time domain (`lowfreq.py`; `python3 -m model.compare` sets it beside the FFT), the PRBS31 eye, BER and sensitivity; `docs/model.md` describes it |

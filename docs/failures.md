@@ -154,7 +154,7 @@ itself runs at 2.625 V; Vbc <= 0.4 V is the level plan's rule at every corner).
   (2.6 fF, removed): chain bandwidth at ss_hot 14.40 GHz with the clamp alone, 14.37 with C_f
   alone, 13.47 with both (`ac`, ss_hot, schematic).
 
-## Drawn core (layout/core.py: gain_cell, inj_pair)
+## Drawn core (gain_cell, inj_pair; drawn then by one script, now layout/gain_cell.py and layout/inj_pair.py)
 Figures extracted (Magic, wiring capacitance) unless said otherwise. The cell bench is
 `signoff run signoff/gain_cell.toml` (benches/blocks/gain_cell_load.sp: cell 1 into cell 2).
 - **Cell bandwidth 5.8 GHz at ss_hot against 27.7 on the schematic** (first drawing, gain_cell_load,

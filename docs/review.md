@@ -19,10 +19,10 @@ is `signoff run signoff/tristage_rx.toml` (all four corners, as CI runs it).
 | DR7 | the stretch sensitivity did not add up | `sensitivity` stretch row: the `model` bench (`benches/model.py`) prints sens_uapp = 2 (Q I_n + off) / opening, with Q = 7.03 at 1e-12, the model's integrated noise, the offset's mean magnitude plus 3 sigma from its own mismatch run, and the PRBS31 eye's opening about the threshold | missed (stretch, gates nothing): 40.2 to 60.4 uApp against 32 (the whole run's `model` bench, `signoff run signoff/tristage_rx.toml`, CI on a clean clone, four corners, model, core extracted); noise and offset alone give 25.4 to 28.7 uApp, and the rest is the PRBS31 eye's closure by the offset loop's 4.4 to 6.0 MHz high-pass (`signoff/pending`, key `stretch_sensitivity`) |
 | DR8 | bandwidth thin at ss_hot | `bandwidth` row | held: the whole run (`signoff run signoff/tristage_rx.toml`, CI on a clean clone, core extracted): 15.24 GHz at ss_hot against 14 (21.91 tt, 18.39 ss_cold, 29.23 ff_cold); the schematic 16.05 GHz at ss_hot (`signoff sim signoff/tristage_rx.toml ac --corner ss_hot --schematic`). The two-emitter TAS devices that hold the gain row at the slow-HBT, fast-resistor crossing took 0.85 GHz (16.09 GHz before). The plan's 15.5 GHz target at ss_hot is missed by 0.26 GHz; the 17 GHz stretch is missed (`signoff/pending`, key `stretch_bandwidth_17`) |
 | DR9 | simulation budget | `.ci/run` prints the time of its set-up, of each configuration's sign-off run and in all | benches save only their nodes; the phase span is a 16-point scan then 4 halvings an edge; signoff runs the benches in parallel. CI on a clean clone, 8 cores, empty HOME: 1025 s in all, of which `signoff run signoff/tristage_rx.toml` 954 s (its spec check 675 s with the model bench at four corners, the four faults 278 s), gain_cell 10 s, inj_pair 15 s, crossings 23 s. The start-up bench takes about 4 minutes a corner on one thread, the model bench 2 to 3.5 |
-| DR10 | a schematic patch stops catching its fault once the block is drawn | the fault `drawn_unbalanced_pair`: a patch on `layout/core.py` (three return-side lim-pair units drawn on the sink side), `build = "python3 layout/core.py"`, fails `spec:offset` in `signoff/tristage_rx.toml`; the same patch fails `lvs` in `signoff/inj_pair.toml` | held: both faults checks passed in the whole run (`signoff run signoff/tristage_rx.toml`, CI on a clean clone, core extracted) and in `signoff run signoff/inj_pair.toml` |
+| DR10 | a schematic patch stops catching its fault once the block is drawn | the fault `drawn_unbalanced_pair`: a patch on `layout/rows.py` (three return-side lim-pair units drawn on the sink side), `build = "python3 layout/core.py"`, fails `spec:offset` in `signoff/tristage_rx.toml`; the same patch fails `lvs` in `signoff/inj_pair.toml` | held: both faults checks passed in the whole run (`signoff run signoff/tristage_rx.toml`, CI on a clean clone, core extracted) and in `signoff run signoff/inj_pair.toml` |
 | DR11 | the layout lives in `build/`, which nothing rebuilt | `make test` runs `make layout` before every `signoff run`; the drawn fault carries `build` | held: CI on a clean clone drew the core, then ran every configuration: inj_pair PASS, crossings PASS, tristage_rx OPEN and gain_cell OPEN (each open item on `signoff/pending`) |
 | DR12 | the model bench gets no mismatch models | `benches/model.py`: the front end's offset run writes its own header from signoff's, each mos, res, cap and hbt section with `_mismatch`, `.option seed` over seeds 1 to 16, says so in its log, and stops if every sample gives the same offset | held: at every corner the 16 samples differ (sigma 0.15 to 0.37 uA; the whole run's `model` bench, `signoff run signoff/tristage_rx.toml`, CI on a clean clone, model, core extracted); the offset it feeds the sensitivity, \|mean\| + 3 sigma, is 0.53 to 1.13 uA |
-| DR13 | common centroid asked of single-emitter pairs | `layout/core.py`: the lim pair's 4 + 4 units common-centroid over two rows (ABBA over BAAB); the TAS, PFT and mean pairs (Nx=1) and the TIS pair (Nx=4) mirrored about their axis between dummies with every terminal on gnd | held: LVS drops the dummies (`signoff run signoff/inj_pair.toml`: 26 devices and 7 ports match). The cost is the wiring, not the pairs: DR8 |
+| DR13 | common centroid asked of single-emitter pairs | `layout/inj_pair.py`: the lim pair's 4 + 4 units common-centroid over two rows (ABBA over BAAB); the TAS, PFT and mean pairs (Nx=1) and the TIS pair (Nx=4) mirrored about their axis between dummies with every terminal on gnd | held: LVS drops the dummies (`signoff run signoff/inj_pair.toml`: 26 devices and 7 ports match). The cost is the wiring, not the pairs: DR8 |
 | DR14 | an overload figure from bit errors alone breaks Vce | `benches/vce.py` takes `ipp` (`--at ipp=...`); the overload document names each run | held: overload 1.12 mApp with the core extracted, set by Vce (inj_pair's XQ5, 1.4963 V at ss_hot, 2.625 V, 100 C; 1.5001 V at 1.13 mApp), 0 errors at every corner at 1.12 mApp (`signoff sim signoff/tristage_rx.toml vce --corner tt,ss_hot,ss_cold,ff_cold --at vdd=2.625 --at temp=0,100 --at ipp=1.12e-3`; `prbs --corner tt,ss_hot,ss_cold,ff_cold --at ipp=1.12e-3`); 1.11 mApp on the cells before the two-emitter TAS |
 | DR15 | a noise slip rarely fails the model's noise row | the planted fault `rf_quarter_width` (`tests/faults/rf_quarter_width.patch`: the TIA's R_f at the dummy's width, four times its value), two `[[fault]]` entries in `signoff/tristage_rx.toml`: one fails the project row `model_bandwidth` (the model's 3-dB bandwidth against the specification's 14 GHz), one the transistors' `bandwidth` row | held by hand at tt on a patched copy of the present cells (`signoff sim signoff/tristage_rx.toml model --corner tt`, core extracted): model bandwidth 5.68 GHz (the chain's own .ac 5.67), while the model's noise fell to 0.59 uA and its noise row still held (0.85 %), as DR15 expected; the faults check of the whole run passed with both entries (4 of 4 faults) |
 | DR16 | `process` alone does not move the HBTs | `benches/crossings.toml` (crossings of hbt against res and cap, run by hand outside CI, the drawn core extracted) and the crossings document; the mended case as the row `vce_max_crossing` of `signoff/crossings.toml` (in CI); the attempts' record of the crossing gain | held. Mended: vce_max 1.506 -> 1.497 V with fast HBTs and slow rppd and MIM at 2.625 V (node X lower), kept as a row. Chain gain with slow HBTs and fast rppd and MIM: 80.2 -> 83.67 dBOhm at 2.375 V and 85.03 at 2.625 V (`signoff sim benches/crossings.toml ac --corner xb_hbtw_rcb_2375,xb_hbtw_rcb_2625`, extracted), by two-emitter TAS devices and a 1.0 kohm R_F (third of three recorded attempts), at the cost of 0.84 GHz of the chain's bandwidth at ss_hot. Peaking with fast HBTs and slow rppd and MIM, 9.6 and 11.3 dB, has no row; the rows it puts at risk hold there: cell_pm 83.6 and 65.6 deg, tia_pm 50.4 and 49.7 deg, 0 errors at 40 uApp and 1 mApp (`cell_loop`, `tia_loop`, `prbs` of `benches/crossings.toml` at xc_hbtb_rcw_2375 and xc_hbtb_rcw_2625, extracted) |
