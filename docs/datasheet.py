@@ -260,10 +260,17 @@ class Table:
         self.add(figure, spec["unit"], cells, limit + extra_limit, self.label, run_text(entries, samples))
 
     def logged(self, figure, unit, bench, name, worst, want=None, limit="—"):
-        """A figure that a bench prints and no row judges, from the whole run's run folders."""
-        found = find(self.build, bench, "run.log.cmd" if bench_is_deck(bench) else "command.log.cmd",
-                     CORNERS, want, whole_only=True)
-        fig = {c: worst(log_figure(folder, name)) for c, (folder, _) in found.items()}
+        """A figure that a bench prints and no row judges, from the whole run's run folders: at each
+        corner the worst over every folder of that corner with the wanted values (a row that runs
+        at two temperatures has a folder for each)."""
+        marker = "run.log.cmd" if bench_is_deck(bench) else "command.log.cmd"
+        find(self.build, bench, marker, CORNERS, want, whole_only=True)      # one at every corner, or stop
+        fig = {}
+        for folder in sorted((self.run / "spec" / bench).glob("*")):
+            corner, params = parse_folder(folder.name)
+            if corner in CORNERS and same(params, want or {}) and (folder / marker).is_file():
+                fig.setdefault(corner, []).extend(log_figure(folder, name))
+        fig = {c: worst(v) for c, v in fig.items()}
         at = ", ".join(f"{k}={v}" for k, v in (want or {}).items())
         self.add(figure, unit, list(extremes(fig)), limit, self.label,
                  f"whole run, four corners, `{bench}` bench's {name}" + (f", {at}" if at else ""))
@@ -625,20 +632,35 @@ def plots_text(made, model):
 # ---- the clock phase ------------------------------------------------------------------------------
 
 def phase_text(build):
-    """Where the phase bench found zero errors, and the centre of that span, from its log."""
+    """Where the phase bench found zero errors, and the centre of that span, from its log; or, where
+    no phase of its scan failed, that lower bound."""
     found = find(build, "phase", "command.log", ["tt"], whole_only=True)
     folder, run = found["tt"]
-    m = re.search(r"zero errors from ([-\d.]+) to ([-\d.]+) deg", (folder / "command.log").read_text())
-    if not m:
-        raise Missing(f"{folder}/command.log has no 'zero errors from A to B deg' line")
-    low, high = float(m[1]), float(m[2])
+    log = (folder / "command.log").read_text()
     span = log_figure(folder, "span_deg")[-1]
-    centre = (low + high) / 2
     bench = rxbench.centre_phase()
+    scan = f"the whole run's `phase` bench, {label(run)}: a 16-step scan of the period"
+    none = re.search(r"no grid phase fails: any failing window is narrower than ([\d.]+) deg", log)
+    if none:
+        step = float(none[1])
+        phases = re.findall(r"(?m)^phase\s+([-\d.]+) deg .*: 0 errors$", log)
+        if len(phases) != round(360 / step):
+            raise Missing(f"{folder}/command.log: 'no grid phase fails', but {len(phases)} phases of its "
+                          f"{round(360 / step)} print 0 errors")
+        return (f"At 100 uApp and tt the channel makes zero errors in 127 PRBS7 bits at every one of the "
+                f"{len(phases)} clock phases of the scan, {step:g} deg apart ({scan}, no edge to bisect). A failing window, if there "
+                f"is one, is narrower than {step:g} deg and lies between two of them, so the span is given as its "
+                f"lower bound, {span:.1f} deg, and the scan names no best phase. The benches run the clock at "
+                f"{bench:g} deg.\n")
+    m = re.search(r"zero errors from ([-\d.]+) to ([-\d.]+) deg", log)
+    if not m:
+        raise Missing(f"{folder}/command.log has neither a 'zero errors from A to B deg' nor a "
+                      "'no grid phase fails' line")
+    low, high = float(m[1]), float(m[2])
+    centre = (low + high) / 2
     inside = min(high - bench, bench - low)
     return (f"At 100 uApp and tt the channel makes zero errors in 127 PRBS7 bits from {low:.1f} to {high:.1f} deg "
-            f"of clock phase, a span of {span:.1f} deg (the whole run's `phase` bench, {label(run)}: a 16-step scan "
-            f"of the period, each edge then bisected to 1.4 deg). Centre the clock at about {centre:.0f} deg; the "
+            f"of clock phase, a span of {span:.1f} deg ({scan}, each edge then bisected to 1.4 deg). Centre the clock at about {centre:.0f} deg; the "
             f"other benches run it at {bench:g} deg, {inside:.0f} deg inside the nearer edge. The failing window is "
             f"the {360 - span:.1f} deg from {high:.1f} to {low + 360:.1f} deg.\n")
 
