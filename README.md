@@ -3,7 +3,7 @@
 tristage_rx is transistor-level IP: one 25 Gb/s NRZ optical receiver channel for an
 accelerator's optical chip-to-chip I/O, on the IHP SG13G2 process (npn13G2 HBTs, rppd
 resistors, MIM capacitors). Photodiode current in; retimed CML data out into an on-chip
-deserializer (40 fF per side). One supply, 2.375 to 2.625 V; 0 to 100 C; 151.6 mW at typical (core extracted, `signoff run signoff/tristage_rx.toml`, tt).
+deserializer (40 fF per side). One supply, 2.375 to 2.625 V; 0 to 100 C; 137.2 mW at typical (core extracted, `signoff run signoff/tristage_rx.toml`, tt).
 
 It ports the architecture of a 10 Gb/s AlGaAs/GaAs HBT receiver chipset (a Korean journal
 paper of 1999, "AlGaAs/GaAs HBT IC Chipset for 10 Gbit/s Optical Receiver"): a common-emitter
@@ -51,38 +51,39 @@ corners and samples that the row names; Where names the corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| TIA plus limiter transimpedance at 1 GHz, loop closed | at least 83 | 87.174 | dBOhm | ss_hot | 87.174 | 93.067 | met on the schematic |
-| TIA plus limiter 3-dB bandwidth | at least 14 | 15.241 | GHz | ss_hot | 15.241 | 29.233 | met on the schematic |
-| output noise 0 to 18.75 GHz over midband transimpedance, at 100 C | at most 2.8 | 1.915 | uA | ff_cold temp=100 | 1.6325 | 1.915 | met on the schematic |
-| input-referred offset, loop closed, no trim: mean plus and minus 3 sigma | at least -3, at most 3 | -1.1295 | uA | ss_hot, 3sigma of 30 samples | -1.1295 | 1.1038 | met on the schematic |
+| TIA plus limiter transimpedance at 1 GHz, loop closed | at least 83 | 87.149 | dBOhm | ss_hot | 87.149 | 93.89 | met on the schematic |
+| TIA plus limiter 3-dB bandwidth | at least 14 | 15.176 | GHz | ss_hot | 15.176 | 27.303 | met on the schematic |
+| output noise 0 to 18.75 GHz over midband transimpedance, at 100 C | at most 2.8 | 1.7754 | uA | ff_cold temp=100 | 1.5864 | 1.7754 | met on the schematic |
+| input-referred offset, loop closed, no trim: mean plus and minus 3 sigma | at least -3, at most 3 | 1.2292 | uA | ss_hot, 3sigma of 30 samples | -1.1925 | 1.2292 | met on the schematic |
 | errors in 127 PRBS7 bits at 40 uApp | at most 0 | 0 | errors | tt ipp=4e-05 | 0 | 0 | met on the schematic |
 | errors in 127 PRBS7 bits at 1 mApp | at most 0 | 0 | errors | tt ipp=0.001 | 0 | 0 | met on the schematic |
 | first retiming: errors in 127 PRBS7 bits at 100 uApp, typical | at most 0 | 0 | errors | tt ipp=0.0001 | 0 | 0 | met on the schematic |
-| clock-phase span with zero errors at 100 uApp, typical | at least 180 | 343.12 | deg | tt ipp=0.0001 | 343.12 | 343.12 | met on the schematic |
-| whole channel at 2.5 V and 27 C | at most 200 | 168.73 | mW | ff_cold temp=27 vdd=2.5 | 137.37 | 168.73 | met on the schematic |
-| largest collector-emitter voltage of any npn13G2 at 2.625 V, 0 and 100 C | at most 1.5 | 1.4503 | V | ss_hot temp=100 vdd=2.625 | 1.3491 | 1.4503 | met on the schematic |
-| offset loop broken-loop phase margin | at least 60 | 67.206 | deg | ff_cold | 67.206 | 85.248 | met on the schematic |
-| model integrated noise current against the transistors' .noise | at most 10 | 2.5765 | % | ff_cold | 0.64767 | 2.5765 | met on the schematic |
-| TIA shunt-feedback loop phase margin, worst of dark and the 1 mApp mean | at least 45 | 49.431 | deg | ss_hot | 49.431 | 55.749 | met on the schematic |
-| gain cell TIS-PFT feedback loop phase margin, worst of both cells in the chain | at least 45 | 160.76 | deg | ff_cold | 160.76 | 180 | met on the schematic |
-| bias mirror feedback loops phase margin, worst of its loops | at least 45 | 73.418 | deg | ss_hot | 73.418 | 85.988 | met on the schematic |
-| channel from a 100 ns supply ramp with no operating point: largest distance of vcs, ref, out, lim, the loop filter outputs and d from the operating point at 3 us | at most 10 | 0.0047 | mV | tt | 0.0044 | 0.0047 | met on the schematic |
-| model sensitivity at BER 1e-12 | at most 32 | 60.41 | uApp | ff_cold | 40.219 | 60.41 | missed on the schematic (stretch) |
-| chain bandwidth, limiter core extracted | at least 17 | 15.241 | GHz | ss_hot | 15.241 | 29.233 | missed on the schematic (stretch) |
-| the model's chain 3-dB bandwidth, from the block .ac runs, against the specification's 14 GHz | at least 14 | 15.246 | GHz | ss_hot | 15.246 | 29.088 | met on the schematic |
+| clock-phase span with zero errors at 100 uApp, typical | at least 180 | 337.5 | deg | tt ipp=0.0001 | 337.5 | 337.5 | met on the schematic |
+| whole channel at 2.5 V and 27 C | at most 200 | 152.59 | mW | ff_cold temp=27 vdd=2.5 | 124.38 | 152.59 | met on the schematic |
+| largest collector-emitter voltage of any npn13G2 at 2.625 V, 0 and 100 C | at most 1.5 | 1.4538 | V | ss_hot temp=100 vdd=2.625 | 1.3628 | 1.4538 | met on the schematic |
+| offset loop broken-loop phase margin | at least 60 | 66.126 | deg | ff_cold | 66.126 | 85.498 | met on the schematic |
+| model integrated noise current against the transistors' .noise | at most 10 | 1.3932 | % | ff_cold | 0.62802 | 1.3932 | met on the schematic |
+| TIA shunt-feedback loop phase margin, worst of dark and the 1 mApp mean | at least 45 | 48.367 | deg | ss_hot | 48.367 | 56.754 | met on the schematic |
+| gain cell TIS-PFT feedback loop phase margin, worst of both cells in the chain | at least 45 | 180 | deg | tt | 180 | 180 | met on the schematic |
+| bias mirror feedback loops phase margin, worst of its loops | at least 45 | 73.262 | deg | ss_hot | 73.262 | 86.24 | met on the schematic |
+| channel from a 100 ns supply ramp with no operating point: largest distance of vcs, ref, out, lim, the loop filter outputs and d from the operating point at 3 us | at most 10 | 0.0046 | mV | ss_hot | 0.0039 | 0.0046 | met on the schematic |
+| model sensitivity at BER 1e-12 | at most 32 | 52.922 | uApp | ff_cold | 39.41 | 52.922 | missed on the schematic (stretch) |
+| chain bandwidth, limiter core extracted | at least 17 | 15.176 | GHz | ss_hot | 15.176 | 27.303 | missed on the schematic (stretch) |
+| the model's chain 3-dB bandwidth, from the block .ac runs, against the specification's 14 GHz | at least 14 | 15.187 | GHz | ss_hot | 15.187 | 27.338 | met on the schematic |
+| the model's low-frequency 3-dB cutoff of Z_T against the chain's .ac, dark | at most 10 | 0.39605 | % | tt | 0.027101 | 0.39605 | met on the schematic |
 
 **`signoff run signoff/crossings.toml`**, verdict PASS. Figures: extracted core, as the chain's rows, at a process crossing that the locked corners do not hold (Status as for the chain).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest collector-emitter voltage of any npn13G2 at 2.625 V, 0 and 100 C, fast HBTs with slow resistors and capacitors | at most 1.5 | 1.4849 | V | xc_hbtb_rcw_2625 temp=100 vdd=2.625 | 1.431 | 1.4849 | met on the schematic |
+| largest collector-emitter voltage of any npn13G2 at 2.625 V, 0 and 100 C, fast HBTs with slow resistors and capacitors | at most 1.5 | 1.4933 | V | xc_hbtb_rcw_2625 temp=100 vdd=2.625 | 1.4324 | 1.4933 | met on the schematic |
 
 **`signoff run signoff/gain_cell.toml`**, verdict OPEN. Figures: extracted: the drawn gain_cell alone (Magic, wiring capacitance).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| cell 1's differential gain at 1 GHz into cell 2 | at least 13.6 | 15.681 | dB | ss_hot | 15.681 | 19.106 | met |
-| cell 1's 3-dB bandwidth into cell 2 | at least 25 | 20.984 | GHz | ss_hot | 20.984 | 38.784 | missed |
+| cell 1's differential gain at 1 GHz into cell 2 | at least 13.6 | 15.935 | dB | ss_hot | 15.935 | 19.482 | met |
+| cell 1's 3-dB bandwidth into cell 2 | at least 25 | 22.453 | GHz | ss_hot | 22.453 | 37.863 | missed |
 
 **`signoff run signoff/inj_pair.toml`**, verdict PASS. Figures: extracted: the drawn inj_pair alone (Magic, wiring capacitance).
 
@@ -119,27 +120,27 @@ gain) have the attempts.
 Schematic against extracted core, the chain's rows that the specification judges with the core
 extracted, on the present cells: `signoff sim signoff/tristage_rx.toml ac --corner tt,ss_hot` and
 `--corner ss_cold,ff_cold`, with and without `--schematic`. The clock-phase span: `signoff sim signoff/tristage_rx.toml phase --corner tt`
-on the present cells, extracted (337.5 deg); the schematic figure is the run's on the cells before
-their X rail (not rerun).
+on the present cells, extracted (337.5 deg); no schematic run of it was made on the present
+cells.
 
 | figure | corner | schematic | extracted core |
 |---|---|---|---|
 | transimpedance at 1 GHz (dBOhm) | tt / ss_hot / ss_cold / ff_cold | 91.50 / 87.15 / 91.62 / 93.89 | 91.50 / 87.15 / 91.63 / 93.89 |
 | 3-dB bandwidth (GHz) | tt / ss_hot / ss_cold / ff_cold | 22.25 / 15.88 / 18.81 / 29.04 | 21.08 / 15.18 / 17.90 / 27.30 |
 | peaking above the 1 GHz value (dB) | tt / ss_hot / ss_cold / ff_cold | 0.89 / 0.20 / 0.84 / 1.62 | 1.03 / 0.27 / 0.99 / 1.78 |
-| clock-phase span at 100 uApp (deg) | tt | 343.12 (cells before the X rail) | 337.5 |
+| clock-phase span at 100 uApp (deg) | tt | not run | 337.5 |
 
 ## Overload
 
-1.12 mApp, with the core extracted: the largest photocurrent with zero errors in 127 PRBS7 bits
-at every corner and every npn13G2 at or below 1.5 V at 2.625 V, 0 and 100 C (design review
-DR14). Vce sets it: inj_pair's mean-pair device XQ5, 1.4963 V at ss_hot, 2.625 V, 100 C (1.5001 V
-at 1.13 mApp), on the cells before the gain cell's X rail. On the present cells 1.12 mApp still
-holds (0 errors at the four corners; 1.4921 V, the same XQ5, at ss_hot, 100 C; gain cell 1's TAS
-1.485 V); the search above 1.12 mApp was not rerun. Runs: `signoff sim signoff/tristage_rx.toml vce --corner tt,ss_hot,ss_cold,ff_cold
+1.12 mApp, with the core extracted: zero errors in 127 PRBS7 bits at every corner and every
+npn13G2 at or below 1.5 V at 2.625 V, 0 and 100 C (design review DR14). Vce sets it: inj_pair's
+mean-pair device XQ5, 1.4921 V at ss_hot, 2.625 V, 100 C (gain cell 1's TAS 1.485 V); no
+photocurrent above 1.12 mApp was run on the present cells. Runs: `signoff sim signoff/tristage_rx.toml vce --corner tt,ss_hot,ss_cold,ff_cold
 --at vdd=2.625 --at temp=0,100 --at ipp=1.12e-3` and `signoff sim signoff/tristage_rx.toml prbs
---corner tt,ss_hot,ss_cold,ff_cold --at ipp=1.12e-3`; the overload document has every run, and
-those of the cells before the two-emitter TAS (1.11 mApp).
+--corner tt,ss_hot,ss_cold,ff_cold --at ipp=1.12e-3`; the overload document has these runs and
+those of the earlier cells. The figure holds for balanced data: XQ5 follows the mean
+photocurrent, so keep the mean at or below 0.56 mA, the mean of the overload runs; 1 mA of steady
+light takes XQ5 past the 1.5 V limit at 2.625 V.
 
 ## Model
 
@@ -151,15 +152,17 @@ runs of the chain's own noise and ac decks, at the corner's temperature; core ex
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| integrated noise current, model / transistors, uA | 1.899 / 1.877 | 1.643 / 1.632 | 1.751 / 1.732 | 1.955 / 1.906 |
-| noise_err_pct (at most 10) | 1.13 | 0.65 | 1.07 | 2.58 |
-| transimpedance at 1 GHz, model / transistors, dBOhm | 91.06 / 91.06 | 87.18 / 87.17 | 91.25 / 91.27 | 93.05 / 93.07 |
-| 3-dB bandwidth, model / transistors, GHz | 21.95 / 21.91 | 15.25 / 15.24 | 18.40 / 18.39 | 29.09 / 29.23 |
-| offset \|mean\| + 3 sigma, 16 seeds, model, uA | 0.667 | 1.126 | 0.643 | 0.528 |
-| sensitivity at BER 1e-12, model (stretch: at most 32), uApp | 59.0 | 40.2 | 48.2 | 60.4 |
+| integrated noise current, model / transistors, uA | 1.707 / 1.686 | 1.596 / 1.586 | 1.595 / 1.582 | 1.695 / 1.671 |
+| noise_err_pct (at most 10) | 1.23 | 0.63 | 0.83 | 1.39 |
+| transimpedance at 1 GHz, model / transistors, dBOhm | 91.49 / 91.50 | 87.15 / 87.15 | 91.63 / 91.63 | 93.89 / 93.89 |
+| 3-dB bandwidth, model / transistors, GHz | 21.09 / 21.07 | 15.19 / 15.18 | 17.91 / 17.90 | 27.34 / 27.30 |
+| offset \|mean\| + 3 sigma, 16 seeds, model, uA | 0.729 | 1.321 | 0.705 | 0.545 |
+| sensitivity at BER 1e-12, model (stretch: at most 32), uApp | 49.8 | 39.4 | 43.9 | 52.9 |
 
-The sensitivity is missed because the offset loop's 4.4 to 6.0 MHz high-pass lets a long PRBS31
-record wander (the model document, "Figures"); noise and offset alone would give 25 to 29 uApp.
+The sensitivity is missed because the PRBS31 eye about the threshold is 47 to 64 % of the swing:
+the offset loop's 4.6 to 6.1 MHz high-pass lets a long record wander, and a slower step in the
+response below about 30 MHz (design review M2) adds a tail to each bit (the model document,
+"Figures"); noise and offset alone would give 23.9 to 25.5 uApp.
 
 <img src="docs/img/gain_cell.png" height="320"> <img src="docs/img/inj_pair.png" height="320">
 
@@ -180,9 +183,13 @@ pytest cases:
 The datasheet (`docs/datasheet.md`): its table of electrical characteristics, clock-phase note and
 open items from the last whole run in `build/signoff`, and its plots (matplotlib), made by hand
 after a whole run, not in CI (`python3 docs/datasheet.py --plots BUILD` makes the plots alone from
-`signoff sim` runs):
+`signoff sim` runs). The power by block comes from the `power_blocks` bench, which the whole run
+does not run; after `make test`, and before `make datasheet`:
 
+    signoff sim signoff/tristage_rx.toml power_blocks --corner tt,ss_hot,ss_cold,ff_cold --at temp=27 --at vdd=2.5
     make datasheet
+    python3 docs/results.py
+    make pictures
 
 ## Tools this project needs
 

@@ -76,10 +76,9 @@ source impedance because the loaded voltage is what the run before measured.
     Where that is over 0.5 % of the swing, or no split can be made, a line says so and the eye,
     sensitivity and BER come from the periodic FFT of 2^20 bits through H instead (bits =
     1048576 in the log). 8192 bits (328 ns) hold forty time constants of a pole at 20 MHz and two of one
-    at 1 MHz, for what the fit leaves in H_fast below 20 MHz. In the present Z_T (tt, the run in
-    "Figures") the taps above 1 % of the swing lie within 4 bits of the bit, and a tail of about
-    -0.1 % a bit that fades over some 150 bits (its taps beyond the 40th sum to 12 %) is the 20 to
-    200 MHz part of Z_T, which the split leaves in H_fast.
+    at 1 MHz, for what the fit leaves in H_fast below 20 MHz. In the present Z_T the long tail that
+    the split leaves in H_fast is the 20 to 200 MHz part of Z_T: at tt a negative tail of 12.8 % of
+    the main cursor over bits 30 to 300 (design review M2, from the whole run's `model` bench).
 - Eye: 2^23 bits of PRBS31 (x^31 + x^28 + 1) from the all-ones state (335 us, a hundred time
   constants of a 50 kHz cutoff), after the bits before it, 16 samples a bit, not periodic. The
   inner opening min(ones) - max(zeros) and its centre are taken at the best latency and phase;
@@ -106,60 +105,64 @@ edges and histogram at ipp_ber12_uapp and the BER curve, for the datasheet.
 Model figures from the block runs with the core extracted (gain_cell and inj_pair from their
 extracted netlists, every other block from its schematic); the chain's figures beside them are
 the transistors' own .noise and .ac in the same bench run (extracted core), at the corner's own
-temperature (the noise row's 100 C is the `noise` bench's). Runs: `signoff sim
-signoff/tristage_rx.toml model --corner tt`, `... --corner ss_hot,ss_cold` and `... --corner
-ff_cold`, the present cells (restore corner 4.4 to 6.0 MHz).
+temperature (the noise row's 100 C is the `noise` bench's). Run: the whole run's `model` bench
+(`signoff run signoff/tristage_rx.toml`, CI on a clean clone, the four corners), on the present
+cells (the gain cell's X loads on a common-mode X rail, the TIA's C_x 28.5 fF).
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| integrated noise current, model / chain .noise, uA rms | 1.899 / 1.877 | 1.643 / 1.632 | 1.751 / 1.732 | 1.955 / 1.906 |
-| noise_err_pct (row `model_noise`, at most 10) | 1.13 | 0.65 | 1.07 | 2.58 |
-| the model's noise shares: TIA / cell 1 / cell 2, uA rms | 1.811 / 0.567 / 0.067 | 1.545 / 0.552 / 0.092 | 1.664 / 0.542 / 0.066 | 1.873 / 0.560 / 0.054 |
-| transimpedance at 1 GHz, model / chain .ac, dBOhm | 91.06 / 91.06 | 87.18 / 87.17 | 91.25 / 91.27 | 93.05 / 93.07 |
-| 3-dB bandwidth, model / chain .ac, GHz (project row `model_bandwidth`, at least 14) | 21.95 / 21.91 | 15.25 / 15.24 | 18.40 / 18.39 | 29.09 / 29.23 |
-| largest \|Z_T\| difference from the chain's .ac, 10 Hz .. 10 GHz / 10 .. 50 GHz, dB | 0.037 / 0.049 | 0.005 / 0.016 | 0.057 / 0.038 | 0.033 / 0.159 |
-| low-frequency 3-dB cutoff of Z_T, dark, model / chain .ac (flow_khz), kHz | 5380 / 5384 | 5083 / 5087 | 4426 / 4441 | 6001 / 6024 |
-| flow_err_pct (project row `model_flow`, at most 10) | 0.08 | 0.06 | 0.33 | 0.39 |
-| lim loop: \|T\| at 10 Hz, crossover | 336, 1.24 MHz | 128, 0.43 MHz | 326, 1.05 MHz | 548, 2.36 MHz |
-| offset over 16 seeds: mean, sigma, \|mean\| + 3 sigma, uA | -0.048, 0.206, 0.667 | -0.015, 0.370, 1.126 | -0.056, 0.196, 0.643 | -0.071, 0.152, 0.528 |
-| time domain: fit poles; S's poles below 20 MHz, kHz | 6; 17496, 1802, 5524 | 5; 13774, 481, 6579 | 6; 14704, 1505, 4751 | 6; 4743 |
-| left out: the FIR's tail / its response below 381 kHz, % of the swing | 0.111 / 0.002 | 0.109 / 0.006 | 0.123 / 0.002 | 0.230 / 0.003 |
-| split_err_pct: 2^20 bits, time domain against the periodic FFT, largest difference, % of the swing (at most 0.5) | 0.030 | 0.020 | 0.029 | 0.070 |
-| PRBS31 eye, 2^23 bits from the all-ones state: inner opening, its centre off the threshold, opening about the threshold | 64.5 %, +8.5 %, 47.5 % | 76.0 %, +6.4 %, 63.1 % | 69.3 %, +7.8 %, 53.8 % | 67.3 %, +10.0 %, 47.3 % |
-| the same record through Z_T / S alone (above 20 MHz) / through S alone (below) | 82.2 % / 75.8 % | 89.4 % / 82.5 % | 85.6 % / 77.6 % | 96.7 % / 68.4 % |
-| 2^23 bits from state 0x1234567: inner opening, about the threshold | 75.7 %, 71.0 % | 84.5 %, 81.0 % | 79.8 %, 75.5 % | 80.6 %, 74.2 % |
-| sensitivity 2 (Q I_n + off) / opening, Q = 7.034 (stretch row: at most 32) | 59.0 uApp | 40.2 uApp | 48.2 uApp | 60.4 uApp |
-| photocurrent where the BER curve falls through 1e-12 | 42.4 uApp | 30.5 uApp | 35.4 uApp | 44.1 uApp |
-| the bench's wall time (the time domain's share), peak memory: `signoff sim signoff/tristage_rx.toml model --corner tt` alone | 105 s (47 s), 1.16 GB | | | |
+| integrated noise current, model / chain .noise, uA rms | 1.707 / 1.686 | 1.596 / 1.586 | 1.595 / 1.582 | 1.695 / 1.671 |
+| noise_err_pct (row `model_noise`, at most 10) | 1.23 | 0.63 | 0.83 | 1.39 |
+| the model's noise shares: TIA / cell 1 / cell 2, uA rms | 1.628 / 0.508 / 0.060 | 1.505 / 0.525 / 0.088 | 1.517 / 0.487 / 0.060 | 1.621 / 0.492 / 0.047 |
+| transimpedance at 1 GHz, model / chain .ac, dBOhm | 91.49 / 91.50 | 87.15 / 87.15 | 91.63 / 91.63 | 93.89 / 93.89 |
+| 3-dB bandwidth, model / chain .ac, GHz (project row `model_bandwidth`, at least 14) | 21.09 / 21.07 | 15.19 / 15.18 | 17.91 / 17.90 | 27.34 / 27.30 |
+| largest \|Z_T\| difference from the chain's .ac, 10 Hz .. 10 GHz / 10 .. 50 GHz, dB | 0.043 / 0.038 | 0.011 / 0.021 | 0.011 / 0.023 | 0.017 / 0.018 |
+| low-frequency 3-dB cutoff of Z_T, dark, model / chain .ac (flow_khz), kHz | 5549 / 5571 | 5375 / 5376 | 4583 / 4586 | 6138 / 6146 |
+| flow_err_pct (project row `model_flow`, at most 10) | 0.40 | 0.03 | 0.06 | 0.13 |
+| lim loop: \|T\| at 10 Hz, crossover | 345, 1.27 MHz | 123, 0.41 MHz | 332, 1.07 MHz | 586, 2.51 MHz |
+| offset over 16 seeds: mean, sigma, \|mean\| + 3 sigma, uA | -0.044, 0.229, 0.729 | -0.019, 0.434, 1.321 | -0.054, 0.217, 0.705 | -0.063, 0.161, 0.545 |
+| time domain: fit poles; S's poles below 20 MHz, kHz | 6; 17753, 1873, 5459 | 6; 13980, 461, 6629 | 6; 14880, 1546, 4719 | 6; 4905 |
+| left out: the FIR's tail / its response below 381 kHz, % of the swing | 0.088 / 0.003 | 0.101 / 0.007 | 0.098 / 0.002 | 0.135 / 0.002 |
+| split_err_pct: 2^20 bits, time domain against the periodic FFT, largest difference, % of the swing (at most 0.5) | 0.021 | 0.017 | 0.022 | 0.055 |
+| PRBS31 eye, 2^23 bits from the all-ones state: inner opening, its centre off the threshold, opening about the threshold | 68.2 %, +8.5 %, 51.1 % | 76.7 %, +6.5 %, 63.7 % | 70.0 %, +7.8 %, 54.4 % | 67.2 %, +10.1 %, 47.1 % |
+| the same record through Z_T / S alone (above 20 MHz, eye_open_fast_pct) / through S alone (below, eye_open_slow_pct) | 85.8 % / 75.7 % | 90.1 % / 82.5 % | 86.1 % / 77.5 % | 96.4 % / 67.9 % |
+| 2^23 bits from state 0x1234567: inner opening, about the threshold | 79.5 %, 74.6 % | 85.2 %, 81.5 % | 80.6 %, 76.2 % | 80.7 %, 74.2 % |
+| sensitivity 2 (Q I_n + off) / opening, Q = 7.034 (stretch row: at most 32) | 49.8 uApp | 39.4 uApp | 43.9 uApp | 52.9 uApp |
+| photocurrent where the BER curve falls through 1e-12 | 36.4 uApp | 30.2 uApp | 32.4 uApp | 39.3 uApp |
+| the bench's time in the whole run, its other benches running beside it (the time domain's share) | 192 s (99 s) | 227 s (70 s) | 149 s (89 s) | 182 s (92 s) |
 
-The model's noise agrees with the transistors' within 2.6 % at every corner, its Z_T with the
-chain's .ac within 0.06 dB from 10 Hz to 10 GHz and 0.16 dB to 50 GHz, and its low-frequency cutoff
-within 0.4 %, so the split into blocks, the zero source impedance of the cells and the loop's T
-hold. The TIA run holds the slave latch in a state as the chain's decks do (the failures list);
-the cell runs have no latch.
+The model's noise agrees with the transistors' within 1.4 % at every corner, its Z_T with the
+chain's .ac within 0.043 dB from 10 Hz to 10 GHz and 0.038 dB to 50 GHz, and its low-frequency
+cutoff within 0.4 %, so the split into blocks, the zero source impedance of the cells and the
+loop's T hold. The TIA run holds the slave latch in a state as the chain's decks do (the failures
+list); the cell runs have no latch.
 
 The sensitivity misses the stretch row's 32 uApp at every corner, and the eye, not the noise, is
-why: with no ISI the same I_n and offset would give 2 (Q I_n + off) = 28.0 uApp at tt and 25.4 uApp
-at ss_hot. The worst of the 2^23 bits is the unbalanced stretch that follows PRBS31's all-ones
-state (at tt the first 2^20 bits give the same eye to 0.01 %). The present restore's cutoff at 4.4 to
-6.0 MHz is only part of it: the split also leaves in Z_T / S a part between 20 and 200 MHz in
-which |Z_T| rises from 0.83 of its 1 GHz value to 1 (tt), and that alone leaves 82 % of the eye at
-tt. The fit draws the line between the two at its poles, so the two figures move with where they
-fall (at ff_cold two of them sit at 23 and 32 MHz, just above the line).
+why: with no ISI the same I_n and offset would give 2 (Q I_n + off) = 25.5 uApp at tt, 25.1 at
+ss_hot, 23.9 at ss_cold and 24.9 at ff_cold. The worst of the 2^23 bits is the unbalanced stretch
+that follows PRBS31's all-ones state (at tt the first 2^20 bits give the same eye to 0.01 %, the
+comparison below). The restore's cutoff at 4.6 to 6.1 MHz is only part of it: the split also
+leaves in Z_T / S the part between 20 and 200 MHz, where |Z_T| still rises towards its 1 GHz value,
+and that alone leaves 85.8 % of the eye at tt (90.1 ss_hot, 86.1 ss_cold, 96.4 ff_cold). Design
+review M2 traces that part to the npn13G2 self-heating in the gain cells' pairs and the TIA: its
+bit response carries a negative tail of 12.8 % of the main cursor over bits 30 to 300 at tt. The
+fit draws the line between S and Z_T / S at its poles, so the two figures move with where they
+fall.
 
 The time domain against the FFT, the first 2^20 bits from the all-ones state at tt (`python3 -m
-model.compare build/signoff/tristage_rx.sim.model/spec/model/tt/model_curves.npz` on the tt run
-above; add `--highpass 50e3` and `--below 200e6` for the other two columns; model):
+model.compare build/signoff/tristage_rx/spec/model/tt/model_curves.npz` on the whole run's tt
+run above; add `--highpass 50e3` and `--highpass 50e3 --below 200e6` for the other two columns;
+model; each about 35 s and 1.15 GB):
 
-| eye, inner opening / centre / about the threshold, % of the swing | Z_T as run (cutoff 5.38 MHz) | below 20 MHz replaced by a 50 kHz high-pass | below 200 MHz replaced by a 50 kHz high-pass |
+| eye, inner opening / centre / about the threshold, % of the swing | Z_T as run (cutoff 5.55 MHz) | below 20 MHz replaced by a 50 kHz high-pass | below 200 MHz replaced by a 50 kHz high-pass |
 |---|---|---|---|
-| periodic FFT, 2^20 bits (`eye.waveform`) | 64.52 / +8.48 / 47.55 | 82.10 / +2.25 / 77.60 | 88.27 / +0.76 / 86.74 |
-| time domain, the same 2^20 bits as one period (largest difference at any sample) | 64.51 / +8.48 / 47.54 (0.029) | 82.10 / +2.25 / 77.59 (0.021) | 88.27 / +0.76 / 86.75 (0.021) |
-| time domain, 2^20 bits after the PRBS31 before them | 64.51 / +8.48 / 47.54 | 82.20 / +2.31 / 77.58 | 88.30 / +0.78 / 86.74 |
-| time domain, 2^23 bits after the PRBS31 before them (the bench) | 64.51 / +8.48 / 47.54 | 81.74 / +2.08 / 77.58 | 88.06 / +0.66 / 86.74 |
+| periodic FFT, 2^20 bits (`eye.waveform`) | 68.21 / +8.55 / 51.11 | 85.51 / +2.30 / 80.90 | 92.28 / +0.76 / 90.76 |
+| time domain, the same 2^20 bits as one period (largest difference at any sample) | 68.21 / +8.55 / 51.11 (0.020) | 85.50 / +2.31 / 80.89 (0.013) | 92.27 / +0.76 / 90.76 (0.013) |
+| time domain, 2^20 bits after the PRBS31 before them | 68.21 / +8.55 / 51.11 | 85.67 / +2.40 / 80.88 | 92.31 / +0.78 / 90.75 |
+| time domain, 2^23 bits after the PRBS31 before them (the bench) | 68.20 / +8.55 / 51.11 | 85.35 / +2.24 / 80.88 | 92.06 / +0.66 / 90.75 |
 
-With the part below 20 MHz replaced, the part between 20 and 200 MHz stays, at 0.83 of the 1 GHz
-level below 20 MHz, so the cutoff read against the 1 GHz level is 79.7 kHz; with the part below
-200 MHz replaced it is 50.25 kHz. At a 50 kHz cutoff the wander costs 1 to 2 % of the eye; what
-the redesigned restore does to the 20 to 200 MHz part decides between 78 and 87 % about the
-threshold, and so, with the tt noise and offset, between 36 and 32 uApp.
+With the part below 20 MHz replaced, the part between 20 and 200 MHz stays, below the 1 GHz level
+under 20 MHz, so the cutoff read against the 1 GHz level is 82.9 kHz; with the part below 200 MHz
+replaced it is 50.2 kHz. At a 50 kHz cutoff the wander costs 1 to 2 % of the eye; what the
+redesigned restore and the self-heating step do to the 20 to 200 MHz part decides between 81 and
+91 % about the threshold, and so, with the tt noise and offset, between 31.5 and 28.1 uApp.
