@@ -2,7 +2,8 @@
 
 The findings are those of the plan's design review ("Design review of the plan", DR1-DR9, one
 round before any circuit), of a second review of the plan (R2-1) and of the review of the first
-cut and of the plan for stages 2 and 3 (DR10 onward). Status comes from measured figures. Every
+cut and of the plan for stages 2 and 3 (DR10-DR17), of the third review, of the plan for stages
+4-6 (M1, DR18-DR25), and of the fourth review, of the model's response (M2). Status comes from measured figures. Every
 figure is schematic (ngspice on the kit's models, the chain all transistors, estimated wire
 loads) unless it says extracted (the drawn core through Magic), and comes from the run named
 beside it; "the whole run"
@@ -34,3 +35,12 @@ is `signoff run signoff/tristage_rx.toml` (all four corners, as CI runs it).
 | FC4 | prbs_1m starts from the DC operating point; the loop settled under data was seen at tt and ss_hot only | `signoff sim signoff/tristage_rx.toml blk_loop_data --corner C`, one corner at a time | measured at the four corners (schematic, with the FC1 clock and vref): slice -1.56 % of the eye (7.5 of 479 mV) at tt, +2.29 % (11.7 of 508 mV) ss_hot, -0.90 % (4.6 of 513 mV) ss_cold, -4.40 % (19.5 of 443 mV) ff_cold; 0 errors over the last 127 bits at each; 699, 884, 656 and 610 s a corner on one thread. Met by these runs, made by hand on the cells before the gain cell's two-emitter TAS devices; on the cells with them, before the X rail, at tt, core extracted (`signoff sim signoff/tristage_rx.toml blk_loop_data --corner tt`): -0.26 % (1.2 of 479 mV), 0 errors; not rerun on the present cells; not a row and not in CI, because the four corners take about 47 CPU-minutes, a single corner longer than the whole run takes |
 | FC5 | project files spoke of things outside the project; block benches list every device line by line; cells carry their history | `git grep` for the words, by hand; `benches/blocks/levels.py` (one bench walks the netlist for the tia, gain_cell, bias_mirror and retimer levels: `signoff sim signoff/tristage_rx.toml blk_tia_dc` and the like); each cell's text read against the house style | done: the words mended; the five listing decks (about 5,100 lines) replaced by `levels.py`, whose figures equal the old decks' at tt (and blk_retimer_tran's at ss_hot), except blk_retimer_dc, whose old listing read data_buf's input device across its cascode (failures list, "Process crossings"); each cell begins with a title, each device's comment gives a reason, and the history went to the failures list (a comment-stripped diff of every cell and row deck against the earlier text is empty) |
 | DR25 | a 2^20-bit record resolves a 100 kHz corner in two to four bins | `benches/model.py` with `model/lowfreq.py`: the eye and the BER curve from 2^23 bits of PRBS31 after the bits before them, Z_T's poles below 20 MHz at the bit rate (`lfilter`), the rest as an 8192-bit FIR; each run checks the split against the periodic FFT (split_err_pct, at most 0.5 % of the swing, else the bench stops) and prints its low-frequency cutoff against the chain's .ac (project row `model_flow`, at most 10 %); known-answer cases in `tests/test_model.py` (a first-order high-pass's baseline shift and time constant under a 3/4 ones-density, its rms wander under random data) | held on the present cells (the whole run's `model` bench, `signoff run signoff/tristage_rx.toml`, CI on a clean clone, four corners, core extracted, model): split_err_pct 0.017 to 0.055 %, flow_err_pct 0.03 to 0.40 %; the restore's own move to 30-100 kHz not yet run through it |
+| M1 | the DC restore's corner judged by a 31-bit run, not by PRBS31's slow disparity | the `model` bench's PRBS31 eye over 2^23 bits (eye_open_slow_pct, the wander alone) and the project row `model_flow` (the model's cutoff against the chain's .ac `flow_khz`); no row on the cutoff itself | open: the restore's cutoff is 4.6 to 6.1 MHz (`flow_khz`, the whole run's `ac` bench, core extracted) against the fix's 100 kHz; the wander alone leaves 68 to 83 % of the eye (the whole run's `model` bench, `signoff run signoff/tristage_rx.toml`, CI on a clean clone, four corners, model, core extracted); `signoff/pending`, key `stretch_sensitivity` |
+| DR18 | the lim loop runs through the mean path's slow node | none yet | open: the restore is not redesigned; the lim pair still pulls on `om` and `vx` in `inj_pair` (key `stretch_sensitivity`) |
+| DR19 | one bias mirror drives four channels' `vcs` as a voltage | none yet | open: the four-channel array is not built (`signoff/pending`, key `array_four_channel`) |
+| DR20 | supply ripple enters every victim's input through the photodiode's cathode | none yet | open: no filtered photodiode bias `pdk`; comes with the array (key `array_four_channel`) |
+| DR21 | an off state from the sinks alone, and no acquisition when a channel is enabled | none yet | open: the channel has no enable and no acquisition mode (the restore's redesign and the array) |
+| DR22 | RSSI within 10 % at 10 uA has no usable signal at `out` | none yet | open: no RSSI output is built |
+| DR23 | gain control lowers the TIA's margin | none yet | open: no gain control is built |
+| DR24 | offset_lpf's 97 pF is one device of 255 x 255 um | none yet | open: `offset_lpf` still holds the 97 pF device; its replacement comes with the restore's redesign (key `stretch_sensitivity`) |
+| M2 | the gain cells' self-heating closes the eye at tt more than the bandwidth does | the `model` bench's eye_open_fast_pct (the all-ones PRBS31 record through the response above 20 MHz) at every corner; self-heating stays on in every row; no row and no project bench of the step itself | open: eye_open_fast_pct 85.8 % tt, 90.1 % ss_hot, 86.1 % ss_cold, 96.4 % ff_cold against the fix's 93 % at every corner (the whole run's `model` bench, `signoff run signoff/tristage_rx.toml`, CI on a clean clone, four corners, model, core extracted); the step itself (2.42 dB below about 30 MHz at tt) is the review's own measurement; key `stretch_sensitivity` |
