@@ -97,21 +97,26 @@ def label(run):
     return "extracted core" if drawn else "schematic"
 
 
-def find(build, bench, filename, corners, want=None, whole_only=False):
-    """{corner: (folder, run)} of a file that the bench writes in its run folder, one for each corner."""
-    found = {}
+def find(build, bench, filename, corners, want=None, whole_only=False, every=False):
+    """{corner: (folder, run)} of a file that the bench writes in its run folder, one for each corner
+    (the first run that has it); with every, {corner: [folder, ...]}: each folder of that run with
+    the wanted values (a bench that runs a corner at two temperatures has a folder for each)."""
+    found, folders = {}, {}
     for run in [s for s in sources(build) if s.name == NAME or not whole_only]:
         for folder in sorted((run / "spec" / bench).glob("*")):
             corner, params = parse_folder(folder.name)
-            if corner in corners and corner not in found and same(params, want or {}) and (folder / filename).is_file():
-                found[corner] = (folder, run)
+            if corner in corners and same(params, want or {}) and (folder / filename).is_file():
+                if corner not in found:
+                    found[corner] = (folder, run)
+                if found[corner][1] == run:
+                    folders.setdefault(corner, []).append(folder)
     lack = [c for c in corners if c not in found]
     if lack:
         at = "".join(f" --at {k}={v}" for k, v in (want or {}).items())
         where = "the whole run" if whole_only else "the whole run or any `signoff sim` run"
         raise Missing(f"no {bench} run folder with {filename} at {', '.join(lack)}{at} in {build} ({where}); "
                       f"`signoff sim signoff/tristage_rx.toml {bench} --corner {','.join(lack)}{at}` writes one")
-    return found
+    return folders if every else found
 
 
 def made_by(found, bench):
@@ -261,16 +266,10 @@ class Table:
 
     def logged(self, figure, unit, bench, name, worst, want=None, limit="—"):
         """A figure that a bench prints and no row judges, from the whole run's run folders: at each
-        corner the worst over every folder of that corner with the wanted values (a row that runs
-        at two temperatures has a folder for each)."""
-        marker = "run.log.cmd" if bench_is_deck(bench) else "command.log.cmd"
-        find(self.build, bench, marker, CORNERS, want, whole_only=True)      # one at every corner, or stop
-        fig = {}
-        for folder in sorted((self.run / "spec" / bench).glob("*")):
-            corner, params = parse_folder(folder.name)
-            if corner in CORNERS and same(params, want or {}) and (folder / marker).is_file():
-                fig.setdefault(corner, []).extend(log_figure(folder, name))
-        fig = {c: worst(v) for c, v in fig.items()}
+        corner the worst over every folder of that corner with the wanted values."""
+        found = find(self.build, bench, "run.log.cmd" if bench_is_deck(bench) else "command.log.cmd",
+                     CORNERS, want, whole_only=True, every=True)
+        fig = {c: worst([v for folder in folders for v in log_figure(folder, name)]) for c, folders in found.items()}
         at = ", ".join(f"{k}={v}" for k, v in (want or {}).items())
         self.add(figure, unit, list(extremes(fig)), limit, self.label,
                  f"whole run, four corners, `{bench}` bench's {name}" + (f", {at}" if at else ""))
