@@ -133,14 +133,14 @@ cells.
 ## Overload
 
 1.12 mApp, with the core extracted: zero errors in 127 PRBS7 bits at every corner and every
-npn13G2 at or below 1.5 V at 2.625 V, 0 and 100 C (design review DR14). Vce sets it: inj_pair's
+npn13G2 at or below 1.5 V at 2.625 V, 0 and 100 C (design review DR14). Vce is the nearer limit there: inj_pair's
 mean-pair device XQ5, 1.4921 V at ss_hot, 2.625 V, 100 C (gain cell 1's TAS 1.485 V); no
 photocurrent above 1.12 mApp was run on the present cells. Runs: `signoff sim signoff/tristage_rx.toml vce --corner tt,ss_hot,ss_cold,ff_cold
 --at vdd=2.625 --at temp=0,100 --at ipp=1.12e-3` and `signoff sim signoff/tristage_rx.toml prbs
 --corner tt,ss_hot,ss_cold,ff_cold --at ipp=1.12e-3`; the overload document has these runs and
 those of the earlier cells. The figure holds for balanced data: XQ5 follows the mean
 photocurrent, so keep the mean at or below 0.56 mA, the mean of the overload runs; 1 mA of steady
-light takes XQ5 past the 1.5 V limit at 2.625 V.
+light takes XQ5 past the 1.5 V limit at 2.625 V (the overload document gives the basis).
 
 ## Model
 
@@ -183,8 +183,9 @@ pytest cases:
 The datasheet (`docs/datasheet.md`): its table of electrical characteristics, clock-phase note and
 open items from the last whole run in `build/signoff`, and its plots (matplotlib), made by hand
 after a whole run, not in CI (`python3 docs/datasheet.py --plots BUILD` makes the plots alone from
-`signoff sim` runs). The power by block comes from the `power_blocks` bench, which the whole run
-does not run; after `make test`, and before `make datasheet`:
+`signoff sim` runs). After `make test`: the `power_blocks` bench, which the datasheet's power by
+block needs and the whole run does not run, then the datasheet, the README's results and the
+layout pictures:
 
     signoff sim signoff/tristage_rx.toml power_blocks --corner tt,ss_hot,ss_cold,ff_cold --at temp=27 --at vdd=2.5
     make datasheet

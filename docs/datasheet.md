@@ -182,7 +182,8 @@ runs of the present cells; none above 1.12 mApp was run on them). XQ5 follows th
 photocurrent, not its peak to peak, and those runs send balanced PRBS7, whose mean is half its
 peak to peak: 0.56 mA at 1.12 mApp. Keep the photocurrent at or below 1.12 mApp and its mean at or
 below 0.56 mA. Steady light is outside that bound: 1 mA of it, from a transmitter that holds a one
-or sends light before its data, takes XQ5 past the 1.5 V limit at 2.625 V.
+or sends light before its data, takes XQ5 past the 1.5 V limit at 2.625 V (the overload
+document gives the basis).
 
 **Start-up.** The channel needs no start-up sequence: from a 100 ns supply ramp with no
 operating point it settles to its operating point (the start-up row in the table).

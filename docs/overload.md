@@ -13,9 +13,10 @@ twice that mean, takes XQ5 past 1.5 V at 2.625 V; on the cells before the X rail
 0.60 mA (1.2 mApp of PRBS7) already gave 1.5265 V (second table).
 
 **Overload: 1.12 mApp** (extracted core: gain_cell and inj_pair from their extracted netlists,
-every other block from its schematic), set by Vce: inj_pair's mean-pair device XQ5, at ss_hot,
-2.625 V, 100 C. These runs are on the present cells (the gain cell with its X loads on a
-common-mode X rail, the TIA's C_x 28.5 fF); no photocurrent above 1.12 mApp was run on them.
+every other block from its schematic): the largest photocurrent run on the present cells (the
+gain cell with its X loads on a common-mode X rail, the TIA's C_x 28.5 fF), where Vce is the
+nearer limit: inj_pair's mean-pair device XQ5, at ss_hot, 2.625 V, 100 C. No photocurrent above
+1.12 mApp was run on them.
 
 | run (extracted core, present cells) | corner | figure |
 |---|---|---|

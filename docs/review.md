@@ -14,7 +14,7 @@ is `signoff run signoff/tristage_rx.toml` (all four corners, as CI runs it).
 | DR1 | the gain cell could not be biased: with no DC in R_F the TIS tail sat near 0 V and the next TAS saturated | `vce_max` row; `benches/blocks/levels.py gain_cell` (bench `blk_gain_cell_dc`: every device's Vce and Vbc at both input common modes with +-0.3 V overdrive, from a walk of the netlist; run by hand); `gain` and `bandwidth` rows | held: R_F carries DC (I_F R_F = Vbe; node X at vdd - 0.76 to 0.8 V rather than the plan's vdd - 0.9 V, which left the first TAS at Vbc 0.385 V with no signal). the whole run (`signoff run signoff/tristage_rx.toml`, CI on a clean clone, core extracted): `vce_max` 1.4538 V worst (ss_hot, 2.625 V, 100 C), `gain` 87.15 dBOhm and `bandwidth` 15.18 GHz worst (ss_hot): met |
 | DR2 | the offset loop settled with its own offset | `offset` row (30 samples, four corners); the `offset` bench prints the drive at the pair's bases (`drive_mv`); the planted fault `drawn_unbalanced_pair` (three of the four return-side units of the lim pair wired to the sink side by a patch on `layout/rows.py`, 7:1) | held: pairs of equal unit instances, centred at dark. the whole run (`signoff run signoff/tristage_rx.toml`, CI on a clean clone, core extracted): offset mean +- 3 sigma within -1.19 .. +1.23 uA (ss_hot worst): met; the faults check passed with `drawn_unbalanced_pair` (it fails `spec:offset` here and `lvs` in `signoff/inj_pair.toml`) |
 | DR3 | TIA at 1 mApp: cascode window, starved follower, follower Vce 2.4 V | `prbs_1m` and `vce_max` rows at every corner; `benches/blocks/levels.py tia` (`blk_tia_dc`) and `tia_step.sp` (1 mA step) | held: cascode base and follower-cascode base track Vbe inside `tia`; a kit Schottky clamp across R_f (the plan's fallback) lifts the 1 mApp mean. the whole run (`signoff run signoff/tristage_rx.toml`, CI on a clean clone, core extracted): `prbs_1m` zero errors at every corner, `vce_max` met, largest Vbc of the vce bench 0.395 V (2.625 V, 0 and 100 C). `blk_tia_step` (1 mA step, by hand): largest Vbc 0.366 V at ss_hot (0.418 V in the first cut) |
-| DR4 | collectors returned to vdd; the loop across two level domains | `vce_max` row (its log lists every device's largest Vce and Vbc) | held: the whole run (`signoff run signoff/tristage_rx.toml`, CI on a clean clone, core extracted), worst 1.4538 V (gain cell 1's TAS XQ2, ss_hot, 2.625 V, 100 C; inj_pair's mean-pair XQ5 is the worst at 0 C and, at 1.12 mApp, overall: the overload document). The pair's return collector hangs from a Thevenin rppd; its bases are translated from lim by `offset_lpf` (a divider onto a two-diode reference); `data_buf` has its rail at vdd - 0.1 V and is cascoded (1.58 V without, see the failures list); `cml_out`'s 0.3 V tail drop is a collector resistor, not the emitter resistor DR4 names (its device stays below 1.5 V) |
+| DR4 | collectors returned to vdd; the loop across two level domains | `vce_max` row (its log lists every device's largest Vce and Vbc) | held: the whole run (`signoff run signoff/tristage_rx.toml`, CI on a clean clone, core extracted), worst 1.4538 V (gain cell 1's TAS XQ2, ss_hot, 2.625 V, 100 C; inj_pair's mean-pair XQ5 is the worst at 0 C at tt, ss_hot and ss_cold and, at 1.12 mApp, overall: the overload document). The pair's return collector hangs from a Thevenin rppd; its bases are translated from lim by `offset_lpf` (a divider onto a two-diode reference); `data_buf` has its rail at vdd - 0.1 V and is cascoded (1.58 V without, see the failures list); `cml_out`'s 0.3 V tail drop is a collector resistor, not the emitter resistor DR4 names (its device stays below 1.5 V) |
 | DR5 | loop gain spread against the filter pole | `loop_pm` row: `benches/loop.sp` (Middlebrook, broken at the pair's input) prints pm_deg, t0_db and fc_mhz at dark, 40 uApp and 1 mApp mean | held: the whole run (`signoff run signoff/tristage_rx.toml`, CI on a clean clone, core extracted), phase margin 66.1 deg worst (ff_cold, crossover 2.94 MHz, over the architecture's 2 MHz budget, which is no row), 84.7 deg at ss_hot; the loop filter's capacitor went 68 -> 97 pF when the cells gained 3.1 dB (the attempts' record of the crossing gain, attempt 2). The first cut's pair saturated at the 1 mApp mean (T0 -40.8 dB); the linear mean path (R2-1) removed that |
 | DR6 | noise split incomplete (photodiode 20 ohm, follower) | `noise` row; `benches/blocks/tia_noise.sp` lists each device's share; the model's noise shares by block (`model` bench) | held: the whole run (`signoff run signoff/tristage_rx.toml`, CI on a clean clone, core extracted), 1.775 uA worst at 100 C (ff_cold process). The model's shares at each corner's own temperature, same run: TIA 1.51 to 1.63, cell 1 0.49 to 0.53, cell 2 0.05 to 0.09 uA (the plan: cells 0.6). First-cut TIA shares at tt, 100 C (tia_noise): R_f 0.80, CE device 1.18, photodiode 20 ohm 0.56, follower 0.25 uA |
 | DR7 | the stretch sensitivity did not add up | `sensitivity` stretch row: the `model` bench (`benches/model.py`) prints sens_uapp = 2 (Q I_n + off) / opening, with Q = 7.03 at 1e-12, the model's integrated noise, the offset's mean magnitude plus 3 sigma from its own mismatch run, and the PRBS31 eye's opening about the threshold | missed (stretch, gates nothing): 39.4 to 52.9 uApp against 32 (the whole run's `model` bench, `signoff run signoff/tristage_rx.toml`, CI on a clean clone, four corners, model, core extracted); noise and offset alone give 23.9 to 25.5 uApp, and the rest is the PRBS31 eye's closure by the offset loop's 4.6 to 6.1 MHz high-pass and the self-heating step below about 30 MHz (M2) (`signoff/pending`, key `stretch_sensitivity`) |
