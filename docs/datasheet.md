@@ -170,7 +170,7 @@ PRBS31's all-ones state the zeros run up to 17727 ahead of the ones, and the par
 20 MHz alone leaves 68 to 83 % of the eye open, the part above it alone 86 to 96 % (the model's
 eye_open_slow_pct and eye_open_fast_pct, the whole run's `model` bench at the four corners, the
 model document's "Figures"). The wander and the part between 20 and 200 MHz (the npn13G2
-self-heating in the gain cells and the TIA, design review M2), not the noise, are what keep the
+self-heating in the gain cells' pairs, design review M2), not the noise, are what keep the
 model's sensitivity above the 32 uApp stretch row. A DC-balanced
 line code (8b/10b bounds its running disparity) would not drift this way; no such code was
 simulated.
@@ -201,5 +201,5 @@ The open list (`signoff/pending`) when this datasheet was generated from the run
 - `gain_cell:spec:bandwidth`: The drawn gain cell alone, cell 1 into cell 2, reaches 22.45 GHz at ss_hot against its own 25 GHz row (extracted, `signoff run signoff/gain_cell.toml`); the chain's bandwidth row is met with it. Three attempts on the present cell, named out of reach, and three on the cell before its two-emitter TAS devices are recorded.
 - `array_four_channel`: The four-channel array with shared bias and crosstalk benches is later work.
 - `stretch_bandwidth_17`: The 17 GHz stretch bandwidth is missed at ss_hot: 15.18 GHz with the core extracted (the whole run).
-- `stretch_sensitivity`: The model's sensitivity at BER 1e-12 misses the 32 uApp stretch row: 39.4 (ss_hot) to 52.9 uApp (ff_cold), model (the whole run). Its noise and offset alone, 2 (Q I_n + off), give 23.9 (ss_cold) to 25.5 uApp (tt); the PRBS31 eye is closed by the offset loop's 4.6 to 6.1 MHz high-pass (baseline wander over PRBS31's unbalanced stretches), a redesign of the offset loop, and by the npn13G2 self-heating step below about 30 MHz in the gain cells and the TIA (design review M2).
+- `stretch_sensitivity`: The model's sensitivity at BER 1e-12 misses the 32 uApp stretch row: 39.4 (ss_hot) to 52.9 uApp (ff_cold), model (the whole run). Its noise and offset alone, 2 (Q I_n + off), give 23.9 (ss_cold) to 25.5 uApp (tt); the PRBS31 eye is closed by the offset loop's 4.6 to 6.1 MHz high-pass (baseline wander over PRBS31's unbalanced stretches), a redesign of the offset loop, and by the npn13G2 self-heating step below about 30 MHz in the gain cells' pairs (design review M2).
 <!-- /open -->

@@ -144,7 +144,7 @@ that follows PRBS31's all-ones state (at tt the first 2^20 bits give the same ey
 comparison below). The restore's cutoff at 4.6 to 6.1 MHz is only part of it: the split also
 leaves in Z_T / S the part between 20 and 200 MHz, where |Z_T| still rises towards its 1 GHz value,
 and that alone leaves 85.8 % of the eye at tt (90.1 ss_hot, 86.1 ss_cold, 96.4 ff_cold). Design
-review M2 traces that part to the npn13G2 self-heating in the gain cells' pairs and the TIA: its
+review M2 traces that part to the npn13G2 self-heating in the gain cells' TAS and TIS pairs: its
 bit response carries a negative tail of 12.8 % of the main cursor over bits 30 to 300 at tt. The
 fit draws the line between S and Z_T / S at its poles, so the two figures move with where they
 fall.

@@ -7,7 +7,7 @@ as its parameter `ipp` (`--at ipp=...`; 1 mApp when unset, as the `vce_max` row 
 table says whether its figures are schematic or have the core extracted.
 
 The overload runs send balanced PRBS7, whose mean photocurrent is half its peak to peak (0.56 mA
-at 1.12 mApp). inj_pair's mean-pair device XQ5, which sets the figure, follows that mean, not the
+at 1.12 mApp). inj_pair's mean-pair device XQ5, the nearer limit, follows that mean, not the
 peak to peak, so the figure holds for a mean of at most 0.56 mA. 1 mA of steady light, nearly
 twice that mean, takes XQ5 past 1.5 V at 2.625 V; on the cells before the X rail a mean of
 0.60 mA (1.2 mApp of PRBS7) already gave 1.5265 V (second table).
