@@ -24,7 +24,7 @@ is `signoff run signoff/tristage_rx.toml` (all four corners, as CI runs it).
 | DR11 | the layout lives in `build/`, which nothing rebuilt | `make test` runs `make layout` before every `signoff run`; the drawn fault carries `build` | held: CI on a clean clone drew the core, then ran every configuration: inj_pair PASS, crossings PASS, tristage_rx OPEN and gain_cell OPEN (each open item on `signoff/pending`) |
 | DR12 | the model bench gets no mismatch models | `benches/model.py`: the front end's offset run writes its own header from signoff's, each mos, res, cap and hbt section with `_mismatch`, `.option seed` over seeds 1 to 16, says so in its log, and stops if every sample gives the same offset | held: at every corner the 16 samples differ (sigma 0.16 to 0.43 uA; the whole run's `model` bench, `signoff run signoff/tristage_rx.toml`, CI on a clean clone, model, core extracted); the offset it feeds the sensitivity, \|mean\| + 3 sigma, is 0.55 to 1.32 uA |
 | DR13 | common centroid asked of single-emitter pairs | `layout/inj_pair.py`: the lim pair's 4 + 4 units common-centroid over two rows (ABBA over BAAB); the TAS, PFT and mean pairs (Nx=1) and the TIS pair (Nx=4) mirrored about their axis between dummies with every terminal on gnd | held: LVS drops the dummies (`signoff run signoff/inj_pair.toml`: 26 devices and 7 ports match). The cost is the wiring, not the pairs: DR8 |
-| DR14 | an overload figure from bit errors alone breaks Vce | `benches/vce.py` takes `ipp` (`--at ipp=...`); the overload document names each run | held: overload 1.12 mApp with the core extracted, set by Vce (inj_pair's XQ5, 1.4921 V at ss_hot, 2.625 V, 100 C; no photocurrent above 1.12 mApp run on the present cells), 0 errors at every corner at 1.12 mApp (`signoff sim signoff/tristage_rx.toml vce --corner tt,ss_hot,ss_cold,ff_cold --at vdd=2.625 --at temp=0,100 --at ipp=1.12e-3`; `prbs --corner tt,ss_hot,ss_cold,ff_cold --at ipp=1.12e-3`); balanced data only: XQ5 follows the mean photocurrent, which the datasheet bounds at 0.56 mA; 1.11 mApp on the cells before the two-emitter TAS |
+| DR14 | an overload figure from bit errors alone breaks Vce | `benches/vce.py` takes `ipp` (`--at ipp=...`); the overload document names each run | held: overload 1.12 mApp with the core extracted, Vce the nearer limit (inj_pair's XQ5, 1.4921 V at ss_hot, 2.625 V, 100 C; no photocurrent above 1.12 mApp run on the present cells), 0 errors at every corner at 1.12 mApp (`signoff sim signoff/tristage_rx.toml vce --corner tt,ss_hot,ss_cold,ff_cold --at vdd=2.625 --at temp=0,100 --at ipp=1.12e-3`; `prbs --corner tt,ss_hot,ss_cold,ff_cold --at ipp=1.12e-3`); balanced data only: XQ5 follows the mean photocurrent, which the datasheet bounds at 0.56 mA; 1.11 mApp on the cells before the two-emitter TAS |
 | DR15 | a noise slip rarely fails the model's noise row | the planted fault `rf_quarter_width` (`tests/faults/rf_quarter_width.patch`: the TIA's R_f at the dummy's width, four times its value), two `[[fault]]` entries in `signoff/tristage_rx.toml`: one fails the project row `model_bandwidth` (the model's 3-dB bandwidth against the specification's 14 GHz), one the transistors' `bandwidth` row | held by hand at tt on a patched copy of the cells before the X rail (`signoff sim signoff/tristage_rx.toml model --corner tt`, core extracted): model bandwidth 5.68 GHz (the chain's own .ac 5.67), while the model's noise fell to 0.59 uA and its noise row still held (0.85 %), as DR15 expected; the faults check of the whole run passed with both entries (4 of 4 faults) |
 | DR16 | `process` alone does not move the HBTs | `benches/crossings.toml` (crossings of hbt against res and cap, run by hand outside CI, the drawn core extracted) and the crossings document; the mended case as the row `vce_max_crossing` of `signoff/crossings.toml` (in CI); the attempts' record of the crossing gain | held. Mended: vce_max 1.506 -> 1.497 V with fast HBTs and slow rppd and MIM at 2.625 V (node X lower), kept as a row; chain gain with slow HBTs and fast rppd and MIM 80.2 -> 83.67 dBOhm at 2.375 V by two-emitter TAS devices and a 1.0 kohm R_F (third of three recorded attempts of the crossing gain). On the present cells: `vce_max_crossing` 1.4933 V (the whole run of `signoff run signoff/crossings.toml`, CI on a clean clone, core extracted); gain 83.78 dBOhm at 2.375 V and 85.28 at 2.625 V (`signoff sim benches/crossings.toml ac --corner xb_hbtw_rcb_2375,xb_hbtw_rcb_2625`, extracted). Peaking with fast HBTs and slow rppd and MIM, 3.42 and 4.18 dB, has no row; the rows it puts at risk hold there: cell_pm 180 deg (no crossover), tia_pm 52.8 and 52.4 deg, 0 errors at 40 uApp and 1 mApp (`cell_loop`, `tia_loop`, `prbs` of `benches/crossings.toml` at xc_hbtb_rcw_2375 and xc_hbtb_rcw_2625, extracted; the attempts' record of the chain's bandwidth, attempt 3) |
 | DR17 | a loop inside a cell can't be broken by a deck; an extracted cell's devices are renamed | `benches/loopbreak.py` finds the break by nets (the devices across fb-pd in `tia`, fa-xa and fb-xb in `gain_cell`, y-t1 and vcs-et in `bias_mirror`), counts them by kind and fails on any other count; pytest cases in `tests/test_loopbreak.py` (no device, two devices, another kind, RC-extraction pieces, a break at a port); fa, fb, xa and xb labelled on Metal3 in the drawn gain cell's top cell | held: `cell_loop` finds both cells' breaks in the extracted gain cell (the whole run (`signoff run signoff/tristage_rx.toml`, CI on a clean clone, core extracted): no crossover in either cell at any corner, largest \|T\| -2.4 dB at ff_cold, -8.8 dB at ss_hot; tia_pm 56.8 and 48.4 deg) |
